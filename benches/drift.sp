@@ -28,7 +28,7 @@ Routp outp_src outp 2k
 Routn outn_src outn 2k
 
 Xint pd vint rst rstb vrst vdd 0 ladcol_integrator
-Xdac outp outn en rst vint vbd vcas bit vdd 0 dgnd ladcol_dac
+Xdac outp outn en rst vint vbd vcas bit vdd 0 0 dgnd ladcol_dac
 
 * load BIT with a column driver gate
 XLP lp bit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

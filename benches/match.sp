@@ -29,9 +29,9 @@ Vclk_a clks_a 0 pulse(0 {vdd} {30n-tedge/2} {tedge} {tedge} {10n-tedge} 70n)
 Rclk_a clks_a clk_a 500
 Vhold_a vint_a 0 {vhold}
 Xint_a pd_a vint_a rst rstb vrst vdd 0 ladcol_integrator
-Xclk_a clk_a en_a stb_a vdd 0 ladcol_clkbuf
-Xcmp_a vint_a vref stb_a vbn outp_a outn_a vdd 0 ladcol_comparator
-Xdac_a outp_a outn_a en_a rst vint_a vbd vcas bit_a vdd 0 dgnd ladcol_dac
+Xclk_a clk_a en_a stb_a vdd 0 0 ladcol_clkbuf
+Xcmp_a vint_a vref stb_a vbn outp_a outn_a vdd 0 vdd 0 ladcol_comparator
+Xdac_a outp_a outn_a en_a rst vint_a vbd vcas bit_a vdd 0 0 dgnd ladcol_dac
 Cbit_a bit_a 0 5f
 
 * channel B, pulsed in slot 4
@@ -41,9 +41,9 @@ Vclk_b clks_b 0 pulse(0 {vdd} {40n-tedge/2} {tedge} {tedge} {10n-tedge} 70n)
 Rclk_b clks_b clk_b 500
 Vhold_b vint_b 0 {vhold}
 Xint_b pd_b vint_b rst rstb vrst vdd 0 ladcol_integrator
-Xclk_b clk_b en_b stb_b vdd 0 ladcol_clkbuf
-Xcmp_b vint_b vref stb_b vbn outp_b outn_b vdd 0 ladcol_comparator
-Xdac_b outp_b outn_b en_b rst vint_b vbd vcas bit_b vdd 0 dgnd ladcol_dac
+Xclk_b clk_b en_b stb_b vdd 0 0 ladcol_clkbuf
+Xcmp_b vint_b vref stb_b vbn outp_b outn_b vdd 0 vdd 0 ladcol_comparator
+Xdac_b outp_b outn_b en_b rst vint_b vbd vcas bit_b vdd 0 0 dgnd ladcol_dac
 Cbit_b bit_b 0 5f
 
 .control

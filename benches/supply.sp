@@ -19,9 +19,9 @@ Vclk clks 0 pulse(0 {vsup} {30n-tedge/2} {tedge} {tedge} {10n-tedge} 70n)
 Rclk clks clk 500
 Vhold vint 0 {vhold}
 Xint pd vint rst rstb vrst vdd 0 ladcol_integrator
-Xclk clk en stb vdd 0 ladcol_clkbuf
-Xcmp vint vref stb vbn outp outn vdd 0 ladcol_comparator
-Xdac outp outn en rst vint vbd vcas bit vdd 0 dgnd ladcol_dac
+Xclk clk en stb vdd 0 0 ladcol_clkbuf
+Xcmp vint vref stb vbn outp outn vdd 0 vdd 0 ladcol_comparator
+Xdac outp outn en rst vint vbd vcas bit vdd 0 0 dgnd ladcol_dac
 Cbit bit 0 5f
 
 .control

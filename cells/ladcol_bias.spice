@@ -1,84 +1,100 @@
 * LADCOL column bias
 .subckt ladcol_bias IREF VBN VBD VCAS VREF VRST VDD VSS DGND
 
-* reference diode, 1 uA from the bench
-* L = 4 keeps the NMOS mirrors' offsets under 1%
-XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink reference diode
+* IREF feeds the diode directly, so the packet follows only the reference and
+* not VDD. A sink unit at about twice the length carries 1 uA at the sinks'
+* current density. The extra 0.6 um trims the packet to 80 fC at tt.
+XMBD IREF IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=10.6 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* NMOS copies of the reference
-XMNP PGATE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 4 uA for the VREF follower
-XMNREF VREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 32 uA for the VRST follower, which must take 24 pC of integrator charge within one reset cycle
-XMNRST VRST IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=129.16 ps=129.16
+* pass the diode level to the sink gate line
+* The line draws no DC current, and the poly with the line's capacitance
+* filters the reference before it reaches the sinks.
+XRBD IREF VBD VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
-* PMOS mirror, 1 uA a unit
-* W/L = 4/2 keeps Vsd,sat near 0.15 V so the string top still has headroom at 1.62 V
-XMPD PGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS copy feeding the PMOS diode, 1 uA
+XMNP PGATE IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=10.6 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* PMOS diode, 1 uA a unit
+* L = 8 and W = 16 hold Vsg near 1.19 V at ss, 1.62 V, 0 C, which leaves
+* every copy saturated.
+XMPD PGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * comparator tail bias, 1 uA
-XMPBN VBN PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPBN VBN PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * same W/L as the comparator tail so each tail copies 1 uA
 XMBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* DAC sink reference, 8 uA into a copy of the sink on DGND
-XMPBD1 VBD PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPBD2 VBD PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPBD3 VBD PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPBD4 VBD PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPBD5 VBD PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPBD6 VBD PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPBD7 VBD PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPBD8 VBD PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* four units of the pixel's sink at 2 uA each
-* A pixel sinks with three units, 6 uA, because the charge its sink draws as
-* the cascode source rises adds about a fifth to I x t.
-XMBD1 VBD VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMBD2 VBD VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMBD3 VBD VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMBD4 VBD VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-
-* cascode gate level, 3 uA
-* A replica of the pixel's cascode at its current density sits on 0.3 V of
-* poly, so VCAS holds the pixel's sink drain near 0.3 V.
-XMPCAS1 VCAS PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPCAS2 VCAS PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPCAS3 VCAS PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCAS1 VCAS VCAS CASMID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRCAS CASMID DGND VSS sky130_fd_pr__res_high_po w=0.35 l=125
+* cascode gate level, 30 uA
+* A replica of the pixel's cascode at its current density sits on 0.37 V of
+* poly, so VCAS holds the pixel's sink drain near 0.37 V. Each packet takes
+* about 5 fC of gate charge from VCAS for good, so a bright column loads the line
+* with up to 0.4 uA. At 30 uA the branch keeps that load to a few millivolts.
+XMPCAS1 VCAS PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMPCAS2 VCAS PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMPCAS3 VCAS PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMPCAS4 VCAS PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMPCAS5 VCAS PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMPCAS6 VCAS PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMCAS VCAS VCAS CASMID VSS sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRCAS CASMID DGND VSS sky130_fd_pr__res_high_po w=0.35 l=12.5
 
 * reference string, 2 uA
-XMPS1 STRTOP PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPS2 STRTOP PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPS1 STRTOP PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPS2 STRTOP PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 75 mV step between VREF and VRST at 2 uA
 XRSTEP STRTOP STRMID VSS sky130_fd_pr__res_high_po w=0.35 l=43
 * level shifter matched to the followers, so STRLOW is the VRST level
-XMLS STRMID STRMID STRLOW VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W = 8 keeps STRTOP low enough that its copies stay saturated at ss, 1.62 V, 0 C.
+XMLS STRMID STRMID STRLOW VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * diode and poly set the VRST level near 0.675 V
 XRLOW STRLOW STRFOOT VSS sky130_fd_pr__res_high_po w=0.35 l=30
 XMLOW STRFOOT STRFOOT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* VREF follower tail, 4 uA from two sink units
+XMNREF1 VREF IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNREF2 VREF IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* VRST follower tail, 32 uA from sixteen sink units
+* The follower must take 24 pC of integrator charge within one reset cycle.
+XMNRST1 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST2 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST3 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST4 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST5 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST6 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST7 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST8 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST9 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST10 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST11 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST12 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST13 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST14 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST15 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRST16 VRST IREF DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
 * VREF follower, 2 units at the level shifter's current density
-XMFREF1 VDD STRTOP VREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFREF2 VDD STRTOP VREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFREF1 VDD STRTOP VREF VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFREF2 VDD STRTOP VREF VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VRST follower, 16 units at the level shifter's current density
-XMFRST1 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST2 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST3 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST4 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST5 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST6 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST7 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST8 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST9 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST10 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST11 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST12 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST13 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST14 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST15 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFRST16 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFRST1 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST2 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST3 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST4 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST5 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST6 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST7 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST8 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST9 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST10 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST11 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST12 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST13 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST14 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST15 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFRST16 VDD STRMID VRST VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * line decoupling at the column foot, 6 x 1.8 pF each
 XCBN1 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -229,6 +229,12 @@ def measure(waves, rows, frame, report=print):
     shared_supply = waves.mean("i_foot", start, stop) / ROWS
     figures["supply_ua_per_channel"] = (pixel_supply + shared_supply) * 1e6
 
+    # Compare rows that convert the same current, nearer row first
+    for index, near in enumerate(results):
+        for far in results[index + 1:]:
+            if abs(near.current_na - far.current_na) < 1e-9:
+                figures[f"nstar_diff_pct_{near.row}_{far.row}"] = 100 * (far.nstar / near.nstar - 1)
+
     for result in results:
         row = result.row
         counted = result.packets[1:]

@@ -73,6 +73,18 @@ def test_unequal_rows_in_both_orders(tmp_path, capsys):
             assert figures[f"nstar_{row}"] == pytest.approx(truth.nstar[row], abs=1e-5)
 
 
+def test_rows_of_equal_current_in_both_orders(tmp_path, capsys):
+    # Give one row 1% more light than its label, so the figure's sign and size show
+    for near, far, expected in ((30.0, 30.3, 1.0), (30.3, 30.0, 100 * (30.0 / 30.3 - 1))):
+        path = tmp_path / f"equal_{near}_{far}.txt"
+        truth = column_waves.make(path, column_waves.ColumnBench(rows={97: near, 99: far}, frame=FRAME))
+        code, figures, error = run(path, rows="97:30,99:30", capsys=capsys)
+        assert code == 0, error
+        assert figures["nstar_diff_pct_97_99"] == pytest.approx(100 * (truth.nstar[99] / truth.nstar[97] - 1), abs=1e-6)
+        assert figures["nstar_diff_pct_97_99"] == pytest.approx(expected, abs=0.05)
+        assert "nstar_ratio_60_10" not in figures
+
+
 def test_window_follows_a_frame_one_cycle_later(nominal, tmp_path, capsys):
     path = tmp_path / "later.txt"
     truth = column_waves.make(path, column_waves.ColumnBench(rows=ROWS, frame=FRAME, guard_cycle=3))

@@ -1,13 +1,13 @@
-Column bias levels
+Column bias levels and copy margins
 * supplies
 Vdd vdd 0 {vdd}
 Vdgnd dgnd 0 0
 Iref vdd iref 1u
+Ivcas_load vcas 0 0
 
 * bias under test
 Xbias iref vbn vbd vcas vref vrst vdd 0 dgnd ladcol_bias
 
-* sink copy at 8 uA density check
 .control
 op
 let vref_v = v(vref)
@@ -17,9 +17,23 @@ let vbd_v = v(vbd)
 let vcas_v = v(vcas)
 let vbn_v = v(vbn)
 let supply_ua = -i(vdd)*1e6
-let cas_above_vbd = v(vcas)-v(vbd)
 let casmid_v = v(xbias.casmid)
 let strtop_v = v(xbias.strtop)
-print vref_v vrst_v step_mv vbd_v vcas_v cas_above_vbd casmid_v vbn_v supply_ua strtop_v
+print vref_v vrst_v step_mv vbd_v vcas_v casmid_v vbn_v supply_ua strtop_v
+
+* print each copy's saturation margin, Vds beyond Vdsat
+let margin_pbn_v = abs(@m.xbias.xmpbn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpbn.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_pcas_v = abs(@m.xbias.xmpcas1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpcas1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_pstr_v = abs(@m.xbias.xmps1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmps1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_npgate_v = @m.xbias.xmnp.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnp.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_nref_v = @m.xbias.xmnref1.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnref1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_nrst_v = @m.xbias.xmnrst1.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnrst1.msky130_fd_pr__nfet_01v8[vdsat]
+print margin_pbn_v margin_pcas_v margin_pstr_v margin_npgate_v margin_nref_v margin_nrst_v
+
+* load VCAS with a bright column's cascode gate charge, 0.3 uA
+alter ivcas_load dc = 0.3u
+op
+let vcas_load_shift_mv = (op1.vcas_v - v(vcas))*1000
+print vcas_load_shift_mv
 .endc
 .end

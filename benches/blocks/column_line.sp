@@ -4,9 +4,9 @@
 
 * one active row: clock buffer, column driver and the comparator on STB
 .subckt active_row clk bit col vbn vref vdd_drv vdd vss
-xclk clk en stb vdd vss ladcol_clkbuf
-xdrv bit en stb col vdd_drv vss ladcol_coldrv
-xcmp vref vref stb vbn outp outn vdd vss ladcol_comparator
+xclk clk en stb vdd vss vss ladcol_clkbuf
+xdrv bit en stb col vdd_drv vss vss ladcol_coldrv
+xcmp vref vref stb vbn outp outn vdd vss vdd vss ladcol_comparator
 * DAC hold stage and cascode gate driver on EN
 cen en vss 10f
 coutp outp vss 3f
@@ -15,16 +15,16 @@ coutn outn vss 3f
 
 * ten idle rows: drivers off, as in every row outside its slot
 .subckt idle_rows col vdd vss
-x1 vss vss vss col vdd vss ladcol_coldrv
-x2 vss vss vss col vdd vss ladcol_coldrv
-x3 vss vss vss col vdd vss ladcol_coldrv
-x4 vss vss vss col vdd vss ladcol_coldrv
-x5 vss vss vss col vdd vss ladcol_coldrv
-x6 vss vss vss col vdd vss ladcol_coldrv
-x7 vss vss vss col vdd vss ladcol_coldrv
-x8 vss vss vss col vdd vss ladcol_coldrv
-x9 vss vss vss col vdd vss ladcol_coldrv
-x10 vss vss vss col vdd vss ladcol_coldrv
+x1 vss vss vss col vdd vss vss ladcol_coldrv
+x2 vss vss vss col vdd vss vss ladcol_coldrv
+x3 vss vss vss col vdd vss vss ladcol_coldrv
+x4 vss vss vss col vdd vss vss ladcol_coldrv
+x5 vss vss vss col vdd vss vss ladcol_coldrv
+x6 vss vss vss col vdd vss vss ladcol_coldrv
+x7 vss vss vss col vdd vss vss ladcol_coldrv
+x8 vss vss vss col vdd vss vss ladcol_coldrv
+x9 vss vss vss col vdd vss vss ladcol_coldrv
+x10 vss vss vss col vdd vss vss ladcol_coldrv
 .ends idle_rows
 
 * supplies, one per active driver to take its charge
@@ -75,13 +75,13 @@ xi6 col6 vdd 0 idle_rows
 xi7 col7 vdd 0 idle_rows
 xi8 col8 vdd 0 idle_rows
 xi9 col9 vdd 0 idle_rows
-xo1 0 0 0 col10 vdd 0 ladcol_coldrv
-xo2 0 0 0 col10 vdd 0 ladcol_coldrv
-xo3 0 0 0 col10 vdd 0 ladcol_coldrv
-xo4 0 0 0 col10 vdd 0 ladcol_coldrv
-xo5 0 0 0 col10 vdd 0 ladcol_coldrv
-xo6 0 0 0 col10 vdd 0 ladcol_coldrv
-xo7 0 0 0 col10 vdd 0 ladcol_coldrv
+xo1 0 0 0 col10 vdd 0 0 ladcol_coldrv
+xo2 0 0 0 col10 vdd 0 0 ladcol_coldrv
+xo3 0 0 0 col10 vdd 0 0 ladcol_coldrv
+xo4 0 0 0 col10 vdd 0 0 ladcol_coldrv
+xo5 0 0 0 col10 vdd 0 0 ladcol_coldrv
+xo6 0 0 0 col10 vdd 0 0 ladcol_coldrv
+xo7 0 0 0 col10 vdd 0 0 ladcol_coldrv
 
 * rows 97, 98 and 99 at the far end, slots A B C A B C from t0
 * Each row pulses twice, 30 ns apart, to fit six slots in one short run.
@@ -111,14 +111,14 @@ cout out 0 5f
 * on-resistance: a driver held on, 100 uA drawn out of or pushed into COL
 vbit_on1 bit_on1 0 {vdd}
 vbit_on0 bit_on0 0 0
-xon1 bit_on1 vdd vdd col_on1 vdd 0 ladcol_coldrv
-xon0 bit_on0 vdd vdd col_on0 vdd 0 ladcol_coldrv
+xon1 bit_on1 vdd vdd col_on1 vdd 0 0 ladcol_coldrv
+xon0 bit_on0 vdd vdd col_on0 vdd 0 0 ladcol_coldrv
 iload1 col_on1 0 100u
 iload0 vdd col_on0 100u
 
 * off-state load on COL: an idle driver under a 0 to VDD ramp
 vramp ramp 0 pwl(0 0 {t0} 0 {t0+40n} {vdd})
-xoff 0 0 0 ramp vdd 0 ladcol_coldrv
+xoff 0 0 0 ramp vdd 0 0 ladcol_coldrv
 
 .ic v(col0)=0 v(col1)=0 v(col2)=0 v(col3)=0 v(col4)=0 v(col5)=0 v(col6)=0 v(col7)=0 v(col8)=0 v(col9)=0 v(col10)=0
 

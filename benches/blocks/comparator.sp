@@ -4,9 +4,9 @@
 
 * one pixel's clock buffer, comparator and their loads
 .subckt channel clk vint vref vbn outp outn en stb vdd_clk vdd_cmp vdd vss
-xclk clk en stb vdd_clk vss ladcol_clkbuf
-xcmp vint vref stb vbn outp outn vdd_cmp vss ladcol_comparator
-xdrv vss en stb col vdd vss ladcol_coldrv
+xclk clk en stb vdd_clk vss vss ladcol_clkbuf
+xcmp vint vref stb vbn outp outn vdd_cmp vss vdd_cmp vss ladcol_comparator
+xdrv vss en stb col vdd vss vss ladcol_coldrv
 * DAC hold stage and cascode gate driver on EN
 cen en vss 10f
 * second gain stage inputs

@@ -53,7 +53,7 @@ Chold hold 0 100p
 XLP lp bit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN ln bit 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-Xdac outp outn en rst vint vbd vcas bit vdd 0 dgnd ladcol_dac
+Xdac outp outn en rst vint vbd vcas bit vdd 0 0 dgnd ladcol_dac
 
 .control
 * tighten reltol for charges of a few attocoulombs
