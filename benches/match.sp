@@ -1,9 +1,10 @@
 LADCOL two-channel conversion gain match at 30 nA
 * Each channel is a pixel's integrator, comparator, clock buffer and DAC with
-* V_int held mid-band by an ammeter source. The mirror gain comes from the
-* operating point and the packet from one pulse in each channel's own slot.
+* V_int held by an ammeter source. The mirror gain comes from the operating
+* point and the packet from one pulse in each channel's own slot. V_int sits
+* 0.1 V above VREF at every corner, so every decision under mismatch is a 1.
 
-.param ipd=30n cpd=10.5p vhold=0.825 tedge=200p
+.param ipd=30n cpd=10.5p vhold=0.9 tedge=200p
 
 * supplies and shared bias
 Vdd vdd 0 {vdd}

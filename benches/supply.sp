@@ -2,7 +2,7 @@ LADCOL conversion gain against supply at 30 nA
 * One channel measured as in the match bench, at 1.62 V and then at 1.98 V.
 * The bias and the row clock run from the same supply.
 
-.param vsup=1.62 ipd=30n cpd=8.8p vhold=0.825 tedge=200p
+.param vsup=1.62 ipd=30n cpd=8.8p vhold=0.9 tedge=200p
 
 * supplies and bias
 Vdd vdd 0 {vsup}

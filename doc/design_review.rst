@@ -101,3 +101,106 @@ and the part stands in ``signoff/pending``.
      - The settled delay and the datasheet's settling time must come from the dark-to-light case, and the
        logic must be reset after a change of light.
      - Power-up bench, not built yet. Listed in ``signoff/pending``.
+
+Review of the first column
+--------------------------
+
+The first column was run as landed, with two variants of the column bench at tt (rails at 1 mOhm a row, and bias
+lines and COL at 1 Ohm), and the plan was then revised and read once more by a reviewer who had no part in it.
+R12 to R16 come from those runs, R17 to R22 from the reading of the revised plan, and N1 to N3 were found while the
+repairs were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - With the rails at 0.1, 0.16 and 0.5 Ohm a row, N*(4 nA) read 2.3% and N*(10 nA) 1.3% higher than with
+       ideal rails, from the pixels' own switching current. Bench variants with one rail at a time ideal put
+       most of it on VDD and the rest on VSS (``doc/attempts.rst``).
+     - serious
+     - The clock buffer, the comparator's track stage and latch, the hold stage and the column driver run from
+       their own rails VDDS and VSSS. The mirror, C_int, the preamp and the reset switch stay on VDD and VSS,
+       which get 420 fF of MOS decoupling in every pixel. Every NMOS body stays on VSS.
+     - ``column`` bench at tt, ss and ff with every rail's resistance; the ideal-rail run and the
+       ``row-position`` make target, both recorded in ``doc/attempts.rst``.
+   * - R13
+     - With the bias lines at 1.2 kOhm, VCAS sagged about 6 mV at each far packet and row 0's dV_pkt was 0.85%
+       larger than the far rows'.
+     - serious
+     - VCAS and VBD have 400 fF of MIM in every pixel.
+     - ``column`` bench: ``vcas_excursion_mv``, ``vbd_excursion_mv`` and each row's ``qpkt_fc``.
+   * - R14
+     - The packet moved from 80.1 to 81.7 fC between 1.62 and 1.98 V, a 1.9% gain shift, through the bias
+       block's PMOS copies.
+     - serious
+     - IREF feeds the sink diode directly. The copies that remain are L = 8 um.
+     - ``supply`` bench at tt, ss and ff.
+   * - R15
+     - The 20 match samples had an rms of 1.05%, so three sigma was above 3%.
+     - serious
+     - Growing the sink or the cascode switch did not help (``doc/attempts.rst``), because the sink's channel
+       charge grows with its area. The sizes stay, and the README gives the rms of the 20 samples.
+     - ``match`` bench, ``channel_match`` at every corner.
+   * - R16
+     - A minimum-length cascode switch leaked 5.5 pA at ff and cannot fail the drift row as a planted fault.
+     - serious
+     - The planted slip becomes the cascode switch drawn as nfet_01v8_lvt.
+     - ``[[fault]] cascode_leak`` on the drift row.
+   * - R17
+     - Dropping the estimated wire loads from the block files would strip them from the block benches too.
+     - serious
+     - The wire loads stay in the block files. ``layout/lvs_netlist.py`` writes the LVS schematic without them.
+     - LVS in ``signoff/ladcol_pixel.toml``.
+   * - R18
+     - A stacked PMOS cascode of the bias copies needs about 2.5 V at ss, 1.62 V, 0 C.
+     - serious
+     - The copies leave the sink's path. The PMOS diode and its copies are 16 um by 8 um, with Vsg near
+       1.19 V at ss, 1.62 V, 0 C.
+     - ``benches/blocks/bias.sp`` prints each copy's margin above Vdsat.
+   * - R19
+     - The ratio budget's totals exceeded the half-tolerance target.
+     - serious
+     - The budget was rebuilt from measured terms, with an extraction line.
+     - ``column`` bench and the ``pixel`` bench at every corner.
+   * - R20
+     - A power-up bench of the whole pixel for a few milliseconds would take over an hour.
+     - serious
+     - The power-up bench runs the integrator alone.
+     - ``benches/blocks/powerup.sp`` (``make powerup``), recorded in ``doc/powerup.rst``.
+   * - R21
+     - A second ground with its own body taps is one node with VSS in the substrate, so the bench would show an
+       isolation the silicon lacks.
+     - serious
+     - VSSS and DGND carry sources only. Every NMOS body and every substrate tap is on VSS.
+     - LVS in ``signoff/ladcol_pixel.toml``.
+   * - R22
+     - The matching budget's root sum is 1.22%, not 1%.
+     - minor
+     - The measured rms stands (R15).
+     - ``match`` bench.
+   * - N1
+     - Each packet takes about 5 fC of gate charge from VCAS for good. On the 3 uA VCAS branch a bright column
+       (0.3 uA) moved VCAS by 51 mV and every packet by several percent, and the column bench's lumped rows
+       drew none of it.
+     - serious
+     - The VCAS branch runs at 30 uA, which holds the shift to 5.4 mV at tt.
+     - ``benches/blocks/bias.sp`` prints ``vcas_load_shift_mv``.
+   * - N2
+     - VCAS moves 12 mV between 1.62 and 1.98 V at tt, above the 3 mV of the plan, because the copies'
+       currents still follow their Vsd. A low-voltage cascode brought this to 5 mV with 0.05 V of margin at ss.
+     - minor
+     - No cascode. A run with 12 mV more on VCAS at the high supply showed 0.019 fC a millivolt, not the
+       0.07 fC of the plan, so VCAS adds about 0.3% and the supply bench shows at most 0.13% in all.
+     - ``supply`` bench at tt, ss and ff.
+   * - N3
+     - The sink diode as two series units read 7% high, because the upper unit's source sits above its body.
+     - minor
+     - The diode is one sink unit lengthened to 10.6 um, which trims the packet to 80 fC at tt.
+     - ``supply`` and ``column`` benches (packet and full scale).
+
