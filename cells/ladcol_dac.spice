@@ -52,5 +52,5 @@ Cw_qp qp VSS 1f
 Cw_qn qn VSS 1f
 Cw_gateb gateb VSS 0.5f
 Cw_cgate cgate VSS 0.5f
-Cw_tail tail VSS 1f
+Cw_tail tail VSS 7f
 .ends

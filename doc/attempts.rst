@@ -57,3 +57,131 @@ A single pixel on ideal supplies, reset at 2 us and run for 38 us at 4 nA, showe
 the start of the frame, so the kick of run 3 came from the bench's start. The cause of the remaining 1 to 2% has not
 been found. Longer benches, which let PD settle through several frames, and a cascode on M2, which holds M2's drain
 through reset, are the next things to try on these rows.
+
+Repairs of the first column
+---------------------------
+
+The first column met its rows at tt with 0.1% of margin. The targets for the repairs are half of each tolerance at
+every corner on the schematic: 5.94 to 6.06 for N*(60)/N*(10) and 0.06533 to 0.06800 for N*(4)/N*(60).
+
+Bench variants at tt on the first column's cells found where the error came from. Each variant sets one group of
+rails to 1 mOhm a row in the column bench and leaves the rest as drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15
+
+   * - Variant of ``benches/column.sp``, tt
+     - 60/10
+     - 4/60
+   * - As landed (VDD 0.1, VSS 0.16, DGND 0.5 Ohm a row)
+     - 5.8855
+     - 0.068688
+   * - VDD at 1 mOhm a row
+     - 5.9750
+     - 0.067063
+   * - VSS at 1 mOhm a row
+     - 5.9215
+     - 0.067818
+   * - DGND at 1 mOhm a row
+     - 5.8932
+     - 0.068596
+   * - Every rail at 1 mOhm a row
+     - 5.9653
+     - 0.067092
+
+Most of the error rode on VDD and the rest on VSS, the rails that the pixels' own clock buffer, latch, hold stage and
+column driver shared with the mirror and C_int. DGND, which carries only the sinks' current, hardly mattered. The
+repairs then ran as follows, each a run of ``signoff sim signoff/ladcol.toml column`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 43 8 10 12 10 12
+
+   * - Run
+     - Change before the run
+     - Corner
+     - 60/10
+     - 4/60
+     - full scale
+     - verdict
+   * - 6
+     - Switching part of the pixel on its own rails VDDS and VSSS, 420 fF of MOS decoupling on VDD in every pixel,
+       400 fF of MIM on VCAS and on VBD in every pixel, VBD diode fed by IREF directly.
+     - tt
+     - 5.9609
+     - 0.067137
+     - 80.39 nA
+     - target met
+   * - 7
+     - VCAS branch at 30 uA in place of 3 uA, VBD diode as one sink unit 10.6 um long.
+     - tt
+     - 5.9608
+     - 0.067142
+     - 80.87 nA
+     - target met
+   * - 7
+     - as above
+     - ss
+     - 5.9655
+     - 0.067076
+     - 79.92 nA
+     - target met
+   * - 7
+     - as above
+     - ff
+     - 5.9550
+     - 0.067247
+     - 82.35 nA
+     - target met
+
+Supply sensitivity
+------------------
+
+``benches/supply.sp`` measures one channel's conversion gain at 30 nA at 1.62 V and 1.98 V. The first column moved
+1.94% at tt, because the packet followed the bias block's PMOS copies. With the VBD diode fed by IREF directly and
+the copies 8 um long, the shift fell to 0.052% at tt, 0.100% at ss and 0.130% at ff, with V_int held at 0.825 V.
+With V_int held at 0.9 V, as the bench now does, the largest shift of the three corners is 0.139%, at ff. A
+low-voltage cascode on the copies brought VCAS's own move over supply from 12 mV to 5 or 6 mV, but left only 0.05 V
+of margin at ss, 1.62 V, 0 C, so it was not kept. At 0.019 fC a millivolt of VCAS, the 12 mV stand for about 0.3%
+of packet at most, and the bench shows less.
+
+Matching
+--------
+
+Each entry is one run of ``signoff sim signoff/ladcol.toml match --corner tt`` with its 20 mismatch samples, giving
+the rms of the 20 gain differences and the worst of them. Three sigma must stay under the 3% limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 15
+
+   * - Change before the run
+     - rms
+     - worst
+   * - First column as landed
+     - 1.05%
+     - 1.97%
+   * - VBD diode fed by IREF, as two sink units in series
+     - 1.00%
+     - 1.83%
+   * - Cascode switch grown to 2 um by 0.7 um
+     - 1.03%
+     - 2.06%
+   * - Sink units grown to 5 um by 10 um (packet 140 fC)
+     - 1.15%
+     - 2.01%
+   * - Clock buffer and hold stage devices four times wider
+     - 1.03%
+     - 1.92%
+   * - Sink units 1.77 um by 3.54 um, with the old bias
+     - 1.36%
+     - 2.38%
+   * - VBD diode one sink unit 10.6 um long (the sizes kept)
+     - 0.99%
+     - 2.05%
+
+Growing the sink or the cascode switch did not lower the spread, because a larger sink also takes more channel
+charge in each packet and the spread of that charge grows with it. From the samples' own figures, the mirror's part
+is about 0.77% rms and the packet's about 0.74%. The kept sizes give three sigma of 2.97%, under the limit by a thin
+margin.
