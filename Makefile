@@ -2,11 +2,14 @@
 
 PYTHON ?= python3
 CONFIG := signoff/ladcol.toml
+PIXEL_CONFIG := signoff/ladcol_pixel.toml
+PYTHON_EXE ?= python3
+CELLS := $(wildcard cells/*.spice)
 BUILD := build
 COSIM := $(BUILD)/rtl/ladcol_decimator_cosim.vvp
 RTL := rtl/ladcol_decimator.sv benches/cosim/ladcol_decimator_cosim.sv
 
-.PHONY: all setup rtl column block test pytest signoff clean
+.PHONY: all setup rtl layout layout-png column block row-position test pytest signoff clean
 
 all: rtl
 
@@ -15,7 +18,7 @@ setup: $(BUILD)/setup.stamp
 
 $(BUILD)/setup.stamp: pyproject.toml
 	@mkdir -p $(BUILD)
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest klayout
 	@touch $@
 
 # compile the decimator for ngspice's d_cosim
@@ -25,8 +28,21 @@ $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
+# pixel layout, and the LVS schematic without estimated wire loads
+layout: $(BUILD)/gds/ladcol_pixel.gds $(BUILD)/lvs/ladcol_pixel.spice
+
+$(BUILD)/gds/ladcol_pixel.gds: layout/ladcol_pixel.py $(CELLS)
+	$(PYTHON_EXE) layout/ladcol_pixel.py
+
+$(BUILD)/lvs/ladcol_pixel.spice: layout/lvs_netlist.py $(CELLS)
+	$(PYTHON) layout/lvs_netlist.py
+
+# redraw the committed picture of the layout
+layout-png:
+	$(PYTHON_EXE) layout/ladcol_pixel.py --png
+
 # main job: the column at the typical corner
-column: setup rtl
+column: setup rtl layout
 	signoff sim $(CONFIG) column --corner tt
 
 # one block bench at one corner, outside CI (make block BENCH=integrator CORNER=ss)
@@ -35,14 +51,44 @@ CORNER ?= tt
 block: setup rtl
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
+# power-up, mirror and crossing runs, outside CI, one process each
+CROSSINGS := benches/crossings/crossings.toml
+CROSSING_CORNERS := ss_1v62_70c,ff_1v62_70c,ff_1v98_0c,tt_rc_high,tt_rc_low
+CROSSING_BENCHES := bias integrator dac_packet comparator column_line decimator_cosim drift supply pd_headroom
+RUNS := $(BUILD)/sim/corners
+
+.PHONY: powerup mirror-corners crossings crossings-column
+
+powerup: setup
+	signoff sim benches/blocks/blocks.toml powerup --corner tt,ss,ff -j 1 --out $(RUNS)/powerup
+
+mirror-corners: setup
+	signoff sim benches/blocks/blocks.toml integrator --corner ss,ff -j 1 --out $(RUNS)/mirror
+
+CROSSING_RUNS := $(BUILD)/sim/crossings
+
+crossings: setup rtl
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 1 --out $(CROSSING_RUNS)/corners
+	signoff sim $(CROSSINGS) match --corner $(CROSSING_CORNERS) --samples 3 -j 1 --out $(CROSSING_RUNS)/match
+
+# full scale at ss, then 100 nA in row 0 for one frame, about an hour
+crossings-column: setup rtl layout
+	signoff sim $(CONFIG) column --corner ss -j 1 --out $(CROSSING_RUNS)/column_ss
+	signoff sim $(CROSSINGS) column_overrange pd_headroom --corner ss -j 1 --out $(CROSSING_RUNS)/overrange_ss
+
+# the same 30 nA in rows 0 and 99, outside CI
+row-position: setup rtl
+	signoff sim benches/blocks/blocks.toml row_position --corner tt -j 1 --out $(BUILD)/sim/row_position
+
 # tests: measurement code, then the whole sign-off
 test: pytest signoff
 
 pytest: setup rtl
 	$(PYTHON) -m pytest -q
 
-signoff: setup rtl
+signoff: setup rtl layout
 	signoff run $(CONFIG)
+	signoff run $(PIXEL_CONFIG)
 
 clean:
 	rm -rf $(BUILD)

@@ -3,6 +3,9 @@
 .param rail_vdd=0.3 rail_vss=0.3 rail_vdds=0.1 rail_vsss=0.16 rail_dgnd=0.5
 .param cpd=10.5p ipd_0=60n ipd_98=4n ipd_99=10n
 .param tcycle=1u tslot=10n tedge=200p
+* A frame of 128 counted cycles repeats every 132 cycles, with the guard, the
+* spare and two reset cycles. A deck records more frames by raising frames.
+.param frames=1 tframe={132*tcycle}
 
 * supplies at the foot
 Vdd vdd 0 {vdd}
@@ -141,14 +144,14 @@ Asclk_view [d_sclk] [sclk] to_analog
 Vrstn rstn 0 pwl(0 0 200n 0 {200n+tedge} {vdd})
 Vfsel fsel 0 0
 
-* read port sequence after the frame: rows 0, 98, 99
-Vrr0 rr0 0 pwl(0 0 137u 0 {137u+tedge} {vdd})
-Vrr1 rr1 0 pwl(0 0 135u 0 {135u+tedge} {vdd})
+* read port sequence after each frame: rows 0, 98, 99
+Vrr0 rr0 0 pulse(0 {vdd} 137u {tedge} {tedge} {2u-tedge} {tframe})
+Vrr1 rr1 0 pulse(0 {vdd} 135u {tedge} {tedge} {4u-tedge} {tframe})
 Vrr2 rr2 0 0
 Vrr3 rr3 0 0
 Vrr4 rr4 0 0
-Vrr5 rr5 0 pwl(0 0 135u 0 {135u+tedge} {vdd})
-Vrr6 rr6 0 pwl(0 0 135u 0 {135u+tedge} {vdd})
+Vrr5 rr5 0 pulse(0 {vdd} 135u {tedge} {tedge} {4u-tedge} {tframe})
+Vrr6 rr6 0 pulse(0 {vdd} 135u {tedge} {tedge} {4u-tedge} {tframe})
 
 * decimator, co-simulated in Icarus
 * Bridges switch at half supply with 100 ps delays, set explicitly.
@@ -169,7 +172,7 @@ Aout [d_pixrst d_done d_sample d_rc0 d_rc1 d_rc2 d_rc3 d_rc4 d_rc5 d_rc6 d_rc7 d
 * first reset dumps their charge into VRST.
 .ic v(x0.vint)=0.675 v(x98.vint)=0.675 v(x99.vint)=0.675 v(vrst_mid_int)=1.0
 
-.tran 0.2n 139u 0 5n
+.tran 0.2n {139u+(frames-1)*tframe} 0 5n
 .control
 save vdd sclk pix_rst_far col frame_done sample rc0 rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 rc10 rc11 rc12
 + rr0 rr1 rr2 rr3 rr4 rr5 rr6 clk_0 clk_98 clk_99 x0.vint x98.vint x99.vint

@@ -3,7 +3,9 @@
 `timescale 1ns/1ps
 
 module ladcol_decimator #(
-    parameter int SETTLE_CYCLES = 1024
+    // A 4 nA light step after a long dark spell brings M2 within 0.5 % of its
+    // final current only after 4.14 ms at ss, the slowest power-up case.
+    parameter int SETTLE_CYCLES = 4200
 ) (
     input  logic        sclk,
     input  logic        rst_n,
