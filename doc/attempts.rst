@@ -182,6 +182,68 @@ the rms of the 20 gain differences and the worst of them. Three sigma must stay 
      - 2.05%
 
 Growing the sink or the cascode switch did not lower the spread, because a larger sink also takes more channel
-charge in each packet and the spread of that charge grows with it. From the samples' own figures, the mirror's part
-is about 0.77% rms and the packet's about 0.74%. The kept sizes give three sigma of 2.97%, under the limit by a thin
-margin.
+charge in each packet and the spread of that charge grows with it.
+
+The bench was then moved to V_int held at 0.9 V (``doc/failures.rst``) and run at every corner. Each sample's gain
+difference splits into a mirror part (the ratio of the two mirror gains) and a packet part (the ratio of the two
+packets), and the rms of each part over the 20 samples shows which one sets the spread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 10 10 10 12 12
+
+   * - Mirror, ``match`` bench with V_int at 0.9 V
+     - Corner
+     - rms
+     - three sigma
+     - worst
+     - mirror part
+     - packet part
+   * - five 2 x 20 um segments a device (200 um2)
+     - tt
+     - 1.022%
+     - 3.07%
+     - 2.00%
+     - 0.96%
+     - 0.66%
+   * - five 2 x 20 um segments a device (200 um2)
+     - ss
+     - 1.091%
+     - 3.27%
+     - 1.93%
+     - 1.01%
+     - 0.71%
+   * - five 2 x 20 um segments a device (200 um2)
+     - ff
+     - 0.956%
+     - 2.87%
+     - 1.98%
+     - 0.89%
+     - 0.65%
+   * - eight 3 x 18.75 um segments a device (450 um2)
+     - tt
+     - 0.825%
+     - 2.48%
+     - 1.87%
+     - 0.43%
+     - 0.69%
+   * - eight 3 x 18.75 um segments a device (450 um2)
+     - ss
+     - 0.899%
+     - 2.70%
+     - 2.08%
+     - 0.45%
+     - 0.74%
+   * - eight 3 x 18.75 um segments a device (450 um2)
+     - ff
+     - 0.786%
+     - 2.36%
+     - 1.72%
+     - 0.40%
+     - 0.69%
+
+With 200 um2 a device the mirror part was the larger one, and three sigma missed 3% at tt and ss. The mirror now
+has 450 um2 a device at the same W/L, so its gm/ID and Vsg are unchanged and the photodiode node carries about
+more gate capacitance, so it settles more slowly (``doc/powerup.rst``). The packet part now sets the spread. The
+larger mirror's runs used a copy of the cell files with the new mirror, before the integrator cell took the same
+sizes. Every run drew the bench's 20 samples at the default seed.

@@ -48,7 +48,7 @@ and the part stands in ``signoff/pending``.
    * - R5
      - Mirror devices longer than 20.2 um have no model bin.
      - serious
-     - Each mirror device is a stack of five 2 um by 20 um segments.
+     - Each mirror device is a stack of segments of at most 20 um (now eight 3 um by 18.75 um segments, R15).
      - Every bench runs. ``benches/blocks/integrator.sp`` measures the stack's output resistance.
    * - R6
      - With VREF at 0.8 V and a 0.2 V packet the band top reaches 1.2 V, above M2's limit at ss.
@@ -106,9 +106,8 @@ Review of the first column
 --------------------------
 
 The first column was run as landed, with two variants of the column bench at tt (rails at 1 mOhm a row, and bias
-lines and COL at 1 Ohm), and the plan was then revised and read once more by a reviewer who had no part in it.
-R12 to R16 come from those runs, R17 to R22 from the reading of the revised plan, and N1 to N3 were found while the
-repairs were made.
+lines and COL at 1 Ohm), and the plan was then revised and read again. R12 to R16 come from those runs, R17 to R22
+from the reading of the revised plan, and N1 to N3 were found while the repairs were made.
 
 .. list-table::
    :header-rows: 1
@@ -144,19 +143,25 @@ repairs were made.
    * - R15
      - The 20 match samples had an rms of 1.05%, so three sigma was above 3%.
      - serious
-     - Growing the sink or the cascode switch did not help (``doc/attempts.rst``), because the sink's channel
-       charge grows with its area. The sizes stay, and the README gives the rms of the 20 samples.
+     - Growing the sink or the cascode switch did not help, because the sink's channel charge grows with its
+       area. With V_int held at 0.9 V, three sigma was 3.07% at tt, 3.27% at ss and 2.87% at ff, and the
+       mirror's part was the larger one. Each mirror device is now eight 3 um by 18.75 um segments (450 um2),
+       which gives 2.48%, 2.70% and 2.36% (``doc/attempts.rst``). The README gives the rms of the 20 samples.
      - ``match`` bench, ``channel_match`` at every corner.
    * - R16
      - A minimum-length cascode switch leaked 5.5 pA at ff and cannot fail the drift row as a planted fault.
      - serious
-     - The planted slip becomes the cascode switch drawn as nfet_01v8_lvt.
-     - ``[[fault]] cascode_leak`` on the drift row.
+     - The planted slip becomes the cascode switch drawn as nfet_01v8_lvt. It is not caught either: the drift
+       bench reads 0.0125 nA at ff with it (0.0012 nA without), and 0.043 nA with the lvt switch at
+       L = 0.15 um, against the 0.1 nA limit. The fault stays open in ``signoff/pending``.
+     - ``[[fault]] cascode_leak`` on the drift row, not caught.
    * - R17
      - Dropping the estimated wire loads from the block files would strip them from the block benches too.
      - serious
      - The wire loads stay in the block files. ``layout/lvs_netlist.py`` writes the LVS schematic without them.
-     - LVS in ``signoff/ladcol_pixel.toml``.
+       The extraction gave V_int 60 fF and the DAC's cascode source 6.7 fF, against estimates of 0 and 1 fF, so
+       both estimates now carry the extracted values.
+     - LVS in ``signoff/ladcol_pixel.toml``, and the DAC and column benches with the mended loads.
    * - R18
      - A stacked PMOS cascode of the bias copies needs about 2.5 V at ss, 1.62 V, 0 C.
      - serious

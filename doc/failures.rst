@@ -102,3 +102,52 @@ The first match bench hung only two channels on the bias. Channel A's sink, turn
 few millivolts, and channel B's packet 10 ns later came out 0.5% large in every sample. In the column VBD also
 carries the other rows' sink gates, about 30 pF. The match bench now carries the other 98 rows' loads on VBD, VCAS,
 VBN and VREF, and the nominal offset is 0.15%.
+
+Far rows read high through the shared rails
+-------------------------------------------
+Even on rails of 0.1 and 0.16 Ohm a row, the column's far rows read N*(4 nA) 2.3% and N*(10 nA) 1.3% high at tt.
+Each pixel's clock buffer, latch, hold stage and column driver drew their switching current from the VDD and VSS
+that also held the mirror and C_int, and about 0.1 fC a cycle reached the far rows' V_int. The switching part now
+runs from its own rails VDDS and VSSS, and VDD has 420 fF of MOS decoupling in every pixel.
+
+Foot row's packets large on a sagging VCAS
+------------------------------------------
+With bias lines of 1.2 kOhm, VCAS sagged about 6 mV at each far packet, and row 0's dV_pkt was 0.85% larger than
+the far rows'. VCAS and VBD now have 400 fF of MIM in every pixel.
+
+Bright column moved VCAS
+------------------------
+Each packet takes about 5 fC of gate charge from VCAS for good. On a 3 uA VCAS branch a column of bright pixels
+(0.3 uA in all) moved VCAS by 51 mV and every packet by several percent. The column bench's lumped rows drew none
+of it, so only the bias bench showed it. The VCAS branch now runs at 30 uA, which holds the shift to 5.4 mV at tt.
+
+Sink diode as two series units read 7% high
+-------------------------------------------
+The VBD diode drawn as two sink units in series set every packet 7% high, because the upper unit's source sits
+above its body and its threshold rises. The diode is now one sink unit lengthened to 10.6 um.
+
+Lost packets in the match bench at ss
+-------------------------------------
+With V_int held at 0.825 V, 0.1 V above VREF at tt but less at ss, channel A gave no packet in 11 of the 20
+samples at ss, so the gain difference read as a packet's worth. The held level was too close to VREF under
+mismatch of the comparator's offset, and the bench's own second pulse did not always decide a 1. The cause was
+not isolated further. The bench now holds V_int 0.1 V above VREF at every corner.
+
+Extracted latch outputs slow at ss
+----------------------------------
+In the first drawn pixel the latch's outputs ran long, and their extracted load slowed the latch at ss. The latch
+rows were reordered so that the outputs run short. The extraction now gives OUTP and OUTN about 20 fF each, against
+the block file's estimate of 1 fF.
+
+Packet 3% high on the extracted tail
+------------------------------------
+The extraction gave the DAC's cascode source (tail) 6.7 fF and V_int 60 fF, against the estimates of 1 fF and 0 fF.
+Each packet charges the tail from the sink's side, so the packet at 0.75 V rose from about 80 to 82.7 fC at tt in
+the DAC bench. The block files now carry the extracted loads as estimates.
+
+False settling tail in the power-up bench
+-----------------------------------------
+With the mirror grown to eight segments a device, the power-up bench at tt showed M2's current at 10 nA still
+0.35% high after 8 ms, while PD and every stack node had stopped moving. The tail changed with the time step
+(1.2% with a 2 us limit in a copy of the deck, 0.12% with 0.5 us, 0.04% with 0.2 us, 0.01% with 0.1 us), so it was
+the integration of the long stacks' charge and not the circuit. The bench now limits the step to 0.1 us.

@@ -33,8 +33,7 @@ Results
 -------
 
 Settling time of M2's current to 0.5%, from ``signoff sim benches/blocks/blocks.toml powerup --corner C`` on the
-schematic. The integrator cell was the committed one (the DAC and bias changes in the tree at the time do not enter
-this bench).
+schematic, with the mirror of eight 3 um by 18.75 um segments a device.
 
 .. list-table::
    :header-rows: 1
@@ -48,44 +47,48 @@ this bench).
      - Power-up, ff
      - Long dark, ff
    * - 4 nA
-     - 1.031 V
-     - 1.50 ms
-     - 4.05 ms
-     - 1.47 ms
-     - 4.14 ms
-     - 1.37 ms
-     - 3.95 ms
+     - 1.043 V
+     - 1.45 ms
+     - 4.56 ms
+     - 1.36 ms
+     - 4.66 ms
+     - 1.58 ms
+     - 4.38 ms
    * - 10 nA
-     - 1.102 V
-     - 0.66 ms
-     - 1.82 ms
-     - 0.71 ms
-     - 1.81 ms
-     - 0.69 ms
-     - 1.79 ms
+     - 1.115 V
+     - 0.72 ms
+     - 2.03 ms
+     - 0.65 ms
+     - 2.06 ms
+     - 0.79 ms
+     - 1.98 ms
    * - 30 nA
-     - 1.214 V
-     - 0.32 ms
-     - 0.71 ms
+     - 1.228 V
+     - 0.34 ms
+     - 0.81 ms
      - 0.28 ms
-     - 0.71 ms
-     - 0.33 ms
-     - 0.70 ms
+     - 0.81 ms
+     - 0.38 ms
+     - 0.81 ms
    * - 60 nA
-     - 1.311 V
-     - 0.21 ms
-     - 0.41 ms
-     - 0.18 ms
-     - 0.41 ms
+     - 1.326 V
      - 0.22 ms
-     - 0.42 ms
+     - 0.48 ms
+     - 0.03 ms
+     - 0.47 ms
+     - 0.25 ms
+     - 0.47 ms
 
-The long-dark case is the slower one at every current, because the photocurrent must first pull PD down from VDD
-by the whole of M1's Vsg (about 1 V at 4 nA, on about 14 pF with the gates) before M1 conducts. The power-up case
-reaches the neighbourhood of the final value quickly through M1 and then creeps up in weak inversion. That tail
-depends on the simulator's settings: the same deck run by plain ngspice, without the sign-off tool's
-``ngbehavior=hsa``, gave 1.23 ms at 4 nA and ss in place of 1.47 ms. The long-dark figures agree to the digit
-between the two.
+At 8 ms every case is within 0.020% of its final value. The long-dark case is the slower one at every current,
+because the photocurrent must first pull PD down from VDD by the whole of M1's Vsg (about 1 V at 4 nA, on about
+17 pF with the gates) before M1 conducts. The power-up case reaches the neighbourhood of the final value quickly
+through M1 and then creeps up in weak inversion. At 60 nA and ss the current approaches from below and is within
+0.5% once the supply ramp ends.
+
+Both transients limit the time step to 0.1 us. With a 2 us limit the long stacks' charge left a false tail in M2's
+current, up to 1% at 8 ms, while PD no longer moved. The power-up case also starts from the operating point at 0 V
+supply, with the photocurrent ramped with the supply, in place of a start with ``uic``, which left the same kind of
+tail at ss (``doc/failures.rst``).
 
 Note that a real dark spell of finite length leaves PD below VDD (about 0.3 V below its 4 nA level after about a
 second), so the long-dark figures are an upper bound.
@@ -93,9 +96,9 @@ second), so the long-dark figures are an upper bound.
 Settling delay of the column logic
 ----------------------------------
 
-``SETTLE_CYCLES`` in ``rtl/ladcol_decimator.sv`` is 4200 cycles of 1 us. It covers the slowest figure above, the
-long-dark step to 4 nA at ss (4.14 ms), and counts from the logic's reset. The decimator tests were run after the
-change (``make rtl`` and ``python3 -m pytest -q``, 28 passed). Their testbench sets its own shorter delay.
+``SETTLE_CYCLES`` in ``rtl/ladcol_decimator.sv`` is 4700 cycles of 1 us. It covers the slowest figure above, the
+long-dark step to 4 nA at ss (4.66 ms), and counts from the logic's reset. The decimator tests were run after the
+change (``make rtl`` and ``python3 -m pytest -q``, 36 passed). Their testbench sets its own shorter delay.
 
 Below 4 nA the settling time grows roughly as the inverse of the current, so a frame flagged as settled is
 correct only for photocurrents of 4 nA and above.
@@ -112,7 +115,7 @@ against V_int at 60 nA. Run it at ss and ff with:
    make mirror-corners
 
 The figures below come from ``signoff sim benches/blocks/blocks.toml integrator --corner C`` on the schematic,
-with the committed integrator cell.
+with the mirror of eight 3 um by 18.75 um segments a device.
 
 .. list-table::
    :header-rows: 1
@@ -124,66 +127,66 @@ with the committed integrator cell.
      - ff
    * - Gain at 4 nA
      -
-     - 1.00004
-     - 0.99949
-     - 1.00055
+     - 1.00000
+     - 0.99973
+     - 1.00030
    * - Gain at 10 nA
      -
-     - 0.99991
-     - 0.99950
-     - 1.00030
+     - 0.99994
+     - 0.99973
+     - 1.00020
    * - Gain at 30 nA
      -
-     - 0.99983
-     - 0.99955
-     - 1.00008
+     - 0.99989
+     - 0.99975
+     - 1.00000
    * - Gain at 60 nA
      -
-     - 0.99979
-     - 0.99956
+     - 0.99987
+     - 0.99975
      - 0.99998
    * - Gain change, 4 to 60 nA
      - 0.02% measured at tt in the budget
-     - 0.025%
-     - 0.007%
-     - 0.057%
+     - -0.013%
+     - 0.002%
+     - -0.032%
    * - Gain at 60 nA, V_int 0.60 V
      -
-     - 0.99988
-     - 0.99962
-     - 1.00009
+     - 0.99993
+     - 0.99978
+     - 1.00000
    * - Gain at 60 nA, V_int 1.05 V
      -
-     - 0.99951
-     - 0.99918
-     - 0.99975
+     - 0.99971
+     - 0.99952
+     - 0.99985
    * - Gain at 60 nA, V_int 1.22 V
      -
-     - 0.99925
-     - 0.99821
-     - 0.99958
+     - 0.99955
+     - 0.99881
+     - 0.99975
    * - Gain change, V_int 0.60 to 1.05 V
      -
-     - -0.038%
-     - -0.043%
-     - -0.034%
+     - -0.022%
+     - -0.026%
+     - -0.019%
    * - Output resistance over ID, lowest (at 4 nA)
      - at least 76 V
-     - 474 V
-     - 472 V
-     - 531 V
+     - 930 V
+     - 923 V
+     - 1044 V
    * - gm/ID of M1 at 30 nA
      - at most 8.5 /V
-     - 8.23 /V
-     - 8.66 /V
-     - 7.62 /V
+     - 8.14 /V
+     - 8.55 /V
+     - 7.57 /V
    * - Vsg of M1 at 60 nA
      -
-     - 1.311 V
-     - 1.353 V
-     - 1.249 V
+     - 1.326 V
+     - 1.368 V
+     - 1.266 V
 
-The output resistance has six times its budget at every corner. The gain change from 4 to 60 nA at ff, 0.057%,
-is larger than the 0.02% that the ratio budget carries for the mirror. gm/ID at ss, 8.66 /V, is above the 8.5 /V
-bound that the matching budget assumes. That bound is a block budget and gates nothing, and the match bench is what
-judges matching, but the mirror's share of the mismatch at ss is about 2% above its planned value.
+The output resistance has more than ten times its budget at every corner, and the gain moves by less than 0.05%
+over the band of currents and of V_int. gm/ID at ss, 8.55 /V, is just above the 8.5 /V bound that the plan's
+matching budget assumes. That bound is a block budget and gates nothing. The match bench, which judges matching,
+gives three sigma under 3% at every corner with this mirror (``doc/attempts.rst``).

@@ -4,8 +4,8 @@
 
 module ladcol_decimator #(
     // A 4 nA light step after a long dark spell brings M2 within 0.5 % of its
-    // final current only after 4.14 ms at ss, the slowest power-up case.
-    parameter int SETTLE_CYCLES = 4200
+    // final current only after 4.66 ms at ss, the slowest power-up case.
+    parameter int SETTLE_CYCLES = 4700
 ) (
     input  logic        sclk,
     input  logic        rst_n,

@@ -5,9 +5,12 @@
 * reset level, unused while the frame runs
 Vvrst vrst 0 0.675
 
-* power-up: supply ramps from 0 V with every node at 0 V
+* power-up: supply and light ramp from 0 with every node at 0 V
+* The photocurrent ramps with the supply so that the operating point at 0 V
+* starts every node at 0 V. A start with uic left the long stacks' charge
+* inconsistent and a false tail of about 1% in M2's current.
 Vsupply_up vdd_up 0 pwl(0 0 {tramp} {vdd})
-Ipd_up pd_up 0 {ipd}
+Ipd_up pd_up 0 pwl(0 0 {tramp} {ipd})
 Cpd_up pd_up 0 {cpd}
 Vhold_up vint_up 0 0.75
 Xup pd_up vint_up 0 vdd_up vrst vdd_up 0 ladcol_integrator
@@ -49,7 +52,9 @@ foreach current 4 10 30 60
   echo "pd_dark_below_vdd_mv_{$current}na = $&dark_gap_mv"
 
   * power-up from 0 V
-  tran 0.2u 8m 0 2u uic
+  * A step limit of 0.1 us is needed, because with 2 us the long stacks' charge
+  * leaves a false tail in M2's current.
+  tran 0.05u 8m 0 0.1u
   let error_up = abs(i(vhold_up) / $final - 1)
   meas tran t_up when error_up = 0.005 cross=LAST
   meas tran end_up find error_up at=8m
@@ -59,7 +64,7 @@ foreach current 4 10 30 60
   echo "end_error_powerup_pct_{$current}na = $&end_up_pct"
 
   * light step after a long dark spell
-  tran 0.2u 8m 0 2u
+  tran 0.05u 8m 0 0.1u
   let error_dark = abs(i(vhold_dark) / $final - 1)
   meas tran pd_start find v(pd_dark) at=0
   meas tran t_dark when error_dark = 0.005 cross=LAST

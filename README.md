@@ -38,7 +38,7 @@ on the same pixel, so a short frame carries no quantization error.
 
 | Block | File | Function |
 |---|---|---|
-| ladcol_integrator | `cells/ladcol_integrator.spice` | PMOS mirror of five 2 um x 20 um segments a device, 522 fF MIM integrator, reset to VRST, M2 steered to VSS in reset |
+| ladcol_integrator | `cells/ladcol_integrator.spice` | PMOS mirror of eight 3 um x 18.75 um segments a device (450 um2), 522 fF MIM integrator, reset to VRST, M2 steered to VSS in reset |
 | ladcol_comparator | `cells/ladcol_comparator.spice` | lvt input preamp on a 1 uA tail, track stage and cross-coupled latch clocked by STB |
 | ladcol_dac | `cells/ladcol_dac.spice` | hold stage transparent while EN is low, BIT forced low in reset, sink on VBD under a cascode switch driven between VSS and VCAS |
 | ladcol_clkbuf | `cells/ladcol_clkbuf.spice` | EN from CLK, STB delayed about 1 ns by poly and MIM |
