@@ -42,13 +42,14 @@ SUPPLY_STRIPS = [
 
 # met4 jumpers between channels: net, x
 JUMPERS = {
-    "xint.mirror": 14.2, "VINT": 15.8, "xdac.tail": 53.0,
+    "xint.mirror": 14.2, "xdac.tail": 53.0,
     "xcmp.pre_a": 83.4, "xcmp.pre_b": 84.2, "xdac.gateb": 85.0, "STB": 85.8,
     "EN": 86.6, "BIT": 87.4, "OUTP": 88.2, "OUTN": 89.0,
 }
 
-# vertical tabs from the decoupling MIMs down to the quiet channel
-TABS = {"VCAS": 62.0, "VBD": 78.5, "DGND": 79.4}
+# vertical tabs from the MIM plates down to the quiet channel; DGND is on metal 3 and
+# stays outside the others, since capm.11 keeps other metal 3 1.34 um from a MIM
+TABS = {"DGND": 58.6, "VBD": 59.4, "VCAS": 60.2, "VINT": 61.0}
 SUPPLIES = ("VDD", "VSS", "VDDS", "VSSS")
 
 layout = db.Layout()
@@ -367,14 +368,12 @@ def line_x(net):
     raise KeyError(net)
 
 
-# matched array: fingers along x under one gate, series or parallel by wiring
-def finger_array(name, x0, y0, kind, units, gate_net, tap_net, order_low, order_high):
+# matched row: fingers along x under one gate, series or parallel by wiring
+# Gate, dummy and tap pads go to the inner side; offset moves the source and drain pads off the finger centre.
+def finger_row(x0, diff_lo, kind, units, gate_net, tap_net, inner="low", offset=0.0):
     w, l = units[0]["w"], units[0]["l"]
     pitch = w + 1.0
     implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
-    low_tracks = len(order_low)
-    track_low0 = y0
-    diff_lo = track_low0 + 0.6 * (low_tracks - 1) + 1.6
     diff_hi = diff_lo + 0.6 + l
     x_end = x0 + pitch * len(units) - 1.0
     gate_lo, gate_hi = diff_lo + 0.3, diff_hi - 0.3
@@ -390,8 +389,8 @@ def finger_array(name, x0, y0, kind, units, gate_net, tap_net, order_low, order_
             rect("li", centres[0] - 0.165, y - 0.085, centres[-1] + 0.165, y + 0.085)
             rows.append(y)
             if index not in (0, last):
-                mcon_pad(x + w / 2, y)
-                pads.append((net, x + w / 2, y, "low" if y < diff_lo + 1 else "high"))
+                mcon_pad(x + w / 2 + offset, y)
+                pads.append((net, x + w / 2 + offset, y, "low" if y < diff_lo + 1 else "high"))
         if unit.get("lvt"):
             rect("lvtn", x - 0.18, gate_lo - 0.18, x + w + 0.18, gate_hi + 0.18)
         if index in (0, last):
@@ -404,8 +403,9 @@ def finger_array(name, x0, y0, kind, units, gate_net, tap_net, order_low, order_
             rect("li", outer - 0.165, rows[0] - 0.085, outer + 0.165, rows[1] + 0.085)
             for y in rows:
                 rect("li", min(outer - 0.085, x), y - 0.085, max(outer + 0.085, x + w), y + 0.085)
-            mcon_pad(x + w / 2, rows[0])
-            pads.append((unit["low"], x + w / 2, rows[0], "low"))
+            pad_y = rows[0] if inner == "low" else rows[1]
+            mcon_pad(x + w / 2 + offset, pad_y)
+            pads.append((unit[inner], x + w / 2 + offset, pad_y, inner))
         elif index < last - 1:
             # common gate contacts in the gap to the next finger
             gx = x + w + (pitch - w) / 2
@@ -416,7 +416,8 @@ def finger_array(name, x0, y0, kind, units, gate_net, tap_net, order_low, order_
             rect("npc", gx - 0.185, gate_lo + 0.1, gx + 0.185, gate_hi - 0.1)
             rect("li", gx - 0.165, gate_lo + 0.28, gx + 0.165, gate_lo + 0.62 + 0.5 * (count - 1))
             rect("m1", gx - 0.16, gate_lo + 0.29, gx + 0.16, gate_lo + 0.61 + 0.5 * (count - 1))
-            pads.append((gate_net, gx, gate_lo + 0.45, "low"))
+            pad_y = gate_lo + 0.45 if inner == "low" else gate_lo + 0.45 + 0.5 * (count - 1)
+            pads.append((gate_net, gx, pad_y, inner))
     rect(implant, x0 - 0.125, diff_lo - 0.125, x_end + 0.125, diff_hi + 0.125)
 
     # taps on both sides, li only, joined at the right end
@@ -432,61 +433,79 @@ def finger_array(name, x0, y0, kind, units, gate_net, tap_net, order_low, order_
     rect("li", x_end + 0.8, tap_low, x_end + 1.2, tap_high)
     for i in range(int((tap_high - tap_low - 0.6) / 0.34)):
         square("licon", x_end + 1.0, tap_low + 0.4 + 0.34 * i, 0.17)
-    mcon_pad(x_end + 1.0, tap_low + 1.2)
-    pads.append((tap_net, x_end + 1.0, tap_low + 1.2, "low"))
-    if kind == "p":
-        rect("nwell", x0 - 2.0, tap_low - 0.5, x_end + 1.6, tap_high + 0.5)
+    tap_y = tap_low + 1.2 if inner == "low" else tap_high - 1.2
+    mcon_pad(x_end + 1.0, tap_y)
+    pads.append((tap_net, x_end + 1.0, tap_y, inner))
+    return pads, x_end, tap_low, tap_high
 
-    # tracks below and above
-    high0 = tap_high + 0.9
-    for index, net in enumerate(order_low):
-        y = snap(track_low0 + 0.6 * index)
-        xs = [px for pnet, px, _, side in pads if pnet == net and side == "low"] + ARRAY_EXTRA.get((name, net), [])
+
+# horizontal met2 tracks beside a matched row, one net each
+def array_tracks(pads, y0, order, extra):
+    for index, net in enumerate(order):
+        y = snap(y0 + 0.6 * index)
+        xs = [px for pnet, px, _ in pads if pnet == net] + extra.get(net, [])
         if not xs:
             continue
         rect("m2", min(xs) - 0.25, y - 0.15, max(xs) + 0.25, y + 0.15)
         TRACKS.setdefault(net, []).append((y, min(xs), max(xs)))
-        for pnet, px, py, side in pads:
-            if pnet == net and side == "low":
-                rect("m1", px - 0.16, y - 0.16, px + 0.16, py + 0.16)
+        for pnet, px, py in pads:
+            if pnet == net:
+                rect("m1", px - 0.16, min(y, py) - 0.16, px + 0.16, max(y, py) + 0.16)
                 track_via1(px, y)
-    for index, net in enumerate(order_high):
-        y = snap(high0 + 0.6 * index)
-        xs = [px for pnet, px, _, side in pads if pnet == net and side == "high"] + ARRAY_EXTRA.get((name, net), [])
-        if not xs:
-            continue
-        rect("m2", min(xs) - 0.25, y - 0.15, max(xs) + 0.25, y + 0.15)
-        TRACKS.setdefault(net, []).append((y, min(xs), max(xs)))
-        for pnet, px, py, side in pads:
-            if pnet == net and side == "high":
-                rect("m1", px - 0.16, py - 0.16, px + 0.16, y + 0.16)
-                track_via1(px, y)
-    top_y = high0 + 0.6 * len(order_high)
+    return y0 + 0.6 * len(order)
+
+
+def side_pads(pads, side):
+    return [(net, px, py) for net, px, py, pad_side in pads if pad_side == side]
+
+
+def unit_nets(units, side):
+    return list(dict.fromkeys(unit[side] for unit in units[1:-1]))
+
+
+# one segment of a series stack, source and drain swapping sides at each step
+def stack_unit(dev, step, inner):
+    source, drain = dev["nets"][2], dev["nets"][0]
+    near, far = (source, drain) if step % 2 == 0 else (drain, source)
+    outer = "low" if inner == "high" else "high"
+    return {"w": dev["w"], "l": dev["l"], inner: near, outer: far}
+
+
+# one matched row with its tracks below and above
+def finger_array(name, x0, y0, kind, units, gate_net, tap_net, order_low, order_high, extra):
+    diff_lo = y0 + 0.6 * (len(order_low) - 1) + 1.6
+    pads, x_end, tap_low, tap_high = finger_row(x0, diff_lo, kind, units, gate_net, tap_net)
+    array_tracks(side_pads(pads, "low"), y0, order_low, extra)
+    top_y = array_tracks(side_pads(pads, "high"), tap_high + 0.9, order_high, extra)
     print(f"layout: array {name} from y {y0:.2f} to {top_y:.2f}")
     return top_y, x_end
 
 
-ARRAY_EXTRA = {}
-
-
-def mim(x0, y0, size, via_stack=True):
+def mim(x0, y0, size, stack="right"):
     rect("capm", x0, y0, x0 + size, y0 + size)
-    rect("m3", x0 - 0.2, y0 - 0.2, x0 + size + (2.8 if via_stack else 0.2), y0 + size + 0.2)
+    rect("m3", x0 - 0.2, y0 - 0.2, x0 + size + (2.8 if stack == "right" else 0.2), y0 + size + 0.2)
     rect("m4", x0 + 0.2, y0 + 0.2, x0 + size - 0.2, y0 + size - 0.2)
     count = int((size - 0.8) / 0.8) + 1
     for i in range(count):
         for j in range(count):
             square("via3", x0 + 0.5 + 0.8 * i, y0 + 0.5 + 0.8 * j, 0.2)
-    # bottom plate to the metal 5 strip
-    if not via_stack:
-        return x0 + size
-    rect("m4", x0 + size + 1.4, y0 - 0.2, x0 + size + 2.6, y0 + size + 0.2)
-    for j in range(int((size + 0.2) / 0.4)):
-        square("via3", x0 + size + 1.7, y0 + 0.1 + 0.4 * j, 0.2)
-        square("via3", x0 + size + 2.3, y0 + 0.1 + 0.4 * j, 0.2)
-    for j in range(max(1, int((size - 0.99) / 1.6) + 1)):
-        square("via4", x0 + size + 2.0, y0 + 0.6 + 1.6 * j, 0.8)
-    return x0 + size + 2.0
+
+    # join the bottom plate to the metal 5 strip, beside or below the plate
+    if stack == "right":
+        rect("m4", x0 + size + 1.4, y0 - 0.2, x0 + size + 2.6, y0 + size + 0.2)
+        for j in range(int((size + 0.2) / 0.4)):
+            square("via3", x0 + size + 1.7, y0 + 0.1 + 0.4 * j, 0.2)
+            square("via3", x0 + size + 2.3, y0 + 0.1 + 0.4 * j, 0.2)
+        for j in range(max(1, int((size - 0.99) / 1.6) + 1)):
+            square("via4", x0 + size + 2.0, y0 + 0.6 + 1.6 * j, 0.8)
+    elif stack == "below":
+        rect("m3", x0 - 0.2, y0 - 2.8, x0 + size + 0.2, y0)
+        rect("m4", x0 - 0.2, y0 - 2.6, x0 + size + 0.2, y0 - 1.4)
+        for i in range(int((size + 0.2) / 0.4)):
+            square("via3", x0 + 0.1 + 0.4 * i, y0 - 2.3, 0.2)
+            square("via3", x0 + 0.1 + 0.4 * i, y0 - 1.7, 0.2)
+        for i in range(max(1, int((size - 0.99) / 1.6) + 1)):
+            square("via4", x0 + 0.6 + 1.6 * i, y0 - 2.0, 0.8)
 
 
 def resistor(x0, y0, leg_length, legs):
@@ -535,12 +554,9 @@ def main():
         else:
             unit = d("Xdac", name)
             units.append({"w": unit["w"], "l": unit["l"], "low": unit["nets"][2], "high": unit["nets"][0]})
-    ARRAY_EXTRA[("sink", "VBD")] = [line_x("VBD")]
-    ARRAY_EXTRA[("sink", "DGND")] = [2.4]
-    ARRAY_EXTRA[("sink", "VSS")] = [36.0]
-    ARRAY_EXTRA[("sink", "xdac.tail")] = [JUMPERS["xdac.tail"]]
+    sink_extra = {"VBD": [line_x("VBD")], "DGND": [2.4], "VSS": [36.0], "xdac.tail": [JUMPERS["xdac.tail"]]}
     sink_top, sink_end = finger_array("sink", 40.0, 2.0, "n", units, "VBD", "VSS",
-                                      ["VBD", "DGND", "VSS"], ["xdac.tail", "DGND"])
+                                      ["VBD", "DGND", "VSS"], ["xdac.tail", "DGND"], sink_extra)
     for y, x_lo, x_hi in TRACKS["DGND"]:
         via2(2.4, y)
         via3(2.4, y)
@@ -561,14 +577,14 @@ def main():
     quiet_extra = {"VBN": [line_x("VBN")], "VREF": [line_x("VREF")], "VRST": [line_x("VRST")],
                    "RST": [line_x("RST")], "VCAS": [line_x("VCAS"), TABS["VCAS"]],
                    "VBD": [line_x("VBD"), TABS["VBD"]], "DGND": [2.4, TABS["DGND"]],
-                   "xdac.tail": [JUMPERS["xdac.tail"]], "VINT": [JUMPERS["VINT"]], "xint.mirror": [JUMPERS["xint.mirror"]],
+                   "xdac.tail": [JUMPERS["xdac.tail"]], "VINT": [TABS["VINT"]], "xint.mirror": [JUMPERS["xint.mirror"]],
                    "xcmp.pre_a": [JUMPERS["xcmp.pre_a"]], "xcmp.pre_b": [JUMPERS["xcmp.pre_b"]],
                    "xdac.gateb": [JUMPERS["xdac.gateb"]]}
     quiet_top = block("quiet", 21.0, sink_top + 1.5, quiet_nmos, quiet_pmos, quiet_order, quiet_extra)
     for net in ("VBN", "VREF", "VRST", "RST", "VCAS"):
         for y, _, _ in TRACKS[net]:
             via2(line_x(net), y)
-    quiet_track = {net: TRACKS[net][-1][0] for net in ("VCAS", "VBD", "DGND")}
+    quiet_track = {net: TRACKS[net][-1][0] for net in ("VINT", "VCAS", "VBD", "DGND")}
     via2(line_x("VBD"), quiet_track["VBD"])
     via2(2.4, quiet_track["DGND"])
     via3(2.4, quiet_track["DGND"])
@@ -579,63 +595,74 @@ def main():
     place_stacks("VSS", 59.5, 80.95, strap_vss, from_m1=False)
     via1(80.7, strap_vss)
 
-    # bias decoupling beside C_int, tabs down to the quiet channel
-    ccas, cbd = d("", "XCCAS"), d("", "XCBD")
-    ccas_y = quiet_top + 5.0
-    mim(60.5, ccas_y, ccas["w"])
-    cbd_y = ccas_y + ccas["w"] + 3.0
-    mim(60.5, cbd_y, cbd["w"], via_stack=False)
-    x = TABS["VCAS"]
-    via2(x, quiet_track["VCAS"])
-    via3(x, quiet_track["VCAS"])
-    rect("m4", x - 0.2, quiet_track["VCAS"] - 0.2, x + 0.2, ccas_y + 0.6)
-    x = TABS["VBD"]
-    via2(x, quiet_track["VBD"])
-    via3(x, quiet_track["VBD"])
-    rect("m4", x - 0.2, quiet_track["VBD"] - 0.2, x + 0.2, cbd_y + cbd["w"] / 2 + 0.3)
-    rect("m4", 60.9, cbd_y + cbd["w"] / 2 - 0.3, x + 0.2, cbd_y + cbd["w"] / 2 + 0.3)
-    x = TABS["DGND"]
-    via2(x, quiet_track["DGND"])
-    rect("m3", x - 0.2, quiet_track["DGND"] - 0.2, x + 0.2, cbd_y + 2.0)
-    rect("m3", 60.3, cbd_y + 0.5, x + 0.2, cbd_y + 2.0)
-
-    # integrating capacitor, VINT on the top plate
-    cint = d("Xint", "XCI")
-    cint_size = cint["w"]
-    cint_y = quiet_top + 5.0
-    mim(21.0, cint_y, cint_size)
-    tab_y = cint_y + cint_size / 2
-    rect("m4", JUMPERS["VINT"] - 0.2, tab_y - 0.6, 21.6, tab_y + 0.6)
-
-    # mirror array, A B A B with a dummy at each end
+    # split the mirror stacks over two rows, crossing at the right end
     names = list(SUBCIRCUITS["ladcol_integrator"]["devices"])
-    first = [n for n in names if n.startswith("XM1")]
-    second = [n for n in names if n.startswith("XM2")]
-    units = [{"w": d("Xint", first[0])["w"], "l": d("Xint", first[0])["l"], "low": "VDD", "high": "VDD"}]
-    flip = False
-    for a, b in zip(first, second):
-        for name in (a, b):
-            unit = d("Xint", name)
-            drain, source = unit["nets"][0], unit["nets"][2]
-            low, high = (drain, source) if not flip else (source, drain)
-            units.append({"w": unit["w"], "l": unit["l"], "low": low, "high": high})
-        flip = not flip
-    units.append(dict(units[0]))
-    low_nets, high_nets = [], []
-    for unit in units:
-        for net, bucket in ((unit["low"], low_nets), (unit["high"], high_nets)):
-            if net not in bucket:
-                bucket.append(net)
-    low_order = ["PD"] + [n for n in low_nets if n not in ("PD", "VDD")] + ["VDD"]
-    high_order = [n for n in high_nets if n != "VDD"] + ["VDD"]
-    ARRAY_EXTRA[("mirror", "PD")] = [0.3]
-    ARRAY_EXTRA[("mirror", "VDD")] = [45.0]
-    ARRAY_EXTRA[("mirror", "xint.mirror")] = [JUMPERS["xint.mirror"]]
-    mirror_y = cint_y + cint_size + 2.0
-    mirror_top, mirror_end = finger_array("mirror", 21.0, mirror_y, "p", units, "PD", "VDD", low_order, high_order)
+    first = [d("Xint", n) for n in names if n.startswith("XM1")]
+    second = [d("Xint", n) for n in names if n.startswith("XM2")]
+    half = len(first) // 2
+    if len(first) % 4 or len(second) != len(first):
+        raise SystemExit("mirror: two rows need equal stacks of a multiple of four segments")
+    dummy = {"w": first[0]["w"], "l": first[0]["l"], "low": "VDD", "high": "VDD"}
+    lower = [dict(dummy)]
+    for step in range(half):
+        lower += [stack_unit(first[step], step, "high"), stack_unit(second[step], step, "high")]
+    lower.append(dict(dummy))
+    upper = [dict(dummy)]
+    for step in reversed(range(half, 2 * half)):
+        upper += [stack_unit(second[step], step, "low"), stack_unit(first[step], step, "low")]
+    upper.append(dict(dummy))
+
+    # draw the mirror rows, A B A B below and B A B A above, inner sides facing a shared channel
+    # Offset the source and drain pads 0.7 um, left in the lower row and right in the upper:
+    # the stubs of both rows then never share an x where their tracks interleave.
+    mirror_x = 18.0
+    mirror_y = quiet_top + 2.0
+    lower_order = unit_nets(lower, "low")
+    diff_lo = mirror_y + 0.6 * (len(lower_order) - 1) + 1.6
+    lower_pads, mirror_end, well_lo, lower_tap = finger_row(mirror_x, diff_lo, "p", lower, "PD", "VDD", "high", -0.7)
+    array_tracks(side_pads(lower_pads, "low"), mirror_y, lower_order, {})
+    shared = unit_nets(lower, "high") + unit_nets(upper, "low")
+    middle_order = ["VDD", "PD"] + [n for n in dict.fromkeys(shared) if n not in ("VDD", "PD", "xint.mirror")]
+    middle_order.append("xint.mirror")
+    middle_y = lower_tap + 0.9
+    diff_lo = middle_y + 0.6 * (len(middle_order) - 1) + 1.6
+    upper_pads, _, _, well_hi = finger_row(mirror_x, diff_lo, "p", upper, "PD", "VDD", "low", 0.7)
+    middle_extra = {"PD": [0.3], "xint.mirror": [JUMPERS["xint.mirror"]]}
+    array_tracks(side_pads(lower_pads, "high") + side_pads(upper_pads, "low"), middle_y, middle_order, middle_extra)
+    mirror_top = array_tracks(side_pads(upper_pads, "high"), well_hi + 0.9, unit_nets(upper, "high"), {})
+    rect("nwell", mirror_x - 2.0, well_lo - 0.5, mirror_end + 1.6, well_hi + 0.5)
     for y, x_lo, x_hi in TRACKS["VDD"]:
         place_stacks("VDD", x_lo - 0.3, x_hi + 0.3, y, from_m1=False)
     label("m2label", "PD", 0.3, TRACKS["PD"][0][0])
+    print(f"layout: mirror rows from y {mirror_y:.2f} to {mirror_top:.2f}, "
+          f"x {mirror_x - 2.0:.2f} to {mirror_end + 1.6:.2f}")
+
+    # stack C_int and the bias decoupling beside the mirror
+    cint, ccas, cbd = d("Xint", "XCI"), d("", "XCCAS"), d("", "XCBD")
+    mim_x = 63.0
+    cint_y = quiet_top + 6.0
+    mim(mim_x, cint_y, cint["w"], stack="below")
+    # Leave 4.5 um to the next plate: its via stack below is metal 3 that capm.11 keeps 1.34 um off C_int.
+    ccas_y = cint_y + cint["w"] + 4.5
+    mim(mim_x, ccas_y, ccas["w"], stack="below")
+    cbd_y = ccas_y + ccas["w"] + 2.0
+    mim(mim_x, cbd_y, cbd["w"], stack=None)
+    print(f"layout: capacitors from y {cint_y:.2f} to {cbd_y + cbd['w']:.2f}")
+
+    # run the top plate tabs up from the quiet channel, the outer tab to the higher plate
+    for net, cap_y, size in (("VINT", cint_y, cint["w"]), ("VCAS", ccas_y, ccas["w"]), ("VBD", cbd_y, cbd["w"])):
+        x, track = TABS[net], quiet_track[net]
+        via2(x, track)
+        via3(x, track)
+        centre = cap_y + size / 2
+        rect("m4", x - 0.2, track - 0.2, x + 0.2, centre + 0.3)
+        rect("m4", x - 0.2, centre - 0.3, mim_x + 0.6, centre + 0.3)
+
+    # tie the bottom plate of the VBD decoupling to DGND on metal 3
+    x = TABS["DGND"]
+    via2(x, quiet_track["DGND"])
+    rect("m3", x - 0.2, quiet_track["DGND"] - 0.2, x + 0.2, cbd_y + 2.0)
+    rect("m3", x - 0.2, cbd_y + 0.5, mim_x, cbd_y + 2.0)
 
     # switching side
     S = 91.0
@@ -710,14 +737,11 @@ def main():
     # jumpers between channels
     for net, x in JUMPERS.items():
         ys = [y for y, lo, hi in TRACKS.get(net, []) if lo - 0.01 <= x <= hi + 0.01]
-        if net == "VINT":
-            ys.append(tab_y)
         if len(ys) < 2:
             raise SystemExit(f"jumper {net}: only {len(ys)} ends")
         for y in ys:
-            if net != "VINT" or y != tab_y:
-                via2(x, y)
-                via3(x, y)
+            via2(x, y)
+            via3(x, y)
         rect("m4", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
 
     # substrate ring round the switching part
