@@ -71,10 +71,10 @@ crossings: setup rtl
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 1 --out $(CROSSING_RUNS)/corners
 	signoff sim $(CROSSINGS) match --corner $(CROSSING_CORNERS) --samples 3 -j 1 --out $(CROSSING_RUNS)/match
 
-# full scale at ss, then 100 nA in row 0 for one frame, about an hour
+# full scale at ss on the drawn pixel, then 100 nA in row 0 for one frame, about 40 minutes
 crossings-column: setup rtl layout
 	signoff sim $(CONFIG) column --corner ss -j 1 --out $(CROSSING_RUNS)/column_ss
-	signoff sim $(CROSSINGS) column_overrange pd_headroom --corner ss -j 1 --out $(CROSSING_RUNS)/overrange_ss
+	signoff sim $(CROSSINGS) column_overrange pd_headroom light_step --corner ss -j 1 --out $(CROSSING_RUNS)/overrange_ss
 
 # the same 30 nA in rows 0 and 99, outside CI
 row-position: setup rtl
@@ -86,9 +86,15 @@ test: pytest signoff
 pytest: setup rtl
 	$(PYTHON) -m pytest -q
 
+# both configurations side by side, the pixel's report printed after the column's
 signoff: setup rtl layout
-	signoff run $(CONFIG)
-	signoff run $(PIXEL_CONFIG)
+	@mkdir -p $(BUILD)/logs
+	@signoff run $(PIXEL_CONFIG) -j 3 > $(BUILD)/logs/signoff_pixel.log 2>&1 & pixel=$$!; \
+	signoff run $(CONFIG) -j 5; column=$$?; \
+	wait $$pixel; pixel_status=$$?; \
+	cat $(BUILD)/logs/signoff_pixel.log; \
+	echo "signoff: $(CONFIG) exit $$column, $(PIXEL_CONFIG) exit $$pixel_status"; \
+	test $$column -eq 0 && test $$pixel_status -eq 0
 
 clean:
 	rm -rf $(BUILD)

@@ -118,11 +118,18 @@ XLtail ltail vbn_far vss_49 vss_49 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.
 XLinref lpre vref_far ltail vss_49 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=97
 XLload lpre lpre vdd_49 vdd_49 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=97
 * DAC sinks on VBD and DGND, cascode gate drivers on VCAS
-XLsink lsinkd vbd_far dgnd_49 vss_49 sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=291
-XLcasdrv lcgate vdds_49 vcas_far vcas_far sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=97
+* The loads and decoupling of VBD and VCAS are split between the foot and the
+* far end, because they lie along the whole line. Lumped at the far end they
+* made the far rows stiffer than the foot, against the real column.
+XLsink_near lsinkd vbd dgnd_49 vss_49 sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=144
+XLsink_far lsinkd vbd_far dgnd_49 vss_49 sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=147
+XLcasdrv_near lcgate vdds_49 vcas vcas sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=48
+XLcasdrv_far lcgate vdds_49 vcas_far vcas_far sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=49
 * per-pixel decoupling of VCAS, VBD and the quiet rails
-XLccas vcas_far vss_49 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=97
-XLcbd vbd_far dgnd_49 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=97
+XLccas_near vcas vss_49 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=48
+XLccas_far vcas_far vss_49 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=49
+XLcbd_near vbd dgnd_49 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=48
+XLcbd_far vbd_far dgnd_49 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=49
 XLcq vss_49 vdd_49 vss_49 vss_49 sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=194
 Rlsinkd lsinkd dgnd_49 1g
 Rlcgate lcgate vss_49 1g

@@ -36,6 +36,6 @@ XMR VINT RST VRST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=
 XCI VINT VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mf=1
 
 * estimated wire loads, V_int from the pixel's extraction
-Cw_mirror mirror VSS 1f
+Cw_mirror mirror VSS 12.5f
 Cw_vint VINT VSS 60f
 .ends

@@ -247,3 +247,36 @@ has 450 um2 a device at the same W/L, so its gm/ID and Vsg are unchanged and the
 more gate capacitance, so it settles more slowly (``doc/powerup.rst``). The packet part now sets the spread. The
 larger mirror's runs used a copy of the cell files with the new mirror, before the integrator cell took the same
 sizes. Every run drew the bench's 20 samples at the default seed.
+
+Row position
+------------
+
+``make row-position`` runs the column bench with 30 nA in rows 0 and 99 (row 98 at 4 nA) at tt and prints
+N*(row 99) against N*(row 0), which should agree within 0.3%. Each entry below is one run of the row-position deck
+or of a copy of it with one change, on the schematic at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 15
+
+   * - Variant
+     - N* of row 99 against row 0
+   * - Column bench as it stood, other rows' loads lumped at the far end
+     - +0.60%
+   * - Every rail at 1 mOhm a row
+     - +0.69%
+   * - Bias lines and COL at 1 Ohm
+     - +0.027%
+   * - VCAS line alone at 1 Ohm
+     - +0.61%
+   * - VBD line alone at 1 Ohm
+     - +0.034%
+   * - Loads and decoupling of VBD and VCAS split between the foot and the far end
+     - -0.072%
+
+The difference came from the VBD line. Row 0's packets were about 0.4% larger than row 99's, because each packet
+kicks VBD through the sink's gate capacitance, and in the bench row 0 saw only the bias block's 10.8 pF at the foot
+while rows 98 and 99 saw the other 97 rows' 39 pF of decoupling, all lumped at the far end. In the column those rows
+lie along the whole line, 12 Ohm apart, so the foot is the stiffer end. The harness now puts 48 rows' sinks and
+decoupling at the foot and 49 at the far end, which gives -0.072%. The first four variants ran with the mirror of
+five 2 x 20 um segments, the last with the mirror of eight 3 x 18.75 um segments.

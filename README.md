@@ -18,23 +18,31 @@ on the same pixel, so a short frame carries no quantization error.
             row clock CLK (10 ns a microsecond, shifted by row)
                  |
    +-------------v-----------------------------------------------+
-   | ladcol_pixel      ladcol_clkbuf --> EN, STB                  |
+   | ladcol_pixel      ladcol_clkbuf --> EN, STB      (VDDS/VSSS) |
    |                                                              |
    | PD --> ladcol_integrator --VINT--> ladcol_comparator         |
-   |        (M1/M2 mirror,     ^        (preamp, latch on STB)    |
-   |         C_int, reset)     |               | OUTP/OUTN        |
+   |        (M1/M2 mirror,     ^        (preamp on VDD/VSS,       |
+   |         C_int, reset)     |         latch on STB)            |
+   |        (VDD/VSS)          |               | OUTP/OUTN        |
    |                           |        ladcol_dac                |
    |                           +------- (hold stage, BIT, sink    |
    |                                     under cascode switch)    |
    |                                           | BIT              |
    |                                    ladcol_coldrv --> COL     |
+   |  decoupling: VCAS, VBD (MIM), VDD (MOS)      (VDDS/VSSS)     |
    +--------------------------------------------------------------+
-        x 100 rows on COL, PIX_RST, VREF, VRST, VBN, VBD, VCAS, VDD, VSS, DGND
+        x 100 rows on COL, PIX_RST, VREF, VRST, VBN, VBD, VCAS,
+                      VDD, VSS, VDDS, VSSS, DGND
 
    column foot:  ladcol_bias (IREF 1 uA --> VBN VBD VCAS VREF VRST)
                  ladcol_colrx (COL --> logic)   ladcol_rstdrv (logic --> PIX_RST)
                  ladcol_decimator (slot counter, counts per row, PIX_RST sequence)
 ```
+
+The mirror, C_int, the comparator's preamp and the reset switch sit on the quiet rails VDD and VSS. The clock
+buffer, the comparator's track stage and latch, the DAC's hold stage and the column driver draw their switching
+current from their own rails VDDS and VSSS, so that it does not reach V_int through the shared rail resistance.
+VSSS and DGND carry sources only, and every NMOS body and substrate tap is on VSS.
 
 | Block | File | Function |
 |---|---|---|
@@ -43,70 +51,80 @@ on the same pixel, so a short frame carries no quantization error.
 | ladcol_dac | `cells/ladcol_dac.spice` | hold stage transparent while EN is low, BIT forced low in reset, sink on VBD under a cascode switch driven between VSS and VCAS |
 | ladcol_clkbuf | `cells/ladcol_clkbuf.spice` | EN from CLK, STB delayed about 1 ns by poly and MIM |
 | ladcol_coldrv | `cells/ladcol_coldrv.spice` | tri-state driver of COL while EN and STB are high |
-| ladcol_pixel | `cells/ladcol_pixel.spice` | the blocks above and the reset complement |
-| ladcol_bias | `cells/ladcol_bias.spice` | VBN, VBD, VCAS, VREF and VRST from the 1 uA reference, 10.8 pF on each line |
+| ladcol_pixel | `cells/ladcol_pixel.spice` | the blocks above, the reset complement, 400 fF of MIM on VCAS and on VBD, 420 fF of MOS decoupling on VDD |
+| ladcol_bias | `cells/ladcol_bias.spice` | VBN, VBD, VCAS, VREF and VRST from the 1 uA reference, IREF straight into the VBD diode, 10.8 pF on each line |
 | ladcol_colrx | `cells/ladcol_colrx.spice` | column receiver into the logic |
 | ladcol_rstdrv | `cells/ladcol_rstdrv.spice` | PIX_RST driver for the column |
-| ladcol_decimator | `rtl/ladcol_decimator.sv` | slot counter aligned by `sync`, PIX_RST sequence with guard cycle, a count per row, read port |
+| ladcol_decimator | `rtl/ladcol_decimator.sv` | slot counter aligned by `sync`, PIX_RST sequence with guard cycle, a count per row, read port, `settled` after 4700 cycles |
+
+## Layout
+
+![Pixel layout](layout/ladcol_pixel.png)
+
+`layout/ladcol_pixel.py` draws the pixel converter with klayout.db and writes `build/gds/ladcol_pixel.gds`. The cell is
+160 um x 100 um, one row of the column, and carries its share of every vertical line so that 100 cells abut. The
+quiet part (left) holds the DAC sinks in one row with a dummy at each end, the mirror in two common-centroid rows
+under one n-well (A B A B below, B A B A above, with end dummies), and C_int with the two bias decoupling
+capacitors. A tie ring separates it from the switching part (right): comparator, clock buffer, hold stage and
+column driver. `layout/lvs_netlist.py` writes the LVS schematic without the estimated wire loads, which stay in
+the block files. `make layout` runs both, and `make layout-png` redraws the picture above.
+
+`signoff run signoff/ladcol_pixel.toml` checks the drawn pixel: KLayout's and Magic's DRC, LVS with netgen,
+extraction with Magic, the `pixel` bench on the extracted netlist at each corner, and a planted layout fault (one
+mirror finger on the wrong net), which LVS must catch.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire loads),
-simulated by `signoff sim signoff/ladcol.toml BENCH --corner CORNER` on the bench named. No layout exists yet, and
-the channel model, its agreement row, the logic bench and the OpenROAD flow are not built. Those rows stand in
-`signoff/pending`.
-
-| Row | Limit | Bench | tt | ss | ff |
-|---|---|---|---|---|---|
-| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | column | 5.886 | 5.963 | 5.972 |
-| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | column | 0.06869 | 0.06729 | 0.06716 |
-| count errors, three rows | 0 | column | 0 | 0 | 0 |
-| full scale | 76 to 84 nA, tt | column | 80.84 nA | 79.56 nA (not judged) | 82.19 nA (not judged) |
-| supply current per channel | 10 uA, tt | column | 4.46 uA | 4.11 uA (not judged) | 5.06 uA (not judged) |
-| zero-input drift | 0.1 nA, ff | drift | | | 0.0012 nA |
-| two-channel gain difference, worst of 20 samples | 3% | match | 1.97% | 2.24% | 1.87% |
-| gain shift from 1.62 V to 1.98 V at 27 C | 3% | supply | 1.94% | 1.76% | 1.95% |
-
-The ratio rows pass at every corner, with a thin margin at tt. The 60 nA row reads about 1% low and the far rows about 1 to 2% high
-against an ideal mirror, and part of that is the photodiode node still settling from the bench's first reset, with a
-time constant of about 140 us at 4 nA. The column run at tt took 9 minutes of wall time on this machine, one ngspice
-thread with the decimator in Icarus.
+@RESULTS@
 
 ## Running it
 
-You need ngspice 45 with its XSPICE code models and `ivlng`, Icarus Verilog 13, Python 3 with numpy and pytest,
-GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need ngspice 45 with its XSPICE code models and `ivlng`, Icarus Verilog 13, Magic, netgen, Python 3 with
+numpy, pytest and the `klayout` module, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`.
 
-The main job runs the column at the typical corner and prints each row's count, N* and the ratios:
+The main job draws the pixel, then runs the column at the typical corner with the extracted pixel and prints each
+row's count, N* and the ratios:
 
 ```
 make column
 ```
 
-The tests run the measurement code's unit tests and the decimator's directed testbench, then the whole sign-off
-over every corner and mismatch sample:
+The tests run the measurement code's unit tests and the decimator's directed testbench, then the whole sign-off of
+both configurations, `signoff/ladcol.toml` (the column) and `signoff/ladcol_pixel.toml` (the drawn pixel), side by
+side, over every corner and mismatch sample:
 
 ```
 make test
 ```
 
-Both commands install the Python packages they import and compile the decimator for the co-simulation first. CI
-runs `.ci/run`, which also installs `make` and then calls `make test`. A whole CI run took 12 minutes on 8 cores
-and ended in SIGNOFF OPEN, with every failing item on the pending list.
+Both commands install the Python packages they import, draw the pixel and compile the decimator for the
+co-simulation first. CI runs `.ci/run`, which also installs `make`, prints `signoff/pending` and then calls
+`make test`. It fails when either configuration ends in SIGNOFF FAIL. @CI_TIME@
 
-Block benches run outside CI, one bench at one corner, for example `make block BENCH=integrator CORNER=ss`.
-The benches are `bias`, `integrator`, `dac_packet`, `comparator`, `column_line` and `decimator_cosim`, and their
-rows in `benches/blocks/blocks.toml` are the block budgets, printed without gating anything.
+These make targets run outside CI:
+
+| Target | Runs |
+|---|---|
+| `make block BENCH=integrator CORNER=ss` | one block bench at one corner; the rows in `benches/blocks/blocks.toml` are the block budgets, printed without gating anything |
+| `make row-position` | 30 nA in rows 0 and 99 of the column at tt, N* of the two rows within 0.3% |
+| `make powerup` | photodiode settling from power-up and from a long dark spell, at tt, ss and ff (`doc/powerup.rst`) |
+| `make mirror-corners` | the mirror bench at ss and ff |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and RC ranges (`doc/crossings.rst`) |
+| `make crossings-column` | the column's full scale at ss and a 100 nA overrange in one row (`doc/crossings.rst`) |
 
 ## Benches
 
 | Bench | Deck | What it measures |
 |---|---|---|
-| column | `benches/column.sp` | 100-row column with converting pixels in rows 0 (60 nA), 98 (4 nA) and 99 (10 nA), the other 97 rows as lumped loads, rail resistance per row, bias, receiver, reset driver and the decimator co-simulated in Icarus through `d_cosim`; 2 reset cycles, a guard cycle and 128 counted cycles |
+| column | `benches/column.sp` | 100-row column with converting pixels in rows 0 (60 nA), 98 (4 nA) and 99 (10 nA), the other 97 rows as loads split between the foot and the far end, rail resistance per row for VDD, VSS, VDDS, VSSS and DGND, bias lines, receiver, reset driver and the decimator co-simulated in Icarus through `d_cosim`; 2 reset cycles, a guard cycle and 128 counted cycles |
+| pixel | `benches/pixel.sp` | the column bench with the three converting pixels drawn and extracted, in `signoff/ladcol_pixel.toml` |
 | drift | `benches/drift.sp` | integrator with its DAC and switches at zero input, drift as an equivalent input current |
-| match | `benches/match.sp` | conversion gain of two channels at 30 nA on a shared bias, under mismatch |
+| match | `benches/match.sp` | conversion gain of two channels at 30 nA on a shared bias with the other rows' loads, under mismatch, V_int held 0.1 V above VREF |
 | supply | `benches/supply.sp` | conversion gain at 30 nA at 1.62 V and 1.98 V in one run |
+| row_position | `benches/row_position.sp` | the column bench with 30 nA in rows 0 and 99 |
+| powerup | `benches/blocks/powerup.sp` | M2's settling time to 0.5% after power-up and after a long dark spell |
 
 `python3 -m ladcol.column` reads the column bench's waveforms and prints N, dV_int, dV_pkt and N* for each row, the
 count check and the supply current. The count check compares, in every counted slot, the DAC packet, the column line
@@ -116,5 +134,7 @@ at the slot clock's edge and the decimator's sampled bit, and compares the decim
 
 - `doc/design_review.rst`: the findings on the plan and what covers each one.
 - `doc/failures.rst`: design failures met, with cause and fix.
-- `doc/attempts.rst`: each run made on the column rows, with its change and figures.
+- `doc/attempts.rst`: each run made on the column rows, matching and row position, with its change and figures.
+- `doc/powerup.rst`: photodiode settling, `SETTLE_CYCLES`, and the mirror at the process corners.
+- `doc/crossings.rst`: the block benches and the column at the crossings of the operating ranges.
 - `signoff/pending`: every row not met yet and every part not built yet, with its reason.
