@@ -69,9 +69,10 @@ let packet_a_fc = qpkt_a*1e15
 let packet_b_fc = qpkt_b*1e15
 let conv_a = op1.gain_a/qpkt_a
 let conv_b = op1.gain_b/qpkt_b
-let gain_diff_pct = 100*abs(conv_a/conv_b - 1)
+let gain_diff_signed_pct = 100*(conv_a/conv_b - 1)
+let gain_diff_pct = abs(gain_diff_signed_pct)
 let mirror_a = op1.gain_a
 let mirror_b = op1.gain_b
-print mirror_a mirror_b packet_a_fc packet_b_fc gain_diff_pct
+print mirror_a mirror_b packet_a_fc packet_b_fc gain_diff_signed_pct gain_diff_pct
 .endc
 .end

@@ -92,7 +92,8 @@ rails to 1 mOhm a row in the column bench and leaves the rest as drawn.
 
 Most of the error rode on VDD and the rest on VSS, the rails that the pixels' own clock buffer, latch, hold stage and
 column driver shared with the mirror and C_int. DGND, which carries only the sinks' current, hardly mattered. The
-repairs then ran as follows, each a run of ``signoff sim signoff/ladcol.toml column`` on the schematic.
+repairs then ran as follows, each a run of ``signoff sim signoff/ladcol.toml column --schematic`` at the corner
+named.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +134,28 @@ repairs then ran as follows, each a run of ``signoff sim signoff/ladcol.toml col
      - 5.9550
      - 0.067247
      - 82.35 nA
+     - target met
+   * - 8
+     - Mirror of eight 3 x 18.75 um segments a device, wire loads from the extraction (V_int 60 fF, cascode
+       source 7 fF, M2's drain 12.5 fF), the other rows' VBD and VCAS loads split between foot and far end.
+     - tt
+     - 6.0038
+     - 0.066656
+     - 80.22 nA
+     - target met
+   * - 8
+     - as above
+     - ss
+     - 6.0061
+     - 0.066634
+     - 79.34 nA
+     - target met
+   * - 8
+     - as above
+     - ff
+     - 6.0014
+     - 0.066727
+     - 81.68 nA
      - target met
 
 Supply sensitivity

@@ -132,8 +132,11 @@ from the reading of the revised plan, and N1 to N3 were found while the repairs 
      - With the bias lines at 1.2 kOhm, VCAS sagged about 6 mV at each far packet and row 0's dV_pkt was 0.85%
        larger than the far rows'.
      - serious
-     - VCAS and VBD have 400 fF of MIM in every pixel.
-     - ``column`` bench: ``vcas_excursion_mv``, ``vbd_excursion_mv`` and each row's ``qpkt_fc``.
+     - VCAS and VBD have 400 fF of MIM in every pixel. The column bench had lumped the other rows' 39 pF of it
+       at the far end, which left row 0's packets 0.4% larger than the far rows'. It now splits those loads
+       between the foot and the far end, and rows 0 and 99 at 30 nA agree within 0.10% at tt.
+     - ``column`` bench: ``vcas_excursion_mv``, ``vbd_excursion_mv`` and each row's ``qpkt_fc``; ``make
+       row-position``, recorded in ``doc/attempts.rst``.
    * - R14
      - The packet moved from 80.1 to 81.7 fC between 1.62 and 1.98 V, a 1.9% gain shift, through the bias
        block's PMOS copies.
