@@ -66,10 +66,13 @@ mirror-corners: setup
 	signoff sim benches/blocks/blocks.toml integrator --corner ss,ff -j 1 --out $(RUNS)/mirror
 
 CROSSING_RUNS := $(BUILD)/sim/crossings
+CROSSING_REFERENCE := integrator dac_packet column_line
 
+# crossing corners and mismatch samples, then the signed-off corners for reference
 crossings: setup rtl
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 1 --out $(CROSSING_RUNS)/corners
 	signoff sim $(CROSSINGS) match --corner $(CROSSING_CORNERS) --samples 3 -j 1 --out $(CROSSING_RUNS)/match
+	signoff sim benches/blocks/blocks.toml $(CROSSING_REFERENCE) --corner tt,ss,ff -j 1 --out $(CROSSING_RUNS)/reference
 
 # full scale at ss on the drawn pixel, then 100 nA in row 0 for one frame, about 40 minutes
 crossings-column: setup rtl layout

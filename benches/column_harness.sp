@@ -104,7 +104,7 @@ X99 pd_99 clk_99 pix_rst_far col_far vref_far vrst_far vbn_far vbd_far vcas_far 
 * lumped loads of the other 97 rows at row 49
 * off column drivers: junctions on COL
 XLcolp col_mid vdds_49 vdds_49 vdds_49 sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58 m=194
-XLcoln col_mid vsss_49 vss_49 vss_49 sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.203 as=0.406 pd=1.69 ps=3.38 m=194
+XLcoln col_mid vsss_49 vss_49 vss_49 sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.203 as=0.406 pd=1.69 ps=3.38 m=194
 * integrators at the top of the band, dumped into VRST at reset
 XLrst vrst_mid_int pix_rst_mid vrst_far vss_49 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=97
 XLcint vrst_mid_int vss_49 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=97

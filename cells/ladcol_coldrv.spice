@@ -26,10 +26,11 @@ XP7 down_mid enable_b VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 * output pair
 * Two fingers around one shared drain each, to halve the junction left on COL.
 * Widths set about 400 Ohm at tt, so a far row settles the line well before 6 ns at ss.
+* The pull-down pair is low-Vt, because at ss, 1.62 V and 70 C a standard pair left COL valid only at 6.3 ns.
 XP8 COL up_g VDDS VDDS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
 XP9 COL up_g VDDS VDDS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
-XN8 COL down_g VSSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.203 as=0.406 pd=1.69 ps=3.38
-XN9 COL down_g VSSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.203 as=0.406 pd=1.69 ps=3.38
+XN8 COL down_g VSSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.203 as=0.406 pd=1.69 ps=3.38
+XN9 COL down_g VSSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.203 as=0.406 pd=1.69 ps=3.38
 
 * estimated wire loads
 Cw_enable_b enable_b VSS 0.5f

@@ -36,15 +36,16 @@ and the part stands in ``signoff/pending``.
      - serious
      - M2 is steered to VSS in reset (``ladcol_integrator``). VRST comes from its own follower at 32 uA
        (``ladcol_bias``).
-     - ``column`` bench: ``vrst_excursion_mv`` and ``vint_start_<row>``. The overrange run at 100 nA on every
-       row is a crossing run, not built yet.
+     - ``column`` bench: ``vrst_excursion_mv`` and ``vint_start_<row>``. The overrange run at ss, with 100 nA
+       in row 0 for one frame, leaves rows 98 and 99 within 0.02% (``doc/crossings.rst``).
    * - R4
      - After power-up the photodiode node settles with a time constant of about 150 us at 4 nA, so the first
        frames read high.
      - serious
-     - The decimator holds ``settled`` low for frames that start less than 1024 cycles after reset
-       (``SETTLE_CYCLES``).
-     - Power-up bench and logic bench, not built yet.
+     - The decimator holds ``settled`` low for frames that start less than ``SETTLE_CYCLES`` (4700) cycles
+       after reset.
+     - Power-up bench (``make powerup``, ``doc/powerup.rst``). The logic bench is not built yet and stands in
+       ``signoff/pending``.
    * - R5
      - Mirror devices longer than 20.2 um have no model bin.
      - serious
@@ -54,8 +55,8 @@ and the part stands in ``signoff/pending``.
      - With VREF at 0.8 V and a 0.2 V packet the band top reaches 1.2 V, above M2's limit at ss.
      - serious
      - C_int is one 16 um by 16 um MIM, 522 fF at tt, VREF 0.75 V and VRST 0.675 V.
-     - ``column`` bench prints each row's integrator range. The full-scale run at ss is a crossing run, not
-       built yet.
+     - ``column`` bench prints each row's integrator range. ``make crossings-column`` runs full scale at ss
+       (80.05 nA on the drawn pixel, ``doc/crossings.rst``).
    * - R7
      - From 4 to 60 nA the mirror's Vsd difference moves about 0.4 V, a 1.1% gain error.
      - serious
@@ -72,7 +73,7 @@ and the part stands in ``signoff/pending``.
      - The leakage fault is to be planted in the DAC's cascode switch. A minimum-length cascode (W 1 um,
        L 0.15 um) leaked only 5.5 pA at ff in the drift bench, so that slip cannot fail the drift row either,
        and the fault must be chosen again.
-     - ``drift`` bench. The planted fault is not built yet and stands in ``signoff/pending``.
+     - ``drift`` bench. The planted fault (R16) is not caught and stands in ``signoff/pending``.
    * - R10
      - The CI time budget left out the planted faults and the bias-line loads.
      - minor
@@ -100,7 +101,7 @@ and the part stands in ``signoff/pending``.
      - serious
      - The settled delay and the datasheet's settling time must come from the dark-to-light case, and the
        logic must be reset after a change of light.
-     - Power-up bench, not built yet. Listed in ``signoff/pending``.
+     - Power-up bench, long-dark case (``doc/powerup.rst``), which sets ``SETTLE_CYCLES``.
 
 Review of the first column
 --------------------------

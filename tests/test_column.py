@@ -21,12 +21,7 @@ FRAME = 37
 def run(path, rows=ROW_TEXT, frame=FRAME, capsys=None):
     code = column.main([str(path), "--rows", rows, "--frame", str(frame)])
     captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return code, figures, captured.err
+    return code, column_waves.read_figures(captured.out), captured.err
 
 
 @pytest.fixture(scope="module")

@@ -251,3 +251,13 @@ def make(path, bench):
     names, data, truth = simulate(bench)
     write(path, names, data)
     return truth
+
+
+def read_figures(text):
+    """Figures printed as "name = value" lines."""
+    figures = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures
