@@ -8,8 +8,14 @@ Xbias iref vbn vbd vcas vref vrst vdd 0 dgnd ladcol_bias
 
 * load PD with the photodiode capacitance only
 * PD starts at VDD, where it settles with no current, to help the operating point
+* The mirror stacks' inner nodes start at VDD too. With PD alone set, the
+* operating point of the sixteen segments left PD 0.5 V low at ff.
 Cpd pd 0 10.7p
 .ic v(pd) = {vdd}
++ v(xint.m1a) = {vdd} v(xint.m1b) = {vdd} v(xint.m1c) = {vdd} v(xint.m1d) = {vdd}
++ v(xint.m1e) = {vdd} v(xint.m1f) = {vdd} v(xint.m1g) = {vdd}
++ v(xint.m2a) = {vdd} v(xint.m2b) = {vdd} v(xint.m2c) = {vdd} v(xint.m2d) = {vdd}
++ v(xint.m2e) = {vdd} v(xint.m2f) = {vdd} v(xint.m2g) = {vdd}
 
 * reset for 3 us, then run a frame
 Vrst rst_src 0 pwl(0 {vdd} 3u {vdd} 3.0002u 0)

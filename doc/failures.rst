@@ -151,3 +151,9 @@ With the mirror grown to eight segments a device, the power-up bench at tt showe
 0.35% high after 8 ms, while PD and every stack node had stopped moving. The tail changed with the time step
 (1.2% with a 2 us limit in a copy of the deck, 0.12% with 0.5 us, 0.04% with 0.2 us, 0.01% with 0.1 us), so it was
 the integration of the long stacks' charge and not the circuit. The bench now limits the step to 0.1 us.
+
+Drift bench lost its start at ff
+--------------------------------
+With the mirror grown to eight segments a device, the drift bench's operating point at ff left PD 0.5 V below VDD,
+and the bench gave no figure, as it is written to do. Only PD had an initial condition, and the stacks' inner nodes
+settled elsewhere. Every inner node of both stacks now starts at VDD as well, and the bench reads 0.0010 nA at ff.
