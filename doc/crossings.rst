@@ -89,7 +89,9 @@ deck (``run.sp``), the cells it simulated (``cells.spice``) and the log, and ``s
 Every figure below comes from these runs, with the integrator's mirror of eight 3 um by 18.75 um segments (450 um2
 a device). The drawn pixel is the one that ``layout/ladcol_pixel.py`` draws with that mirror. signoff prints "on
 the schematic" for the ss column run because the bias block, the receiver and the reset driver are schematics,
-while the pixel in it is the extracted one.
+while the pixel in it is the extracted one. In these runs the column driver's pull-down pair was still the standard
+nfet_01v8. It is now low-Vt, and the column line bench was run again with it (see the COL miss below). The other
+runs were not repeated with the new driver, which moves only COL's edges.
 
 Block and channel benches
 -------------------------

@@ -156,7 +156,7 @@ from the reading of the revised plan, and N1 to N3 were found while the repairs 
      - A minimum-length cascode switch leaked 5.5 pA at ff and cannot fail the drift row as a planted fault.
      - serious
      - The planted slip becomes the cascode switch drawn as nfet_01v8_lvt. It is not caught either: the drift
-       bench reads 0.0125 nA at ff with it (0.0012 nA without), and 0.043 nA with the lvt switch at
+       bench reads 0.0107 nA at ff with it (0.0010 nA without, ``make test``), and 0.043 nA with the lvt switch at
        L = 0.15 um, against the 0.1 nA limit. The fault stays open in ``signoff/pending``.
      - ``[[fault]] cascode_leak`` on the drift row, not caught.
    * - R17

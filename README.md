@@ -75,7 +75,44 @@ mirror finger on the wrong net), which LVS must catch.
 
 ## Results
 
-@RESULTS@
+The column figures below come from two kinds of run. "Schematic" is `signoff sim signoff/ladcol.toml column
+--schematic --corner C`, every block from its hand-written SPICE netlist with junction areas and estimated wire
+loads. "Extracted" is `make test` (`signoff run` of both configurations), in which the three converting pixels are
+the drawn pixel extracted by Magic, and the bias block, receiver, reset driver and the other rows' loads are
+schematics. The sign-off report labels those column rows "on the schematic", because the blocks at the column foot
+have no layout. The channel model, its agreement row, the logic bench and the OpenROAD flow are not built yet, and
+their rows stand in `signoff/pending`.
+
+| Row | Limit | Run | tt | ss | ff |
+|---|---|---|---|---|---|
+| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | schematic | 6.0031 | 6.0054 | 6.0012 |
+| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | extracted | 5.9877 | 5.9908 | 5.9954 |
+| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | schematic | 0.066657 | 0.066641 | 0.066727 |
+| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | extracted | 0.066651 | 0.066847 | 0.066683 |
+| count errors, three rows | 0 | both | 0 | 0 | 0 |
+| full scale | 76 to 84 nA, tt | schematic | 80.22 nA | 79.35 nA (not judged) | 81.68 nA (not judged) |
+| full scale | 76 to 84 nA, tt | extracted | 80.83 nA | 80.03 nA (not judged) | 82.24 nA (not judged) |
+| supply current per channel | 10 uA, tt | schematic | 4.38 uA | 4.17 uA (not judged) | 5.19 uA (not judged) |
+| supply current per channel | 10 uA, tt | extracted | 5.25 uA | 4.75 uA (not judged) | 6.27 uA (not judged) |
+| zero-input drift | 0.1 nA, ff | `make test`, drift bench | | | 0.0010 nA |
+| gain shift from 1.62 V to 1.98 V at 30 nA, 27 C | 3% | `make test`, supply bench | 0.173% | 0.005% | 0.215% |
+| two-channel gain difference, worst of 20 samples | 3%, tt | match bench, tt in `make test`, ss and ff in `doc/attempts.rst` | 1.87% | 2.08% | 1.72% |
+| two-channel gain difference, spread of 20 samples | | as above | 0.84% | 0.90% (rms) | 0.79% (rms) |
+
+Both ratios sit within half of their tolerance at every corner, on the schematic and with the drawn pixel: 5.94 to
+6.06 and 0.06533 to 0.06800. The largest supply shift is 0.22%, against the 1.5% that the design aims at. The match
+row runs at tt in the sign-off. Its ss and ff figures come from runs of the same match bench at those corners with
+the same mirror, before the extracted wire loads went into the block files (`doc/attempts.rst`), and they are rms
+values of the signed differences. Three standard deviations are 2.52% at tt, 2.70% at ss and 2.36% at ff.
+
+With the same 30 nA in rows 0 and 99, `make row-position` gives N* of row 99 0.10% below row 0's at tt on the
+schematic. The drawn pixel is 160 um x 100 um (16,000 um2), with zero DRC errors in KLayout and Magic and an LVS
+match of 116 devices and 14 ports. The planted layout fault fails LVS. The planted drift fault, the DAC's cascode
+switch drawn as nfet_01v8_lvt, is not caught: it raises the drift at ff to 0.0107 nA, about a tenth of the limit.
+It stands in `signoff/pending`.
+
+A column run at one corner takes about 10 minutes of wall time on this machine on the schematic and about 14 minutes
+with the extracted pixel, one ngspice thread with the decimator in Icarus.
 
 ## Running it
 
@@ -101,7 +138,8 @@ make test
 
 Both commands install the Python packages they import, draw the pixel and compile the decimator for the
 co-simulation first. CI runs `.ci/run`, which also installs `make`, prints `signoff/pending` and then calls
-`make test`. It fails when either configuration ends in SIGNOFF FAIL. @CI_TIME@
+`make test`. It fails when either configuration ends in SIGNOFF FAIL. A whole CI run on a clean clone with an empty HOME took 15 minutes on 8 cores and ended in SIGNOFF OPEN for the
+column, with every failing item on the pending list, and SIGNOFF PASS for the drawn pixel.
 
 These make targets run outside CI:
 
