@@ -164,7 +164,8 @@ Supply sensitivity
 ``benches/supply.sp`` measures one channel's conversion gain at 30 nA at 1.62 V and 1.98 V. The first column moved
 1.94% at tt, because the packet followed the bias block's PMOS copies. With the VBD diode fed by IREF directly and
 the copies 8 um long, the shift fell to 0.052% at tt, 0.100% at ss and 0.130% at ff, with V_int held at 0.825 V.
-With V_int held at 0.9 V, as the bench now does, the largest shift of the three corners is 0.139%, at ff. A
+With V_int held at 0.9 V, as the bench now does, the largest shift of the three corners was 0.139%, at ff, and
+with the mirror of 450 um2 a device it is 0.215% at ff in ``make test`` (0.173% at tt, 0.005% at ss). A
 low-voltage cascode on the copies brought VCAS's own move over supply from 12 mV to 5 or 6 mV, but left only 0.05 V
 of margin at ss, 1.62 V, 0 C, so it was not kept. At 0.019 fC a millivolt of VCAS, the 12 mV stand for about 0.3%
 of packet at most, and the bench shows less.
