@@ -120,7 +120,8 @@ XLload lpre lpre vdd_49 vdd_49 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.
 * DAC sinks on VBD and DGND, cascode gate drivers on VCAS
 * The loads and decoupling of VBD and VCAS are split between the foot and the
 * far end, because they lie along the whole line. Lumped at the far end they
-* made the far rows stiffer than the foot, against the real column.
+* made the far rows stiffer than the foot, against the real column. Both halves
+* return to the row-49 rails, whose 24 Ohm is small against the 1.2 kOhm line.
 XLsink_near lsinkd vbd dgnd_49 vss_49 sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=144
 XLsink_far lsinkd vbd_far dgnd_49 vss_49 sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=147
 XLcasdrv_near lcgate vdds_49 vcas vcas sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=48

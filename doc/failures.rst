@@ -150,7 +150,10 @@ False settling tail in the power-up bench
 With the mirror grown to eight segments a device, the power-up bench at tt showed M2's current at 10 nA still
 0.35% high after 8 ms, while PD and every stack node had stopped moving. The tail changed with the time step
 (1.2% with a 2 us limit in a copy of the deck, 0.12% with 0.5 us, 0.04% with 0.2 us, 0.01% with 0.1 us), so it was
-the integration of the long stacks' charge and not the circuit. The bench now limits the step to 0.1 us.
+the integration of the long stacks' charge and not the circuit. At ss the tail stayed at 1.1% even with 0.1 us,
+because the run started with ``uic`` and the stacks' charge never matched their node voltages. The power-up case
+now starts from the operating point at 0 V supply, with the photocurrent ramped with the supply, and the bench limits
+the step to 0.1 us. Without ``uic`` a 2 us limit still leaves 0.05% at 8 ms, and 0.1 us leaves under 0.001%.
 
 Drift bench lost its start at ff
 --------------------------------
