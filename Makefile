@@ -18,7 +18,7 @@ setup: $(BUILD)/setup.stamp
 
 $(BUILD)/setup.stamp: pyproject.toml
 	@mkdir -p $(BUILD)
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest klayout
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest klayout matplotlib
 	@touch $@
 
 # compile the decimator for ngspice's d_cosim
@@ -78,6 +78,28 @@ crossings: setup rtl
 crossings-column: setup rtl layout
 	signoff sim $(CONFIG) column --corner ss -j 1 --out $(CROSSING_RUNS)/column_ss
 	signoff sim $(CROSSINGS) column_overrange pd_headroom light_step --corner ss -j 1 --out $(CROSSING_RUNS)/overrange_ss
+
+# ngspice .noise on the integrator and the comparator, outside CI, one run at a time
+NOISE := benches/noise/noise.toml
+NOISE_RUNS := $(BUILD)/sim/noise
+NOISE_CORNER ?= tt
+
+.PHONY: noise curves flow
+
+noise: setup
+	signoff sim $(NOISE) integrator_noise --corner $(NOISE_CORNER) -j 1 --out $(NOISE_RUNS)/$(NOISE_CORNER)
+	signoff sim $(NOISE) comparator_noise --corner $(NOISE_CORNER) -j 1 --out $(NOISE_RUNS)/$(NOISE_CORNER)_comparator
+	$(PYTHON) -m ladcol.noise $(NOISE_RUNS)/$(NOISE_CORNER)/spec/integrator_noise/$(NOISE_CORNER) \
+		$(NOISE_RUNS)/$(NOISE_CORNER)_comparator/spec/comparator_noise/$(NOISE_CORNER)/comparator_noise.dat
+
+# datasheet curves from the recorded tables in doc/curves
+curves: setup
+	@mkdir -p $(BUILD)/sim/curves
+	$(PYTHON) doc/curves/plot.py
+
+# decimator through the stock OpenROAD flow alone, as the sign-off runs it
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt -j 1 --out $(BUILD)/sim/flow
 
 # the same 30 nA in rows 0 and 99, outside CI
 row-position: setup rtl

@@ -1,0 +1,122 @@
+// Decimator reset test
+
+`timescale 1ns/1ps
+
+module ladcol_reset_tb;
+
+    localparam int ROWS = 100;
+    localparam int OUTPUT_BITS = 17;
+    localparam real SLOT_NS = 10.0;
+    localparam real RESET_ASSERT_NS = 2.0;
+    localparam real RESET_RELEASE_NS = 3251.7;
+    localparam real WATCHDOG_NS = 400.0e3;
+
+    logic            sclk = 1'b0;
+    logic            rst_n = 1'b1;
+    logic [1:0]      frame_sel = 2'd0;
+    logic [6:0]      rd_row = 7'd0;
+    logic [ROWS-1:0] row_clk = '0;
+    wire             sync, col;
+    wire             pix_rst, frame_done, settled, reset_fault;
+    wire  [12:0]     rd_count;
+
+    // Take sync from row 0 and a 1 in every pulse of row 7
+    assign sync = row_clk[0];
+    assign col = row_clk[7];
+
+    ladcol_decimator dut (
+        .sclk        (sclk),
+        .rst_n       (rst_n),
+        .sync        (sync),
+        .col         (col),
+        .frame_sel   (frame_sel),
+        .pix_rst     (pix_rst),
+        .rd_row      (rd_row),
+        .rd_count    (rd_count),
+        .frame_done  (frame_done),
+        .settled     (settled),
+        .reset_fault (reset_fault)
+    );
+
+    // Drive the row pulses and sclk
+    initial
+        forever
+            for (int slot = 0; slot < ROWS; slot++) begin
+                logic [ROWS-1:0] pulse;
+
+                pulse = '0;
+                pulse[slot] = 1'b1;
+                row_clk = pulse;
+                #(SLOT_NS);
+            end
+
+    initial begin
+        #7.5;
+        forever begin
+            sclk = 1'b1;
+            #5 sclk = 1'b0;
+            #5;
+        end
+    end
+
+    // Assert reset with every input driven, release it mid-cycle
+    initial begin
+        #(RESET_ASSERT_NS) rst_n = 1'b0;
+        #(RESET_RELEASE_NS - RESET_ASSERT_NS) rst_n = 1'b1;
+    end
+
+    // Step the read row every cycle so every word of the store is read
+    always @(negedge sclk)
+        rd_row <= rd_row + 7'd1;
+
+    // Sample every output bit at each falling sclk edge after reset
+    logic [OUTPUT_BITS-1:0] outputs;
+    logic [OUTPUT_BITS-1:0] unknown = '0;
+    int samples = 0;
+    int frames_done = 0;
+
+    assign outputs = {pix_rst, frame_done, settled, reset_fault, rd_count};
+
+    always @(negedge sclk)
+        if ($realtime > RESET_ASSERT_NS) begin
+            samples++;
+            for (int index = 0; index < OUTPUT_BITS; index++)
+                if (outputs[index] === 1'bx || outputs[index] === 1'bz) begin
+                    if (!unknown[index])
+                        $display("reset_tb: output bit %0d unknown at %0.1f ns", index, $realtime);
+                    unknown[index] = 1'b1;
+                end
+
+            if (frame_done === 1'b1) begin
+                frames_done++;
+                $display("reset_tb: frame_done at %0.1f ns", $realtime);
+            end
+        end
+
+    // Stop a full sweep of the read rows after the first frame_done
+    initial begin
+        wait (frames_done == 1);
+        repeat (2 * 128) @(negedge sclk);
+        report();
+    end
+
+    initial begin
+        #(WATCHDOG_NS);
+        $display("reset_tb: time-out before the first frame_done");
+        report();
+    end
+
+    task automatic report();
+        int count = 0;
+
+        for (int index = 0; index < OUTPUT_BITS; index++)
+            count += unknown[index];
+        $display("reset_tb: %0d samples of %0d output bits, %0d frames done", samples, OUTPUT_BITS, frames_done);
+        if (frames_done == 0)
+            $display("reset_tb: no frame finished");
+        else
+            $display("unknown_outputs = %0d", count);
+        $finish;
+    endtask
+
+endmodule

@@ -1,0 +1,264 @@
+LADCOL photocurrent converter column
+====================================
+
+LADCOL converts the photocurrents of a column of 100 photodiodes into counts on SKY130 1.8 V devices. Every pixel is
+a first-order one-bit sigma-delta loop. A PMOS mirror copies the photocurrent onto a 530 fF integrating capacitor,
+and once per 1 us cycle a clocked sink removes an 80 fC packet when the previous decision found the integrator above
+VREF. The column logic counts the ones of every row, so a count over N cycles is N times the photocurrent over full
+scale (80 nA). You obtain absorbance as the ratio of a sample channel's count to a reference channel's count.
+
+The design has no feedback amplifier and no self-biased block, so no stability or start-up figure applies to it.
+
+.. image:: ../layout/ladcol_pixel.png
+   :alt: drawn pixel, 160 um by 100 um
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply (VDD, VDDS)
+     - 1.62 to 1.98 V
+   * - Temperature
+     - 0 to 70 C
+   * - Cycle
+     - 1 MHz, one 10 ns slot per row
+   * - Rows
+     - 100
+   * - Packet
+     - 80 fC
+   * - Full scale
+     - 80 nA
+   * - Bench reference current (IREF)
+     - 1 uA
+
+Ports
+-----
+
+.. list-table:: ``ladcol_pixel`` (``cells/ladcol_pixel.spice``)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - PD
+     - input
+     - photodiode cathode, photocurrent drawn out of the pixel
+   * - CLK
+     - input
+     - row clock, high for the row's 10 ns slot
+   * - RST
+     - input
+     - integrator reset, driven from PIX_RST and shared by the column
+   * - COL
+     - output
+     - tri-state column line, driven in the row's slot
+   * - VREF, VRST, VBN, VBD, VCAS
+     - input
+     - bias lines from ``ladcol_bias``
+   * - VDD, VSS
+     - supply
+     - quiet rails of the mirror, C_int, the preamp and the reset switch
+   * - VDDS, VSSS, DGND
+     - supply
+     - switching rails of the clock buffer, latch, hold stage and driver
+
+.. list-table:: ``ladcol_bias`` (``cells/ladcol_bias.spice``)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - IREF
+     - input
+     - 1 uA reference current
+   * - VBN, VBD, VCAS, VREF, VRST
+     - output
+     - bias lines to every pixel, 10.8 pF each
+   * - VDD, VSS, DGND
+     - supply
+     - quiet rails and the sources' ground
+
+.. list-table:: ``ladcol_decimator`` (``rtl/ladcol_decimator.sv``)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - sclk, rst_n
+     - input
+     - logic clock and active-low reset
+   * - sync
+     - input
+     - aligns the slot counter
+   * - col
+     - input
+     - column line from ``ladcol_colrx``
+   * - frame_sel[1:0]
+     - input
+     - frame length code
+   * - pix_rst
+     - output
+     - PIX_RST to ``ladcol_rstdrv``
+   * - rd_row[6:0], rd_count[12:0]
+     - input, output
+     - read port, one count per row
+   * - frame_done, settled, reset_fault
+     - output
+     - frame status
+
+The decimator (``rtl/ladcol_decimator.sv``) aligns its slot counter to ``sync``, drives the PIX_RST sequence with
+its guard cycle, keeps a count per row behind a read port, and asserts ``settled``.
+
+Timing and frame use
+--------------------
+
+A frame starts with PIX_RST asserted, which resets every integrator to VRST and steers the mirror copy to VSS. One
+guard cycle follows the release of PIX_RST and is not counted. The counted cycles come next, 512 for the figures
+below. The decimator holds ``settled`` low until 4700 cycles after its reset, because the photodiode node settles
+slowly at low light (``doc/powerup.rst``). A frame flagged as settled is correct for photocurrents of 4 nA and above.
+
+After a change of light, the next frame is affected by the photodiode's settling. You should discard the first
+frame after a step down in light (``doc/crossings.rst``).
+
+Results
+-------
+
+Schematic figures come from ``signoff sim signoff/ladcol.toml column --schematic --corner C``. Extracted figures
+come from ``make test``, in which the converting pixels are the drawn pixel extracted by Magic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Run
+     - tt
+     - ss
+     - ff
+   * - N*(60 nA)/N*(10 nA)
+     - 5.88 to 6.12
+     - schematic
+     - 6.0031
+     - 6.0054
+     - 6.0012
+   * - N*(60 nA)/N*(10 nA)
+     - 5.88 to 6.12
+     - extracted
+     - 5.9877
+     - 5.9908
+     - 5.9954
+   * - N*(4 nA)/N*(60 nA)
+     - 0.0640 to 0.0693
+     - schematic
+     - 0.066657
+     - 0.066641
+     - 0.066727
+   * - N*(4 nA)/N*(60 nA)
+     - 0.0640 to 0.0693
+     - extracted
+     - 0.066651
+     - 0.066847
+     - 0.066683
+   * - Full scale
+     - 76 to 84 nA at tt
+     - extracted
+     - 80.83 nA
+     - 80.03 nA
+     - 82.24 nA
+   * - Supply current per channel
+     - 10 uA at tt
+     - extracted
+     - 5.25 uA
+     - 4.75 uA
+     - 6.27 uA
+   * - Zero-input drift
+     - 0.1 nA at ff
+     - schematic, drift bench
+     -
+     -
+     - 0.0010 nA
+   * - Gain shift, 1.62 to 1.98 V at 30 nA
+     - 3%
+     - schematic, supply bench
+     - 0.173%
+     - 0.005%
+     - 0.215%
+   * - Two-channel gain difference, worst of 20
+     - 3% at tt
+     - schematic, match bench
+     - 1.87%
+     - 2.08%
+     - 1.72%
+
+.. Model rows: the channel model bench (model) and its agreement bench (agreement) are not built yet.
+   Add their figures here, with the run that made them, once the model bench has run.
+
+.. image:: curves/ratio_error.png
+   :alt: ratio error against current at each corner
+
+Noise
+-----
+
+ngspice's devices make no noise in a transient run, so the noise of this clocked circuit is an estimate from
+``.noise`` analyses of the integrator and the comparator's preamp, not a measurement of the loop. ``make noise``
+runs ``benches/noise/noise.toml`` and prints the figures below (``build/sim/noise/tt``, schematic, tt).
+
+The integrator bench loads PD with the photodiode's 10.7 pF, holds V_int at 0.75 V, and reads the noise of M2's
+drain current at 4, 10 and 60 nA from 0.1 Hz to 10 MHz. The photodiode's shot noise (2qI) is added analytically,
+with the mirror's low-frequency gain. The current noise, including its 1/f part, is integrated with the frame's
+sinc² weighting (a 512 us boxcar) over that band. Reset noise (kT/C on 530 fF) and the comparator's input-referred
+noise enter the count only through the first and last decisions of the frame, like quantization error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Count standard deviation, 512 cycles, 4 nA
+     - 0.0116 counts (mean 25.6)
+   * - Count standard deviation, 512 cycles, 10 nA
+     - 0.0163 counts (mean 64)
+   * - Count standard deviation, 512 cycles, 60 nA
+     - 0.0348 counts (mean 384)
+   * - Standard deviation of N(4 nA)/N(60 nA), 512 cycles
+     - 3.08e-5 (462 ppm of the ratio)
+   * - Shot-noise floor of that ratio
+     - 1.93e-5 (289 ppm of the ratio)
+   * - Reset noise, kT/C on 530 fF
+     - 0.00059 counts
+   * - Comparator input noise, 1 Hz to 1 GHz
+     - 764 uV rms, 0.0072 counts
+
+The comparator figure divides the preamp's integrated output noise by its low-frequency gain. Note that
+ngspice's own input-referred total over the same band is 1686 uV, because it refers the noise beyond the preamp's
+bandwidth through a falling gain. At ss and ff the mirror noise is within 2% of tt, with the tt comparator figure the ratio deviation is 461 ppm at ss and 464 ppm at ff (``build/sim/noise/ss`` and ``build/sim/noise/ff``).
+Every noise figure is far below one count, so the quantization error of the raw count, and not noise, limits a
+single 512-cycle frame.
+
+.. image:: curves/noise_density_tt.png
+   :alt: M2 current noise density at 4, 10 and 60 nA, tt
+
+Changes from the 5 V design
+---------------------------
+
+The converter follows the design in *Smart-Optical Detector Array in CMOS for Absorbance Measurement of
+Physiological Fluids* (Section IV.A and IV.B, the current-mirror integrator, the comparator, the one-bit DAC and the
+addressing by shifted clocks). The move to 1.8 V devices required four changes.
+
+The comparator's input common mode moves below 1.8 V. The preamp's input pair is low-threshold NMOS in weak
+inversion, with VREF at 0.75 V, which keeps the tail above 0.2 V at 1.62 V.
+
+The mirror is lengthened so that its output-conductance error over the integrator's swing stays below 1%. Each
+device is eight 3 um by 18.75 um segments. The lowest r_out/I_D across the crossing corners is 889 V (at least 76 V
+needed), so a 0.3 V swing changes the copy by about 0.03%. At ss and 100 nA, the mirror gain moves from 0.99946 to
+0.99745 as V_int goes from 1.05 V to 1.22 V (``doc/crossings.rst``).
+
+The switches are sized against hot leakage. The zero-input drift at ff (1.98 V, 70 C) is 0.0010 nA, a hundredth
+of the 0.1 nA limit.
+
+Headroom is held at ss, cold and 1.62 V. With V_int at 1.05 V, PD stays 0.252 V above VSS at 60 nA, 0.204 V at
+80 nA and 0.162 V at 100 nA (schematic, ss, ``build/sim/crossings/overrange_ss``).
