@@ -44,8 +44,8 @@ and the part stands in ``signoff/pending``.
      - serious
      - The decimator holds ``settled`` low for frames that start less than ``SETTLE_CYCLES`` (4700) cycles
        after reset.
-     - Power-up bench (``make powerup``, ``doc/powerup.rst``). The logic bench is not built yet and stands in
-       ``signoff/pending``.
+     - Power-up bench (``make powerup``, ``doc/powerup.rst``). The ``logic`` bench checks ``settled`` on both
+       sides of the settling delay.
    * - R5
      - Mirror devices longer than 20.2 um have no model bin.
      - serious
@@ -77,7 +77,8 @@ and the part stands in ``signoff/pending``.
    * - R10
      - The CI time budget left out the planted faults and the bias-line loads.
      - minor
-     - The column run is timed and the time is recorded in the README.
+     - The model and the agreement are separate short benches, so the model's planted fault reruns only the
+       model bench. The column run and the whole CI run are timed and the times are recorded in the README.
      - CI log.
    * - R11
      - A sink referenced to the foot sees the rail drop along 100 rows, so the far row's packet is high.
