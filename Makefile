@@ -97,9 +97,9 @@ curves: setup
 	@mkdir -p $(BUILD)/sim/curves
 	$(PYTHON) doc/curves/plot.py
 
-# decimator through the stock OpenROAD flow alone, as the sign-off runs it
+# decimator through the stock OpenROAD flow, outside the sign-off
 flow: setup
-	signoff sim $(CONFIG) flow --corner tt -j 1 --out $(BUILD)/sim/flow
+	$(PYTHON) flow/run.py
 
 # the same 30 nA in rows 0 and 99, outside CI
 row-position: setup rtl

@@ -304,3 +304,73 @@ while rows 98 and 99 saw the other 97 rows' 39 pF of decoupling, all lumped at t
 lie along the whole line, 12 Ohm apart, so the foot is the stiffer end. The harness now puts 48 rows' sinks and
 decoupling at the foot and 49 at the far end, which gives -0.072%. The first four variants ran with the mirror of
 five 2 x 20 um segments, the last with the mirror of eight 3 x 18.75 um segments.
+
+Model against transistors
+-------------------------
+
+The agreement row compares the channel model's N*(30 nA) over 128 cycles with one drawn pixel's, extracted, at the
+same corner (``signoff sim signoff/ladcol.toml agreement --corner C``). The limit is 1.5%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ss
+     - ff
+   * - 1
+     - Model parameters from the block decks in ``benches/model`` with the blocks' estimated wire loads
+     - 2.55%
+     - 2.80%
+     - 2.58%
+
+In attempt 1 the extracted pixel gives N* 47.345 at tt and the model 46.136. The model's packet is 83.2 fC, where the
+pixel converts as if its packet were 81.1 fC. Reruns of the packet deck at tt on the same netlist, one wire load
+removed at a time, placed the whole difference on the DAC's tail node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Packet deck at tt
+     - dV_pkt
+     - C_int
+     - Q_pkt
+   * - As in attempt 1
+     - 139.5 mV
+     - 597 fF
+     - 83.3 fC
+   * - Without the 7 fF estimate on the tail node
+     - 135.4 mV
+     - 597 fF
+     - 80.8 fC
+   * - Without the 60 fF estimate on V_int
+     - 155.1 mV
+     - 537 fF
+     - 83.2 fC
+
+The packet is independent of C_int, as it should be, and carries 0.36 fC for each fF on the tail node. The pixel is
+as sensitive. Two runs of the agreement's transistor deck at tt on the extracted pixel, outside the sign-off, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted pixel at tt
+     - N*(30 nA)
+     - Packet it converts as
+   * - As extracted, 6.7 fF of wiring on the tail node
+     - 47.345
+     - 81.1 fC
+   * - Tail node's extracted capacitors removed
+     - 49.148
+     - 78.1 fC
+   * - 20 fF added on the tail node
+     - 43.116
+     - 89.1 fC
+
+So the tail's wiring moves the packet in the pixel too, by about 0.45 fC a fF, and the estimate of 7 fF in the block
+file stands. Without any tail wiring the deck reads 80.8 fC and the pixel converts as 78.1 fC, so about 2.7 fC (3%)
+separates the two circuits before the wiring. The deck differs from the pixel in the drive of the DAC (EN from a
+source through 500 Ohm, the hold stage's inputs from sources through 2 kOhm) and in the bias lines (the bias block's
+10.8 pF straight on VBD and VCAS, against the lines' resistance and the pixel's own 400 fF). Which of these sets the
+2.7 fC is not found yet, and the row stays open with the figures of attempt 1.

@@ -121,6 +121,12 @@ guard cycle follows the release of PIX_RST and is not counted. The counted cycle
 below. The decimator holds ``settled`` low until 4700 cycles after its reset, because the photodiode node settles
 slowly at low light (``doc/powerup.rst``). A frame flagged as settled is correct for photocurrents of 4 nA and above.
 
+.. image:: curves/settling.png
+   :alt: settling of M2's current to 0.5% against photocurrent, after power-up and after a long dark spell
+
+The curves come from ``make powerup`` on the schematic (``doc/powerup.rst``). The slowest case, 4.66 ms after a long
+dark spell at ss, sets ``SETTLE_CYCLES`` to 4700.
+
 After a change of light, the next frame is affected by the photodiode's settling. You should discard the first
 frame after a step down in light (``doc/crossings.rst``).
 
@@ -194,11 +200,65 @@ come from ``make test``, in which the converting pixels are the drawn pixel extr
      - 2.08%
      - 1.72%
 
-.. Model rows: the channel model bench (model) and its agreement bench (agreement) are not built yet.
-   Add their figures here, with the run that made them, once the model bench has run.
+The channel model (``model/ladcol_channel.sv``) takes its parameters from block decks at the same corner and runs
+512-cycle frames from 4 to 60 nA and 4096-cycle records for the INL. Its figures below come from ``make test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Run
+     - tt
+     - ss
+     - ff
+   * - Ratio error, 10 to 60 nA against 60 nA, 512 cycles
+     - 4%
+     - model
+     - 0.81%
+     - 0.27%
+     - 0.83%
+   * - Ratio error, 4 nA against 60 nA, 512 cycles
+     - 10%
+     - model
+     - 1.63%
+     - 0.54%
+     - 0.83%
+   * - Endpoint INL, 4 to 60 nA, 4096 cycles
+     - 0.5% of full scale (stretch)
+     - model
+     - 0.016%
+     - 0.016%
+     - 0.015%
+   * - N*(30 nA), model against the drawn pixel
+     - 1.5%
+     - model and extracted
+     - 2.55% (missed)
+     - 2.80% (missed)
+     - 2.58% (missed)
+
+The model misses the agreement limit at every corner. Its packet, read from the packet deck, is about 2.6% larger
+than the packet that the drawn pixel converts with, so the model's counts read that much low. The cause is not found
+yet (``doc/attempts.rst``). Ratios are unaffected, because the packet scales every row alike.
+
+.. image:: curves/inl.png
+   :alt: endpoint INL of the model's 4096-cycle records from 4 to 60 nA at each corner
+
+The INL curve reruns the model's 16 records from 4 to 60 nA with each corner's parameters from ``make test``
+(``python3 doc/curves/plot.py --record-inl build/signoff/ladcol/spec`` after ``make test``). Every point lies within one count of the 4096-cycle record, so the INL that the model shows is
+the record's own quantization.
 
 .. image:: curves/ratio_error.png
    :alt: ratio error against current at each corner
+
+The transistor ratios above, from the column bench, lie within 0.3% of the ideal at every corner.
+
+.. image:: curves/transfer.png
+   :alt: ones per cycle against photocurrent for the model and the drawn pixels, and the model's ratio error
+
+The left plot gives the ones per cycle against photocurrent: the model's plain 512-cycle counts and the drawn pixels'
+N* over 128 cycles, both from ``make test``. The right plot gives the model's ratio error against 60 nA. One count
+of a 512-cycle frame is 0.26% of the reading at 60 nA and 3.9% at 4 nA, so the plain counts move in such steps.
 
 Noise
 -----

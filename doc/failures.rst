@@ -160,3 +160,18 @@ Drift bench lost its start at ff
 With the mirror grown to eight segments a device, the drift bench's operating point at ff left PD 0.5 V below VDD,
 and the bench gave no figure, as it is written to do. Only PD had an initial condition, and the stacks' inner nodes
 settled elsewhere. Every inner node of both stacks now starts at VDD as well, and the bench reads 0.0010 nA at ff.
+
+Model's packet larger than the drawn pixel's
+--------------------------------------------
+The first agreement runs put the model's N*(30 nA) 2.6 to 2.8% below the extracted pixel's at every corner. The
+packet deck of the model's parameters reads 83.2 fC at tt, while the pixel converts as if its packet were 81.1 fC.
+Runs with the tail's wiring removed in both circuits showed that the tail carries about 0.4 fC a fF in each, and
+that 2.7 fC separate the deck from the pixel without it. Driving the deck's EN from the pixel's clock buffer moved
+the packet by 0.1 fC, and feeding VBD and VCAS through 1.2 kOhm with the pixel's 400 fF decoupling moved it 1.4 fC
+higher. The cause is still open (``doc/attempts.rst``).
+
+No slack per corner in the flow's final report
+----------------------------------------------
+The stock flow's final report gives the worst setup and hold slack over both Liberty corners together, so the flow
+script could not read each corner's slack. ``flow/corner_slack.tcl`` now runs after the final report, through the
+flow's own hook, and reports the worst endpoint of every corner and check into ``6_corner_slack.rpt``.

@@ -80,8 +80,8 @@ The column figures below come from two kinds of run. "Schematic" is `signoff sim
 loads. "Extracted" is `make test` (`signoff run` of both configurations), in which the three converting pixels are
 the drawn pixel extracted by Magic, and the bias block, receiver, reset driver and the other rows' loads are
 schematics. The sign-off report labels those column rows "on the schematic", because the blocks at the column foot
-have no layout. The channel model, its agreement row, the logic bench and the OpenROAD flow are not built yet, and
-their rows stand in `signoff/pending`.
+have no layout. "Model" figures come from the real-number channel model in Icarus, whose parameters are taken at the
+same corner from the block decks in `benches/model`, on the blocks' schematics with their estimated wire loads.
 
 | Row | Limit | Run | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -98,6 +98,20 @@ their rows stand in `signoff/pending`.
 | gain shift from 1.62 V to 1.98 V at 30 nA, 27 C | 3% | `make test`, supply bench | 0.173% | 0.005% | 0.215% |
 | two-channel gain difference, worst of 20 samples | 3%, tt | match bench, tt in `make test`, ss and ff in `doc/attempts.rst` | 1.87% | 2.08% | 1.72% |
 | two-channel gain difference, spread of 20 samples | | as above | 0.84% | 0.90% (rms) | 0.79% (rms) |
+| 512-cycle ratio error, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0.81% | 0.27% | 0.83% |
+| 512-cycle ratio error, 4 nA against 60 nA | 10% | model, `make test` | 1.63% | 0.54% | 0.83% |
+| endpoint INL, 4 to 60 nA, 4096 cycles (stretch) | 0.5% of full scale | model, `make test` | 0.016% | 0.016% | 0.015% |
+| N*(30 nA), model against the drawn pixel | 1.5% | model and extracted, `make test` | 2.55% (missed) | 2.80% (missed) | 2.58% (missed) |
+
+| Logic and flow | Limit | Run | Figure |
+|---|---|---|---|
+| logic bench, failed checks | 0 | Icarus, `make test` | 0 |
+| outputs unknown after reset | 0 | Icarus, `make test` | 0 |
+| routing violations | 0 | OpenROAD flow, `make test` | FLOW_V |
+| clock period | 10 ns | as above | FLOW_P |
+| derate, early and late | 5% | as above | FLOW_D |
+| setup and hold slack, slow corner (ss, 100 C, 1.60 V) | 0 ns | as above | FLOW_SS |
+| setup and hold slack, fast corner (ff, -40 C, 1.95 V) | 0 ns | as above | FLOW_FF |
 
 Both ratios sit within half of their tolerance at every corner, on the schematic and with the drawn pixel: 5.94 to
 6.06 and 0.06533 to 0.06800. The largest supply shift is 0.22%, against the 1.5% that the design aims at. The match
@@ -109,16 +123,21 @@ With the same 30 nA in rows 0 and 99, `make row-position` gives N* of row 99 0.1
 schematic. The drawn pixel is 160 um x 100 um (16,000 um2), with zero DRC errors in KLayout and Magic and an LVS
 match of 116 devices and 14 ports. The planted layout fault fails LVS. The planted drift fault, the DAC's cascode
 switch drawn as nfet_01v8_lvt, is not caught: it raises the drift at ff to 0.0107 nA, about a tenth of the limit.
-It stands in `signoff/pending`.
+It stands in `signoff/pending`. The model's planted fault, the mirror's output device drawn as one segment, fails
+the model's ratio rows, and the decimator's, its slot counter one slot late, fails the logic bench.
+
+The model misses the agreement row at every corner by 1 to 1.3 points: its packet, taken from the packet deck, is
+about 2.6% larger than the one that the drawn pixel converts with. `doc/attempts.rst` records the runs that narrowed
+the cause, which is not found yet, and the row stands in `signoff/pending` with its figures.
 
 A column run at one corner takes about 10 minutes of wall time on this machine on the schematic and about 14 minutes
 with the extracted pixel, one ngspice thread with the decimator in Icarus.
 
 ## Running it
 
-You need ngspice 45 with its XSPICE code models and `ivlng`, Icarus Verilog 13, Magic, netgen, Python 3 with
-numpy, pytest and the `klayout` module, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+You need ngspice 45 with its XSPICE code models and `ivlng`, Icarus Verilog 13, Magic, netgen, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME` (Yosys with `read_slang`), Python 3 with numpy, pytest, matplotlib and the
+`klayout` module, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
 
 The main job draws the pixel, then runs the column at the typical corner with the extracted pixel and prints each
@@ -151,6 +170,9 @@ These make targets run outside CI:
 | `make mirror-corners` | the mirror bench at ss and ff |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and RC ranges (`doc/crossings.rst`) |
 | `make crossings-column` | the column's full scale at ss and a 100 nA overrange in one row (`doc/crossings.rst`) |
+| `make noise` | `.noise` on the integrator and the comparator's preamp, and the noise estimate of the 512-cycle counts (`doc/datasheet.rst`) |
+| `make curves` | the datasheet's plots from the tables recorded in `doc/curves` |
+| `make flow` | the decimator through the stock OpenROAD flow alone, as the sign-off runs it |
 
 ## Benches
 
@@ -163,6 +185,10 @@ These make targets run outside CI:
 | supply | `benches/supply.sp` | conversion gain at 30 nA at 1.62 V and 1.98 V in one run |
 | row_position | `benches/row_position.sp` | the column bench with 30 nA in rows 0 and 99 |
 | powerup | `benches/blocks/powerup.sp` | M2's settling time to 0.5% after power-up and after a long dark spell |
+| model | `benches/model/*.sp`, `benches/model/channel_tb.sv`, `python3 -m ladcol.model` | mirror gain, Early voltage and V_0 over 4 to 60 nA, C_int and the packet, the comparator's offset, VREF and VRST from block decks at the corner, then the channel model `model/ladcol_channel.sv` in Icarus: 512-cycle ratio errors and 4096-cycle endpoint INL |
+| agreement | `benches/model/agreement_pixel.sp`, `python3 -m ladcol.agreement` | one drawn pixel, extracted, at 30 nA over a 128-cycle frame against the channel model with the same corner's parameters |
+| logic | `benches/logic/*.sv`, `python3 -m ladcol.logic` | the decimator around 100 channel models on a model column line, with frames of 128, 512 and 4096 cycles, a late `sync`, a planted guard-cycle 1 and the settling flag, then the reset test for unknown outputs |
+| flow | `flow/config.mk`, `flow/constraint.sdc`, `flow/run.py` | the stock OpenROAD flow on sky130hd at a 10 ns clock with the slow and fast Liberty corners and 5% derates, figures read from the flow's own reports |
 
 `python3 -m ladcol.column` reads the column bench's waveforms and prints N, dV_int, dV_pkt and N* for each row, the
 count check and the supply current. The count check compares, in every counted slot, the DAC packet, the column line
@@ -175,4 +201,5 @@ at the slot clock's edge and the decimator's sampled bit, and compares the decim
 - `doc/attempts.rst`: each run made on the column rows, matching and row position, with its change and figures.
 - `doc/powerup.rst`: photodiode settling, `SETTLE_CYCLES`, and the mirror at the process corners.
 - `doc/crossings.rst`: the block benches and the column at the crossings of the operating ranges.
+- `doc/datasheet.rst`: the user guide, with ports, operating conditions, results, curves and the noise estimate.
 - `signoff/pending`: every row not met yet and every part not built yet, with its reason.
