@@ -175,3 +175,10 @@ No slack per corner in the flow's final report
 The stock flow's final report gives the worst setup and hold slack over both Liberty corners together, so the flow
 script could not read each corner's slack. ``flow/corner_slack.tcl`` now runs after the final report, through the
 flow's own hook, and reports the worst endpoint of every corner and check into ``6_corner_slack.rpt``.
+
+Flow stopped inside ABC in CI
+-----------------------------
+In a clean-clone CI run with an empty HOME, the flow bench's Yosys stopped for 20 minutes in its first ABC mapping.
+ABC had written its result, and then Yosys waited on ABC's output while ABC waited on its input. The same flow had
+finished in 1082 s when run by ``flow/run.py`` outside the sign-off. The cause is not found, so the flow runs as
+``make flow`` outside CI and its rows stand in ``signoff/pending``.
