@@ -162,8 +162,9 @@ make test
 
 Both commands install the Python packages they import, draw the pixel and compile the decimator for the
 co-simulation first. CI runs `.ci/run`, which also installs `make`, prints `signoff/pending` and then calls
-`make test`. It fails when either configuration ends in SIGNOFF FAIL. A whole CI run on a clean clone with an empty HOME took 15 to 18 minutes on 8 cores and ended in SIGNOFF OPEN for the
-column, with every failing item on the pending list, and SIGNOFF PASS for the drawn pixel.
+`make test`. It fails when either configuration ends in SIGNOFF FAIL. A whole CI run on a clean clone with an empty HOME took 23 minutes on 8 cores. It ended in SIGNOFF OPEN for
+the column, with 12 of 20 rows met and every failing item on the pending list, and in SIGNOFF PASS for the drawn
+pixel. The planted faults of the model and the logic were caught there, and the drift fault was not.
 
 These make targets run outside CI:
 
