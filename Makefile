@@ -101,6 +101,12 @@ curves: setup
 flow: setup
 	$(PYTHON) flow/run.py
 
+# estimated wire loads against the extraction of the last pixel sign-off run
+EXTRACTED ?= $(BUILD)/signoff/ladcol_pixel/netlists/ladcol_pixel.spice
+.PHONY: wire-loads
+wire-loads:
+	$(PYTHON) layout/wire_loads.py $(EXTRACTED)
+
 # the same 30 nA in rows 0 and 99, outside CI
 row-position: setup rtl
 	signoff sim benches/blocks/blocks.toml row_position --corner tt -j 1 --out $(BUILD)/sim/row_position

@@ -11,8 +11,9 @@ XP2 EN clk_b VDDS VDDS sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd
 
 * delay EN by about 1 ns
 * An RC delay sensed near half supply moves little with VDD,
-* and its spread follows only the poly sheet and MIM tolerances.
-XR1 EN dly VSS sky130_fd_pr__res_high_po w=0.35 l=51
+* and its spread follows the poly sheet and the capacitance corner.
+* Half of the delayed node's 25 fF is drawn wiring, so the resistor is sized with it.
+XR1 EN dly VSS sky130_fd_pr__res_high_po w=0.35 l=23.25
 XC1 dly VSSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * restore edges into STB
@@ -24,8 +25,9 @@ XP3 dly_b dly VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XN4 STB dly_b VSSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP4 STB dly_b VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads
-Cw_clk_b clk_b VSS 0.5f
-Cw_dly dly VSS 0.5f
-Cw_dly_b dly_b VSS 0.5f
+* estimated wire loads, rounded from the drawn pixel's extraction
+* Couplings between nets that swing apart are kept as their own capacitors (make wire-loads).
+Cw_clk_b clk_b VSS 9.5f
+Cw_dly dly VSS 12.5f
+Cw_dly_b dly_b VSS 8.5f
 .ends ladcol_clkbuf

@@ -32,8 +32,9 @@ XP9 COL up_g VDDS VDDS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.
 XN8 COL down_g VSSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.203 as=0.406 pd=1.69 ps=3.38
 XN9 COL down_g VSSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.203 as=0.406 pd=1.69 ps=3.38
 
-* estimated wire loads
-Cw_enable_b enable_b VSS 0.5f
-Cw_up_g up_g VSS 0.5f
-Cw_down_g down_g VSS 0.5f
+* estimated wire loads, rounded from the drawn pixel's extraction
+* Couplings between nets that swing apart are kept as their own capacitors (make wire-loads).
+Cw_enable_b enable_b VSS 8.5f
+Cw_up_g up_g VSS 9f
+Cw_down_g down_g VSS 7f
 .ends ladcol_coldrv

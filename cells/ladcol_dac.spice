@@ -32,7 +32,7 @@ XGP2 gateb BIT VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XGN1 gateb EN ngate VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3
 XGN2 ngate BIT VSSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26
 
-* drive the cascode gate between VSS and VCAS, minimum size for 2 fF
+* drive the cascode gate between VSS and VCAS, minimum size
 * The PMOS sits in its own well on VCAS, so its drain junction takes no net charge from the line.
 XDP cgate gateb VCAS VCAS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDN cgate gateb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -46,11 +46,14 @@ XMSA tail VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.
 XMSB tail VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMSC tail VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* estimated wire loads
-Cw_enb enb VSS 1f
-Cw_qp qp VSS 1f
-Cw_qn qn VSS 1f
-Cw_gateb gateb VSS 0.5f
-Cw_cgate cgate VSS 0.5f
+* estimated wire loads, rounded from the drawn pixel's extraction
+* Couplings between nets that swing apart are kept as their own capacitors (make wire-loads).
+Cw_enb enb VSS 8f
+Cw_qp qp VSS 7f
+Cw_qn qn VSS 10.5f
+Cw_qp_qn qp qn 4.5f
+Cw_gateb gateb VSS 19.5f
+Cw_cgate cgate VSS 6f
+Cw_gateb_cgate gateb cgate 3.5f
 Cw_tail tail VSS 7f
 .ends

@@ -26,11 +26,13 @@ XCBD VBD DGND sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
 XCQ1 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQ2 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* estimated wire loads
-Cw_rstb RSTB VSS 2f
-Cw_en EN VSS 3f
-Cw_stb STB VSS 3f
-Cw_outp OUTP VSS 1f
-Cw_outn OUTN VSS 1f
-Cw_bit BIT VSS 2f
+* estimated wire loads, rounded from the drawn pixel's extraction
+* Couplings between nets that swing apart are kept as their own capacitors (make wire-loads).
+Cw_rstb RSTB VSS 7f
+Cw_en EN VSS 35f
+Cw_stb STB VSS 39f
+Cw_outp OUTP VSS 13f
+Cw_outn OUTN VSS 13f
+Cw_outp_outn OUTP OUTN 7f
+Cw_bit BIT VSS 28.5f
 .ends ladcol_pixel

@@ -324,6 +324,11 @@ same corner (``signoff sim signoff/ladcol.toml agreement --corner C``). The limi
      - 2.55%
      - 2.80%
      - 2.58%
+   * - 2
+     - Every estimated wire load in the pixel's block files rounded from the extraction (``make wire-loads``)
+     - 0.33%
+     - 0.82%
+     - 0.56%
 
 In attempt 1 the extracted pixel gives N* 47.345 at tt and the model 46.136. The model's packet is 83.2 fC, where the
 pixel converts as if its packet were 81.1 fC. Reruns of the packet deck at tt on the same netlist, one wire load
@@ -374,3 +379,23 @@ separates the two circuits before the wiring. The deck differs from the pixel in
 source through 500 Ohm, the hold stage's inputs from sources through 2 kOhm) and in the bias lines (the bias block's
 10.8 pF straight on VBD and VCAS, against the lines' resistance and the pixel's own 400 fF). Which of these sets the
 2.7 fC is not found yet, and the row stays open with the figures of attempt 1.
+
+The figures of attempt 1 came from runs on 8 cores at d929726. A run of the same agreement deck at tt with the pixel's
+schematic in place of its layout, and the model's decks on block files without any estimated wire load, gave 0.014%
+(``build/sim/agreement/tt_schematic``). The model therefore follows the circuit it is given, and the difference lay
+between the block files and the drawn pixel. ``layout/wire_loads.py`` sums the extracted capacitance on every net
+that carries an estimate. 32 of the 35 nets differed by more than 20%, all of them logic nets whose estimates of 0.3
+to 3 fF stood against 4 to 39 fF of extracted wiring (the DAC's gate nets 23 and 9.5 fF, EN 35 fF, STB 39 fF). Only
+V_int, the mirror node and the DAC's tail matched. The tail node's charge is drawn through the cascode switch while
+its gate rises and falls, so these edges set part of the packet.
+
+In attempt 2 every estimate is the extracted total rounded to 0.5 fF, with the three largest couplings between nets
+that swing apart (OUTP to OUTN, the hold stage's two nodes, and the DAC's two gate nets) kept as capacitors between
+those nets. The packet deck then reads 81.4 fC at tt, against the 81.1 fC that the pixel converts with, and the row
+is met at every corner (``signoff sim signoff/ladcol.toml agreement --corner C -j 1 --out
+build/sim/agreement/attempt2_C``). The offset deck's ramp was widened at the same time to span -10 to +18 mV, since
+the comparator's offset at ss grew to 7.8 mV with the heavier latch nodes, and its first latch, which starts from the
+operating point's balanced outputs, is no longer read.
+
+The clock buffer's delay resistor was shortened afterwards (``doc/failures.rst``), which moves the pixel and the
+model's offset deck alike. The figures in the README come from the CI run after that change.

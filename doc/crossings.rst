@@ -585,3 +585,78 @@ gm/ID at ff_1v98_0c
 The mirror's gm/ID at 30 nA is 8.68 /V at ff and 0 C, against the 8.5 /V that the matching budget assumes. Cold
 raises gm/ID in weak and moderate inversion, and ss at 0 C gives 8.55 /V (``build/sim/crossings/reference``). The
 match bench is what judges matching, and it stays at or below 1.14% at every crossing.
+
+Reruns with the extracted wire loads
+------------------------------------
+
+The figures above were made with the block files' first wire-load estimates. Those estimates were later replaced by
+values rounded from the drawn pixel's extraction (``doc/failures.rst``), and the clock buffer's delay resistor was
+shortened. Only these block benches were run again, one corner each, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Packet
+     - Packet spread over the band
+     - STB delay, rising and falling
+     - Run folder
+   * - ``dac_packet`` at tt
+     - 80.4 fC
+     - 0.53%, missed
+     -
+     - ``build/sim/wireloads/dac_packet_tt``
+   * - ``dac_packet`` at ff
+     - 82.8 fC
+     - 0.51%, missed
+     -
+     - ``build/sim/wireloads/dac_packet_ff``
+   * - ``dac_packet`` at ff_1v62_70c
+     - 83.3 fC
+     - 0.48%, missed
+     -
+     - ``build/sim/wireloads/dac_packet_ff_1v62_70c``
+   * - ``comparator`` at tt
+     -
+     -
+     - 1.11 ns, 0.91 ns
+     - ``build/sim/wireloads/comparator_tt_r23``
+
+Later the comparator gained its output buffers and latch-node reset, its tail was shortened to 1 um, and its bench
+gained the pixel's wiring on OUTP, OUTN, EN and STB (``doc/failures.rst``). The comparator bench was run again with
+``signoff sim benches/crossings/crossings.toml comparator --samples 0``, one corner at a time, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wrong decisions
+     - STB delay, rising and falling
+     - Decision time
+     - Latch mean current
+     - Run folder
+   * - tt
+     - 0
+     - 1.31 ns, 1.07 ns
+     - 2.8 ns
+     - 0.71 uA, missed
+     - ``build/sim/nor/cmp2_tt``
+   * - ss
+     - 3, missed (2 mV below VREF decided high)
+     - not measured: the wrong channel gave no decision edge
+     -
+     -
+     - ``build/sim/nor/cmp2_ss``
+   * - ss_1v62_70c
+     - 0
+     - 1.83 ns, missed; 1.46 ns
+     - 5.4 ns
+     - 0.52 uA, missed
+     - ``build/sim/nor/cmp2_ss_1v62_70c``
+
+The STB delay grew by the 39 fF of STB wiring that the bench now carries. ff_1v98_0c and the other crossing corners
+were not rerun with the buffers.
+
+The packet now meets its 76 to 84 fC budget at ff and ff_1v62_70c. The spread grew from about 0.35% to about 0.5%
+with the heavier gate nets, and which part of the DAC carries the increase has not been traced. The other crossing
+corners were not rerun.

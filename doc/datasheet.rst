@@ -112,7 +112,7 @@ Ports
 
 The decimator (``rtl/ladcol_decimator.sv``) aligns its slot counter to ``sync``, drives the PIX_RST sequence with
 its guard cycle, keeps a count per row behind a read port, and asserts ``settled``. It goes through the stock
-OpenROAD flow on sky130hd at a 10 ns clock with 5% derates (``make flow``, run outside the sign-off): about 2,650
+OpenROAD flow on sky130hd at a 10 ns clock with 5% derates (the ``flow`` bench of ``make test``): about 2,650
 flip-flops, no routing violation, and a worst slack of 0.57 ns for setup at the slow corner and 0.09 ns for hold at
 the fast corner.
 

@@ -165,9 +165,10 @@ from the reading of the revised plan, and N1 to N3 were found while the repairs 
      - serious
      - The wire loads stay in the block files. ``layout/lvs_netlist.py`` writes the LVS schematic without them.
        The extraction gave V_int 60 fF and the DAC's cascode source 6.7 fF, against estimates of 0 and 1 fF, so
-       both estimates now carry the extracted values.
-     - LVS in ``signoff/ladcol_pixel.toml``, the DAC and column benches with the mended loads, and the
-       ``agreement`` bench, which misses its row by about 1.1 points (``doc/attempts.rst``).
+       both estimates took the extracted values. The logic nets' estimates were later found to be a fifth to a
+       fiftieth of their extracted wiring, and every estimate is now rounded from the extraction.
+     - LVS in ``signoff/ladcol_pixel.toml``, ``make wire-loads`` (every estimated net within 20% of the
+       extraction), and the ``agreement`` bench, met at every corner (``doc/attempts.rst``).
    * - R18
      - A stacked PMOS cascode of the bias copies needs about 2.5 V at ss, 1.62 V, 0 C.
      - serious

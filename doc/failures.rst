@@ -164,11 +164,39 @@ settled elsewhere. Every inner node of both stacks now starts at VDD as well, an
 Model's packet larger than the drawn pixel's
 --------------------------------------------
 The first agreement runs put the model's N*(30 nA) 2.6 to 2.8% below the extracted pixel's at every corner. The
-packet deck of the model's parameters reads 83.2 fC at tt, while the pixel converts as if its packet were 81.1 fC.
-Runs with the tail's wiring removed in both circuits showed that the tail carries about 0.4 fC a fF in each, and
-that 2.7 fC separate the deck from the pixel without it. Driving the deck's EN from the pixel's clock buffer moved
-the packet by 0.1 fC, and feeding VBD and VCAS through 1.2 kOhm with the pixel's 400 fF decoupling moved it 1.4 fC
-higher. The cause is still open (``doc/attempts.rst``).
+packet deck of the model's parameters read 83.2 fC at tt, while the pixel converted as if its packet were 81.1 fC.
+The block files' estimated wire loads had been checked against the extraction only on V_int and the DAC's tail. On
+the logic nets they were a fifth to a fiftieth of the extracted wiring, the DAC's gate nets included, and the gate
+edges of the cascode switch set part of the packet. Every estimate is now rounded from the extraction
+(``make wire-loads`` compares them), and the model meets the agreement row at every corner.
+
+STB delay doubled by the drawn wiring
+-------------------------------------
+With the extracted wiring in the block files, the comparator bench at tt gave STB 1.87 ns after EN rising and 1.60 ns
+after EN falling, against the plan's 0.6 to 1.5 ns. The delayed node carries 12.5 fF of wiring beside the 12.5 fF
+MIM capacitor. A later STB starts the column driver later in its slot and leaves less margin before the slot clock
+samples COL. The delay resistor is shortened from 51 um to 23.25 um, three legs of 7.75 um in the drawn pixel, which
+passes DRC and LVS as redrawn. The same bench then gives 1.11 and 0.91 ns at tt (``signoff sim
+benches/blocks/blocks.toml comparator --corner tt``), where the plan's 1 ns centres the spread of the crossing corners.
+
+Comparator kept its last decision with the drawn loads
+------------------------------------------------------
+With the wire loads rounded from the extraction, the comparator bench at ss_1v62_70c decided inputs 2 mV and 5 mV
+from VREF the way of the previous decision in 9 of its 24 cases. The latch nodes were OUTP and OUTN themselves, with
+about 20 fF of wiring to the DAC's hold stage, and the track amplifier lowers a node left high only with its tail
+current: at the end of the pulse the nodes were still 90 mV apart against a tracked difference under 1 mV. The tail
+was shortened from 4 um to 1 um, which cleared the bench as it then was, with 3 fF on each output. With the pixel's
+own wiring on OUTP, OUTN, EN and STB added to the bench, as it now is, the same comparator still decided 2 mV and
+5 mV inputs wrong at ss and at ss_1v62_70c, and 10 mV too at ss_1v62_70c (``build/sim/xm7``). The pixel bench at
+ss_1v62_70c on the schematic still met both ratios with it, 5.978 and 0.06665 (``signoff sim
+benches/crossings/crossings.toml pixel --corner ss_1v62_70c``), as a first-order loop absorbs a decision level that
+follows the last bit. Two changes remove the memory. NOR buffers, enabled with the latch, now drive OUTP and OUTN,
+so the long wires leave the latch nodes; alone they still gave wrong decisions at 2 mV and 5 mV at ss. A pair of
+series NMOS on each latch node now empties it from STB_2 rising until ISO_B falls, so the track amplifier raises both
+nodes from 0 V through its diode loads. A reset to VDDS in the same place was tried first and did not finish within
+the window. With both changes the bench gives no wrong decision at tt and ss_1v62_70c, and at ss only the 2 mV
+input below VREF is decided high, in all three pulses, which is an offset between 2 and 5 mV and not memory
+(``build/sim/nor``). The latch's mean current grew to 0.71 uA at tt, against the 0.5 uA budget.
 
 No slack per corner in the flow's final report
 ----------------------------------------------
@@ -179,6 +207,11 @@ flow's own hook, and reports the worst endpoint of every corner and check into `
 Flow stopped inside ABC in CI
 -----------------------------
 In a clean-clone CI run with an empty HOME, the flow bench's Yosys stopped for 20 minutes in its first ABC mapping.
-ABC had written its result, and then Yosys waited on ABC's output while ABC waited on its input. The same flow had
-finished in 1082 s when run by ``flow/run.py`` outside the sign-off. The cause is not found, so the flow runs as
-``make flow`` outside CI and its rows stand in ``signoff/pending``.
+ABC had written its result, and then Yosys waited on ABC's output while ABC waited on its input. Yosys drives
+yosys-abc over a pipe and waits for the echo of each ``source`` command. With TERM unset, readline in yosys-abc
+assumes an 80-column screen and scrolls any longer line sideways, so the echo lost its first word once the run
+folder's long TMPDIR made the command 79 characters or more. A shell with TERM set, or a short TMPDIR, never showed
+it. ``flow/config.mk`` now sets COLUMNS to 4096, which readline takes as the screen width, and ``flow/run.py``
+stops the flow's whole process group after three hours and fails. Three synthesis runs and one whole flow run
+under ``env -i`` with a long run folder finished with the setting, and five without it hung. The flow bench is back
+in the sign-off.

@@ -9,6 +9,11 @@ export VERILOG_FILES = $(FLOW_DIR)../rtl/ladcol_decimator.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)constraint.sdc
 
+# Give readline a wide screen, because Yosys drives yosys-abc over a pipe and waits for the echo of its
+# "source" command. Without a terminal (TERM unset) readline assumes 80 columns and scrolls a longer
+# command off the line, so a long TMPDIR leaves Yosys waiting on ABC forever.
+export COLUMNS = 4096
+
 # floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.55

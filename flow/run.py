@@ -3,6 +3,7 @@
 
 import os
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -15,9 +16,36 @@ DESIGN = "ladcol_decimator"
 CORNERS = ("slow", "fast")
 CHECKS = {"max": "setup", "min": "hold"}
 
+# The whole flow took 1082 s on 2 cores, so this only bounds a hung tool.
+MAKE_LIMIT_S = 3 * 3600
+
 
 class ReportError(Exception):
     pass
+
+
+class FlowTimeout(Exception):
+    pass
+
+
+def stop_on_signal(number, frame):
+    raise SystemExit(f"flow: stopped by signal {number}")
+
+
+def run_bounded(command, log_path, limit_s, **options):
+    """Run command with its output in log_path, and stop its whole process group after limit_s."""
+    # Start the command in its own session, so that a hung grandchild such as yosys-abc is stopped with it.
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, start_new_session=True,
+                                   **options)
+        try:
+            return process.wait(timeout=limit_s)
+        except subprocess.TimeoutExpired:
+            raise FlowTimeout(f"{command[0]} did not finish within {limit_s} s, see {log_path}")
+        finally:
+            if process.returncode is None:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.wait()
 
 
 def read_period(sdc_text):
@@ -86,11 +114,18 @@ def main():
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                "FLOW_VARIANT=base", f"NUM_CORES={cores}"]
     print("flow:", " ".join(command), flush=True)
+
+    # Turn a termination into an exception, so that the flow's own session is stopped too.
+    for number in (signal.SIGTERM, signal.SIGHUP):
+        signal.signal(number, stop_on_signal)
     start = time.time()
-    with open(work / "make.log", "w") as log:
-        result = subprocess.run(command, cwd=flow_home, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    print(f"flow: make finished in {time.time() - start:.0f} s with status {result.returncode}", flush=True)
-    if result.returncode != 0:
+    try:
+        status = run_bounded(command, work / "make.log", MAKE_LIMIT_S, cwd=flow_home, env=environment)
+    except FlowTimeout as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    print(f"flow: make finished in {time.time() - start:.0f} s with status {status}", flush=True)
+    if status != 0:
         print(f"flow: make failed, see {work / 'make.log'}", file=sys.stderr)
         return 1
 

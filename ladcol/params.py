@@ -17,7 +17,7 @@ MIRROR_CURRENTS_NA = (4, 10, 20, 30, 40, 50, 60)
 MIRROR_LEVELS_V = (0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05)
 PACKET_COPY_A = 60e-9
 CYCLE_S = 1e-6
-OFFSET_CYCLES = 40
+OFFSET_CYCLES = 70
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")

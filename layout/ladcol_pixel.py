@@ -666,14 +666,15 @@ def main():
 
     # switching side
     S = 91.0
-    cmp_nmos = [("VSS", [d("Xcmp", n) for n in ("XM33", "XM34", "XM35", "XM5", "XM6", "XM7", "XM26", "XM22",
+    cmp_nmos = [("VSS", [d("Xcmp", n) for n in ("XM36", "XM37", "XM40", "XM41", "XM33", "XM34", "XM44", "XM45", "XM46", "XM47", "XM35", "XM5", "XM6", "XM7", "XM26", "XM22",
                                                    "XM23", "XM18", "XM19", "XM10", "XM12", "XM14", "XM16")], False)]
-    cmp_pmos = [("VDDS", [d("Xcmp", n) for n in ("XM31", "XM32", "XM28", "XM29", "XM8", "XM9", "XM30", "XM27",
+    cmp_pmos = [("VDDS", [d("Xcmp", n) for n in ("XM39", "XM38", "XM43", "XM42", "XM31", "XM32", "XM28", "XM29", "XM8", "XM9", "XM30", "XM27",
                                                    "XM24", "XM25", "XM20", "XM21", "XM11", "XM13", "XM15",
                                                    "XM17")], False)]
     cmp_order = ["VSSS", "", "xcmp.pre_a", "xcmp.pre_b", "xcmp.track", "xcmp.track_p", "xcmp.track_n", "STB", "xcmp.stb_1",
                  "xcmp.stb_2", "xcmp.stb_3", "xcmp.stb_4", "xcmp.iso_mid", "xcmp.iso_b", "xcmp.latch_en",
-                 "xcmp.en_mid", "xcmp.latch_en_b", "xcmp.head", "xcmp.foot", "OUTP", "OUTN"]
+                 "xcmp.en_mid", "xcmp.latch_en_b", "xcmp.head", "xcmp.foot", "xcmp.lat_p", "xcmp.lat_n",
+                 "xcmp.bufp_mid", "xcmp.bufn_mid", "xcmp.rst_p", "xcmp.rst_n", "OUTP", "OUTN"]
     cmp_extra = {net: [JUMPERS[net]] for net in ("xcmp.pre_a", "xcmp.pre_b", "STB", "OUTP", "OUTN")}
 
     dac_names_n = ["XIEN", "XNIP", "XNEP", "XNIN", "XNEN", "XNHP", "XNKP", "XNHN", "XNKN", "XBN1", "XBN2",

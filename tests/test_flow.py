@@ -1,6 +1,11 @@
 """Readers of the decimator flow's reports."""
 
 import importlib.util
+import os
+import re
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -88,3 +93,55 @@ def test_route_violations():
     assert flow_run.read_route_violations(log) == 0
     with pytest.raises(flow_run.ReportError):
         flow_run.read_route_violations("detailed routing finished\n")
+
+
+def process_gone(pid):
+    for attempt in range(50):
+        try:
+            state = Path(f"/proc/{pid}/stat").read_text().split()[2]
+        except FileNotFoundError:
+            return True
+        if state == "Z":
+            return True
+        time.sleep(0.1)
+    return False
+
+
+def test_time_limit_stops_the_whole_group(tmp_path):
+    marker = tmp_path / "grandchild.pid"
+    script = (f"import subprocess, time; child = subprocess.Popen(['sleep', '60']); "
+              f"open({str(marker)!r}, 'w').write(str(child.pid)); time.sleep(60)")
+    with pytest.raises(flow_run.FlowTimeout, match="did not finish within 2 s"):
+        flow_run.run_bounded([sys.executable, "-c", script], tmp_path / "make.log", 2)
+    assert process_gone(int(marker.read_text()))
+
+
+def test_finished_command_keeps_status_and_log(tmp_path):
+    command = [sys.executable, "-c", "print('routing done'); raise SystemExit(3)"]
+    assert flow_run.run_bounded(command, tmp_path / "make.log", 30) == 3
+    assert "routing done" in (tmp_path / "make.log").read_text()
+
+
+def abc_echo(tmp_path, columns):
+    folder = tmp_path / ("deep_folder_name_" * 6)
+    folder.mkdir()
+    script = folder / "abc.script"
+    script.write_text('echo "YOSYS_ABC_DONE"\n')
+    environment = {key: value for key, value in os.environ.items() if key not in ("TERM", "COLUMNS")}
+    if columns:
+        environment["COLUMNS"] = columns
+    result = subprocess.run(["yosys-abc", "-s"], input=f"source {script}\nquit\n", capture_output=True,
+                            text=True, env=environment, timeout=60)
+    assert "YOSYS_ABC_DONE" in result.stdout
+    return f"source {script}" in result.stdout
+
+
+def test_abc_echo_keeps_long_commands(tmp_path):
+    columns = re.findall(r"^export COLUMNS = (\d+)$", flow_run.CONFIG.read_text(), re.M)
+    assert len(columns) == 1
+    assert abc_echo(tmp_path, columns[0])
+
+
+def test_abc_echo_without_columns_loses_the_command(tmp_path):
+    # Checks that the test above can see the hazard that the flow's COLUMNS setting avoids.
+    assert not abc_echo(tmp_path, None)

@@ -12,6 +12,12 @@ cen en vss 10f
 * second gain stage inputs
 coutp outp vss 3f
 coutn outn vss 3f
+* the pixel's wiring on these nets, as estimated in cells/ladcol_pixel.spice
+cw_en en vss 35f
+cw_stb stb vss 39f
+cw_outp outp vss 13f
+cw_outn outn vss 13f
+cw_outp_outn outp outn 7f
 ccol col vss 100f
 .ends channel
 
@@ -74,7 +80,12 @@ x6 clk vint6 vref vbn outp6 outn6 en6 stb6 vdd vdd vdd 0 channel
 x7 clk_lo vint7 vref vbn outp7 outn7 en7 stb7 vdd_lo vdd_lo vdd_lo 0 channel
 x8 clk_hi vint8 vref vbn outp8 outn8 en8 stb8 vdd_hi vdd_hi vdd_hi 0 channel
 
-* start every latch on the decision opposite to its input
+* start every latch on the decision opposite to its input: the latch nodes, and the
+* buffered outputs that follow them
+.ic v(x1.xcmp.lat_p)=0 v(x1.xcmp.lat_n)={vdd} v(x2.xcmp.lat_p)={vdd} v(x2.xcmp.lat_n)=0
+.ic v(x3.xcmp.lat_p)=0 v(x3.xcmp.lat_n)={vdd} v(x4.xcmp.lat_p)={vdd} v(x4.xcmp.lat_n)=0
+.ic v(x5.xcmp.lat_p)={vdd} v(x5.xcmp.lat_n)=0 v(x6.xcmp.lat_p)=0 v(x6.xcmp.lat_n)={vdd}
+.ic v(x7.xcmp.lat_p)=0 v(x7.xcmp.lat_n)=1.62 v(x8.xcmp.lat_p)=1.98 v(x8.xcmp.lat_n)=0
 .ic v(outp1)=0 v(outn1)={vdd} v(outp2)={vdd} v(outn2)=0
 .ic v(outp3)=0 v(outn3)={vdd} v(outp4)={vdd} v(outn4)=0
 .ic v(outp5)={vdd} v(outn5)=0 v(outp6)=0 v(outn6)={vdd}

@@ -15,9 +15,9 @@ Vrst rst 0 0
 Vclk clk_src 0 pulse(0 {vdd} 0.1u 200p 200p 9.8n 1u)
 Rclk clk_src clk 500
 
-* start V_int 8 mV below VREF on C_int, then charge it at 0.4 mV a cycle
+* start V_int 10 mV below VREF on C_int, then charge it at 0.4 mV a cycle
 * The 1 GOhm start path leaves the comparator's kickback on C_int, as in the pixel.
-Blevel level 0 v = v(vref) - 8m
+Blevel level 0 v = v(vref) - 10m
 Rlevel level vint 1g
 Cint vint 0 530f
 Iramp 0 vint pwl(0 0 50n 0 51n 212p)
@@ -31,12 +31,13 @@ Ccol col 0 100f
 .control
 option reltol=1e-5
 save vint vref bit stb
-tran 1n 40.6u
+tran 1n 71.6u
 echo "running offset transient done"
 
 * BIT 0.5 us after each pulse, and V_int just before that pulse
-let cycle = 0
-while cycle < 40
+* The first latch is skipped, because it starts from the balanced outputs of the operating point.
+let cycle = 1
+while cycle < 71
   let tlatch = 0.099u + cycle * 1u
   let tbit = 0.6u + cycle * 1u
   meas tran vin find v(vint) at=$&tlatch

@@ -47,7 +47,7 @@ VSSS and DGND carry sources only, and every NMOS body and substrate tap is on VS
 | Block | File | Function |
 |---|---|---|
 | ladcol_integrator | `cells/ladcol_integrator.spice` | PMOS mirror of eight 3 um x 18.75 um segments a device (450 um2), 522 fF MIM integrator, reset to VRST, M2 steered to VSS in reset |
-| ladcol_comparator | `cells/ladcol_comparator.spice` | lvt input preamp on a 1 uA tail, track stage and cross-coupled latch clocked by STB |
+| ladcol_comparator | `cells/ladcol_comparator.spice` | lvt input preamp on a 1 uA tail, track stage and cross-coupled latch clocked by STB, latch nodes emptied at each pulse, NOR output buffers |
 | ladcol_dac | `cells/ladcol_dac.spice` | hold stage transparent while EN is low, BIT forced low in reset, sink on VBD under a cascode switch driven between VSS and VCAS |
 | ladcol_clkbuf | `cells/ladcol_clkbuf.spice` | EN from CLK, STB delayed about 1 ns by poly and MIM |
 | ladcol_coldrv | `cells/ladcol_coldrv.spice` | tri-state driver of COL while EN and STB are high |
@@ -107,16 +107,14 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 |---|---|---|---|
 | logic bench, failed checks | 0 | Icarus, `make test` | 0 |
 | outputs unknown after reset | 0 | Icarus, `make test` | 0 |
-| routing violations | 0 | OpenROAD flow, `make flow` | 0 |
+| routing violations | 0 | OpenROAD flow, `make test` | 0 |
 | clock period | 10 ns | as above | 10 ns |
 | derate, early and late | 5% | as above | 5% |
 | setup and hold slack, slow corner (ss, 100 C, 1.60 V) | 0 ns | as above | 0.57 ns, 0.52 ns |
 | setup and hold slack, fast corner (ff, -40 C, 1.95 V) | 0 ns | as above | 6.58 ns, 0.09 ns |
 
-The flow's figures come from one run of the flow on 2 cores outside the sign-off (1082 s), read from its reports by
-`flow/run.py`. The flow is not part of `make test`: in a clean-clone CI run its Yosys stopped for 20 minutes inside
-the first ABC mapping, with Yosys waiting on yosys-abc's output and yosys-abc waiting on its input after it had
-written its result. Its rows stand in `signoff/pending` for that reason.
+The flow bench runs the stock flow on 4 cores inside the sign-off, and `flow/run.py` reads its figures from the
+flow's own reports. `make flow` runs the same script outside the sign-off.
 
 Both ratios sit within half of their tolerance at every corner, on the schematic and with the drawn pixel: 5.94 to
 6.06 and 0.06533 to 0.06800. The largest supply shift is 0.22%, against the 1.5% that the design aims at. The match
@@ -194,7 +192,7 @@ These make targets run outside CI:
 | model | `benches/model/*.sp`, `benches/model/channel_tb.sv`, `python3 -m ladcol.model` | mirror gain, Early voltage and V_0 over 4 to 60 nA, C_int and the packet, the comparator's offset, VREF and VRST from block decks at the corner, then the channel model `model/ladcol_channel.sv` in Icarus: 512-cycle ratio errors and 4096-cycle endpoint INL |
 | agreement | `benches/model/agreement_pixel.sp`, `python3 -m ladcol.agreement` | one drawn pixel, extracted, at 30 nA over a 128-cycle frame against the channel model with the same corner's parameters |
 | logic | `benches/logic/*.sv`, `python3 -m ladcol.logic` | the decimator around 100 channel models on a model column line, with frames of 128, 512 and 4096 cycles, a late `sync`, a planted guard-cycle 1 and the settling flag, then the reset test for unknown outputs |
-| flow (`make flow`, outside the sign-off) | `flow/config.mk`, `flow/constraint.sdc`, `flow/corner_slack.tcl`, `flow/run.py` | the stock OpenROAD flow on sky130hd at a 10 ns clock with the slow and fast Liberty corners and 5% derates, figures read from the flow's own reports |
+| flow | `flow/config.mk`, `flow/constraint.sdc`, `flow/corner_slack.tcl`, `flow/run.py` | the stock OpenROAD flow on sky130hd at a 10 ns clock with the slow and fast Liberty corners and 5% derates, figures read from the flow's own reports |
 
 `python3 -m ladcol.column` reads the column bench's waveforms and prints N, dV_int, dV_pkt and N* for each row, the
 count check and the supply current. The count check compares, in every counted slot, the DAC packet, the column line
