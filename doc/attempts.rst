@@ -397,5 +397,7 @@ build/sim/agreement/attempt2_C``). The offset deck's ramp was widened at the sam
 the comparator's offset at ss grew to 7.8 mV with the heavier latch nodes, and its first latch, which starts from the
 operating point's balanced outputs, is no longer read.
 
-The clock buffer's delay resistor was shortened afterwards (``doc/failures.rst``), which moves the pixel and the
-model's offset deck alike. The figures in the README come from the CI run after that change.
+The clock buffer's delay resistor was shortened afterwards, and the comparator gained its output buffers and
+latch-node reset (``doc/failures.rst``), which move the pixel and the model's offset deck alike. The CI run after
+those changes, on a clean clone, gives 0.15% at tt, 0.11% at ss and 0.26% at ff, and the README's figures come
+from it.

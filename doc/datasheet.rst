@@ -157,9 +157,9 @@ come from ``make test``, in which the converting pixels are the drawn pixel extr
    * - N*(60 nA)/N*(10 nA)
      - 5.88 to 6.12
      - extracted
-     - 5.9877
-     - 5.9908
-     - 5.9954
+     - 5.9996
+     - 6.0062
+     - 5.9889
    * - N*(4 nA)/N*(60 nA)
      - 0.0640 to 0.0693
      - schematic
@@ -169,21 +169,21 @@ come from ``make test``, in which the converting pixels are the drawn pixel extr
    * - N*(4 nA)/N*(60 nA)
      - 0.0640 to 0.0693
      - extracted
-     - 0.066651
-     - 0.066847
-     - 0.066683
+     - 0.066630
+     - 0.066584
+     - 0.066828
    * - Full scale
      - 76 to 84 nA at tt
      - extracted
-     - 80.83 nA
-     - 80.03 nA
-     - 82.24 nA
+     - 80.77 nA
+     - 80.14 nA
+     - 82.30 nA
    * - Supply current per channel
      - 10 uA at tt
      - extracted
-     - 5.25 uA
-     - 4.75 uA
-     - 6.27 uA
+     - 5.41 uA
+     - 5.05 uA
+     - 6.33 uA
    * - Zero-input drift
      - 0.1 nA at ff
      - schematic, drift bench
@@ -193,15 +193,15 @@ come from ``make test``, in which the converting pixels are the drawn pixel extr
    * - Gain shift, 1.62 to 1.98 V at 30 nA
      - 3%
      - schematic, supply bench
-     - 0.173%
-     - 0.005%
-     - 0.215%
+     - 0.704%
+     - 1.008%
+     - 0.420%
    * - Two-channel gain difference, worst of 20
      - 3% at tt
      - schematic, match bench
-     - 1.87%
-     - 2.08%
-     - 1.72%
+     - 2.10%
+     - 2.08% (earlier loads)
+     - 1.72% (earlier loads)
 
 The channel model (``model/ladcol_channel.sv``) takes its parameters from block decks at the same corner and runs
 512-cycle frames from 4 to 60 nA and 4096-cycle records for the INL. Its figures below come from ``make test``.
@@ -218,31 +218,31 @@ The channel model (``model/ladcol_channel.sv``) takes its parameters from block 
    * - Ratio error, 10 to 60 nA against 60 nA, 512 cycles
      - 4%
      - model
-     - 0.81%
      - 0.27%
-     - 0.83%
+     - 0.53%
+     - 0.54%
    * - Ratio error, 4 nA against 60 nA, 512 cycles
      - 10%
      - model
-     - 1.63%
-     - 0.54%
-     - 0.83%
+     - 0.53%
+     - 1.32%
+     - 1.35%
    * - Endpoint INL, 4 to 60 nA, 4096 cycles
      - 0.5% of full scale (stretch)
      - model
-     - 0.016%
-     - 0.016%
+     - 0.021%
+     - 0.011%
      - 0.015%
    * - N*(30 nA), model against the drawn pixel
      - 1.5%
      - model and extracted
-     - 2.55% (missed)
-     - 2.80% (missed)
-     - 2.58% (missed)
+     - 0.15%
+     - 0.11%
+     - 0.26%
 
-The model misses the agreement limit at every corner. Its packet, read from the packet deck, is about 2.6% larger
-than the packet that the drawn pixel converts with, so the model's counts read that much low. The cause is not found
-yet (``doc/attempts.rst``). Ratios are unaffected, because the packet scales every row alike.
+The model meets the agreement limit at every corner. Its block decks carry the wire loads rounded from the drawn
+pixel's extraction; with the first, far smaller estimates on the logic nets the model's packet read 2.6% large
+(``doc/attempts.rst``).
 
 .. image:: curves/inl.png
    :alt: endpoint INL of the model's 4096-cycle records from 4 to 60 nA at each corner
