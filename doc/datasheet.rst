@@ -152,8 +152,8 @@ come from ``make test``, in which the converting pixels are the drawn pixel extr
      - 5.88 to 6.12
      - schematic
      - 6.0031
-     - 6.0054
-     - 6.0012
+     - 6.0083
+     - 6.0000
    * - N*(60 nA)/N*(10 nA)
      - 5.88 to 6.12
      - extracted
@@ -163,9 +163,9 @@ come from ``make test``, in which the converting pixels are the drawn pixel extr
    * - N*(4 nA)/N*(60 nA)
      - 0.0640 to 0.0693
      - schematic
-     - 0.066657
-     - 0.066641
-     - 0.066727
+     - 0.066663
+     - 0.066643
+     - 0.066733
    * - N*(4 nA)/N*(60 nA)
      - 0.0640 to 0.0693
      - extracted

@@ -77,7 +77,7 @@ mirror finger on the wrong net), which LVS must catch.
 
 The column figures below come from two kinds of run. "Schematic" is `signoff sim signoff/ladcol.toml column
 --schematic --corner C`, every block from its hand-written SPICE netlist with junction areas and estimated wire
-loads. "Extracted" is `make test` (`signoff run` of both configurations), in which the three converting pixels are
+loads rounded from the drawn pixel's extraction. "Extracted" is `make test` (`signoff run` of both configurations), in which the three converting pixels are
 the drawn pixel extracted by Magic, and the bias block, receiver, reset driver and the other rows' loads are
 schematics. The sign-off report labels those column rows "on the schematic", because the blocks at the column foot
 have no layout. "Model" figures come from the real-number channel model in Icarus, whose parameters are taken at the
@@ -85,14 +85,14 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 
 | Row | Limit | Run | tt | ss | ff |
 |---|---|---|---|---|---|
-| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | schematic | 6.0031 | 6.0054 | 6.0012 |
+| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | schematic | 6.0031 | 6.0083 | 6.0000 |
 | N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | extracted | 5.9996 | 6.0062 | 5.9889 |
-| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | schematic | 0.066657 | 0.066641 | 0.066727 |
+| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | schematic | 0.066663 | 0.066643 | 0.066733 |
 | N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | extracted | 0.066630 | 0.066584 | 0.066828 |
 | count errors, three rows | 0 | both | 0 | 0 | 0 |
-| full scale | 76 to 84 nA, tt | schematic | 80.22 nA | 79.35 nA (not judged) | 81.68 nA (not judged) |
+| full scale | 76 to 84 nA, tt | schematic | 80.24 nA | 79.34 nA (not judged) | 81.70 nA (not judged) |
 | full scale | 76 to 84 nA, tt | extracted | 80.77 nA | 80.14 nA (not judged) | 82.30 nA (not judged) |
-| supply current per channel | 10 uA, tt | schematic | 4.38 uA | 4.17 uA (not judged) | 5.19 uA (not judged) |
+| supply current per channel | 10 uA, tt | schematic | 4.48 uA | 4.21 uA (not judged) | 5.39 uA (not judged) |
 | supply current per channel | 10 uA, tt | extracted | 5.41 uA | 5.05 uA (not judged) | 6.33 uA (not judged) |
 | zero-input drift | 0.1 nA, ff | `make test`, drift bench | | | 0.0010 nA |
 | gain shift from 1.62 V to 1.98 V at 30 nA, 27 C | 3% | `make test`, supply bench | 0.704% | 1.008% | 0.420% |
@@ -117,7 +117,7 @@ The flow bench runs the stock flow on 4 cores inside the sign-off, and `flow/run
 flow's own reports. `make flow` runs the same script outside the sign-off.
 
 Both ratios sit within half of their tolerance at every corner, on the schematic and with the drawn pixel: 5.94 to
-6.06 and 0.06533 to 0.06800. The largest supply shift is 1.01%, at ss, against the 1.5% that the design aims at. The match
+6.06 and 0.06533 to 0.06800. The largest supply shift is 1.01%, at ss, against the 1.5% that the design aims at; it was 0.22% before the wire loads were rounded from the extraction and the comparator changed, and which change moved it has not been traced. The match
 row runs at tt in the sign-off. Its ss and ff figures come from runs of the same match bench at those corners with
 the same mirror, before the extracted wire loads went into the block files (`doc/attempts.rst`), and they are rms
 values of the signed differences. In the CI run described under "Running it", the 20 samples at tt have a standard deviation of 1.03%, so
