@@ -34,7 +34,7 @@ def stop_on_signal(number, frame):
 
 def run_bounded(command, log_path, limit_s, **options):
     """Run command with its output in log_path, and stop its whole process group after limit_s."""
-    # Start the command in its own session, so that a hung grandchild such as yosys-abc is stopped with it.
+    # Start the command in a new process group, so that a hung grandchild such as yosys-abc is stopped with it.
     with open(log_path, "w") as log:
         process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, start_new_session=True,
                                    **options)
@@ -115,7 +115,7 @@ def main():
                "FLOW_VARIANT=base", f"NUM_CORES={cores}"]
     print("flow:", " ".join(command), flush=True)
 
-    # Turn a termination into an exception, so that the flow's own session is stopped too.
+    # Turn a termination into an exception, so that the flow's process group is stopped too.
     for number in (signal.SIGTERM, signal.SIGHUP):
         signal.signal(number, stop_on_signal)
     start = time.time()

@@ -58,3 +58,18 @@ def test_missing_net_fails():
 def test_netlist_without_pixel_fails():
     with pytest.raises(wire_loads.NetlistError):
         wire_loads.extracted(".subckt other A B\nC0 A B 1f\n.ends\n")
+
+
+def test_comparator_bench_carries_the_pixel_wiring():
+    """The comparator bench copies the pixel's wire loads on EN, STB, OUTP and OUTN; both must agree."""
+    pixel = wire_loads.subcircuits((ROOT / "cells" / "ladcol_pixel.spice").read_text())["ladcol_pixel"]
+    bench = wire_loads.subcircuits((ROOT / "benches" / "blocks" / "comparator.sp").read_text())["channel"]
+
+    def loads(lines):
+        return {(f[1].lower(), f[2].lower()): wire_loads.value(f[3]) for f in lines if f[0].lower().startswith("cw_")}
+
+    copied = loads(bench["lines"])
+    drawn = {nets: amount for nets, amount in loads(pixel["lines"]).items()
+             if set(nets) <= {"en", "stb", "outp", "outn", "vss"}}
+    print("bench:", copied, "pixel:", drawn)
+    assert copied and copied == drawn

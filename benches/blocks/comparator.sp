@@ -13,6 +13,7 @@ cen en vss 10f
 coutp outp vss 3f
 coutn outn vss 3f
 * the pixel's wiring on these nets, as estimated in cells/ladcol_pixel.spice
+* (tests/test_wire_loads.py keeps the two alike)
 cw_en en vss 35f
 cw_stb stb vss 39f
 cw_outp outp vss 13f
