@@ -105,7 +105,7 @@ def read_subcircuits():
 
 
 SUBCIRCUITS = read_subcircuits()
-PIXEL = SUBCIRCUITS["ladcol_pixel"]
+PIXEL = SUBCIRCUITS["ladcol_pixel_core"]
 
 
 def net_map(instance):

@@ -4,7 +4,7 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BLOCKS = ["ladcol_clkbuf", "ladcol_integrator", "ladcol_comparator", "ladcol_dac", "ladcol_coldrv", "ladcol_pixel"]
+BLOCKS = ["ladcol_clkbuf", "ladcol_integrator", "ladcol_comparator", "ladcol_dac", "ladcol_coldrv", "ladcol_pixel_core", "ladcol_pixel"]
 OUTPUT = ROOT / "build" / "lvs" / "ladcol_pixel.spice"
 
 

@@ -6,6 +6,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PIXEL = "ladcol_pixel"
+CORE = "ladcol_pixel_core"
 TOLERANCE = 0.2
 
 
@@ -42,9 +43,9 @@ def subcircuits(text):
 
 def estimates(cells):
     """Estimated loads of the pixel, keyed by the pixel's flat net names."""
-    pixel = cells.get(PIXEL)
+    pixel = cells.get(CORE)
     if pixel is None:
-        raise NetlistError(f"no {PIXEL} subcircuit in cells/")
+        raise NetlistError(f"no {CORE} subcircuit in cells/")
     loads = {}
 
     # add one capacitor to both of its nets

@@ -62,7 +62,7 @@ def test_netlist_without_pixel_fails():
 
 def test_comparator_bench_carries_the_pixel_wiring():
     """The comparator bench copies the pixel's wire loads on EN, STB, OUTP and OUTN; both must agree."""
-    pixel = wire_loads.subcircuits((ROOT / "cells" / "ladcol_pixel.spice").read_text())["ladcol_pixel"]
+    pixel = wire_loads.subcircuits((ROOT / "cells" / "ladcol_pixel_core.spice").read_text())["ladcol_pixel_core"]
     bench = wire_loads.subcircuits((ROOT / "benches" / "blocks" / "comparator.sp").read_text())["channel"]
 
     def loads(lines):

@@ -5,7 +5,7 @@ Cw_mid mid VSS 2f
 Cw_a_mid A mid 1f
 .ends
 
-.subckt ladcol_pixel IN OUT VSS
+.subckt ladcol_pixel_core IN OUT VSS
 Xone IN node VSS blk
 Xtwo node OUT VSS blk
 Cw_node node VSS 3f
