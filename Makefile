@@ -107,6 +107,11 @@ EXTRACTED ?= $(BUILD)/signoff/ladcol_pixel/netlists/ladcol_pixel.spice
 wire-loads:
 	$(PYTHON) layout/wire_loads.py $(EXTRACTED)
 
+# the drift bench with 2 uA drawn from V_int, which must give no figure, outside CI
+.PHONY: drift-leak
+drift-leak: setup
+	signoff sim benches/blocks/blocks.toml drift_leak --corner ff -j 1 --out $(BUILD)/sim/drift_leak
+
 # the same 30 nA in rows 0 and 99, outside CI
 row-position: setup rtl
 	signoff sim benches/blocks/blocks.toml row_position --corner tt -j 1 --out $(BUILD)/sim/row_position
