@@ -218,3 +218,88 @@ from the reading of the revised plan, and N1 to N3 were found while the repairs 
      - The diode is one sink unit lengthened to 10.6 um, which trims the packet to 80 fC at tt.
      - ``supply`` and ``column`` benches (packet and full scale).
 
+
+Third review: benches that can fail, and the drawn pixel's wiring
+-----------------------------------------------------------------
+
+The landed column, its benches, the layout script and the model were read again, and the drift bench was run at
+ff with one sink's drain moved onto V_int. The findings that concern the benches and the layout are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - A 2 uA path into V_int passed the drift bench at ff as 3.3e-5 nA, because V_int was already empty when the
+       slope window opened and nothing checked where it sat. The slope was scaled by C_int alone (12% low), and
+       sources stood in for the comparator, EN and RSTB.
+     - serious
+     - The drift bench runs two ``ladcol_pixel_core`` instances, clocked, from the release of the column's reset
+       driver. It prints no figure if V_int leaves VRST - 20 mV to VREF + 20 mV after release, if PD did not start
+       at VDD or if PIX_RST did not fall. A known 50 pA into the second pixel's V_int gives the whole capacitance
+       on V_int in the same run.
+     - ``drift`` row at ff. ``make drift-leak`` runs the bench with 2 uA drawn from V_int and gives no figure.
+   * - R24
+     - The drift fault (the cascode switch drawn as ``nfet_01v8_lvt``) gave 0.0107 nA at ff against the 0.1 nA
+       limit, because that switch alone sees Vgs = 0 and leaks about 12 pA.
+     - serious
+     - The fault is now a wrong net, the cascode switch's gate on VCAS instead of its driver's output
+       (``tests/faults/cascode_vcas.patch``). The switch stays on and V_int leaves its band within the first
+       cycle.
+     - ``cascode_gate`` fault on the ``zero_input_drift`` row at every corner.
+   * - R25
+     - The match and supply benches instantiated the blocks, so the pixel's loads on EN, STB and BIT and its
+       decoupling of VBD and VCAS were missing from both rows.
+     - serious
+     - Both benches instantiate ``ladcol_pixel_core`` with V_int held through its test port, with the column's
+       reset driver, a loaded column line and the receiver.
+     - ``match`` and ``supply`` rows.
+   * - R26
+     - The match figures rested on 20 samples at tt, and two files claimed three sigma under 3% at every corner,
+       which no run showed.
+     - serious
+     - ``make match-split`` removes one group's mismatch at a time on the same 20 seeds, and ``make
+       match-spread`` runs 100 samples at tt, ss and ff. The sizes follow what dominates, and the claims are
+       replaced by the recorded figures.
+     - ``doc/attempts.rst``, section on the match spread.
+   * - R27
+     - The photodiode node settles with a time constant of about 0.5 ms at 4 nA, so ``settled`` can be wrong
+       below the current for which ``SETTLE_CYCLES`` was set.
+     - serious
+     - The datasheet gives the settling time against current and the lowest current for which ``settled`` holds
+       with ``SETTLE_CYCLES`` = 4700.
+     - ``make powerup``, recorded in ``doc/powerup.rst``.
+   * - R28
+     - At the bottom of the band the cascode switch had an estimated 0.05 to 0.1 V above Vdsat at ss, and the
+       packet moved 0.53% over the band at tt against 0.3%.
+     - moderate
+     - The packet bench prints the switch's Vds margin at the bottom of the band.
+     - ``dac_packet`` block bench at ss, recorded in ``doc/attempts.rst``.
+   * - R30
+     - The layout script parsed ``cells/*.spice`` and routed every net from it, so LVS compared the schematic with
+       a copy of itself, and a swapped A and B in one mirror step passed DRC, LVS and extraction.
+     - serious
+     - ``layout/ladcol_pixel.py`` holds its devices and every connection as literal data. Only
+       ``layout/lvs_netlist.py`` reads the block files. The script asserts that the mirror devices' centroids and
+       the sink units' centroid coincide within 0.1 um, and each mirror step is drawn A B B A.
+     - LVS and the ``mirror_finger`` fault in ``signoff/ladcol_pixel.toml``. ``tests/test_layout.py`` applies
+       ``tests/faults/mirror_swap.patch`` to a copy and requires the build to fail.
+   * - R31
+     - The DAC's gate drive ran 0.3 um beside M2's drain for 16.7 um, and the switching part's tie ring reached
+       VSS through one via beside C_int.
+     - moderate
+     - Quiet nets run beside quiet nets, and the ring is tied to VSS at several points away from C_int with metal
+       along it.
+     - The extraction, with the coupling recorded in ``doc/attempts.rst``.
+   * - R33
+     - With the drift, match and supply benches on the whole pixel, the column configuration's layout key would
+       make them simulate the extraction, where a slip planted in a block file never arrives.
+     - serious
+     - ``ladcol_pixel`` is a thin cell around ``ladcol_pixel_core``, which holds every device and wire load and
+       has no layout. The three benches name the core.
+     - ``cascode_gate`` fault on the drift row.

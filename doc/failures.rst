@@ -215,3 +215,19 @@ it. ``flow/config.mk`` now sets COLUMNS to 4096, which readline takes as the scr
 stops the flow's whole process group after three hours and fails. Three synthesis runs and one whole flow run
 under ``env -i`` with a long run folder finished with the setting, and five without it hung. The flow bench is back
 in the sign-off.
+
+Drift bench blind to a large leak
+---------------------------------
+With one sink's drain moved onto V_int (a 2 uA path), the drift bench at ff read 3.3e-5 nA and passed. V_int was
+already at ground when the 20 us slope window opened, so its slope was zero, and nothing checked where V_int sat.
+The slope was also scaled by C_int alone, which left out about 60 fF of V_int wiring. The bench now runs two core
+pixels from the release of the column's reset driver, prints no figure if either V_int leaves VRST - 20 mV to
+VREF + 20 mV, and scales the slope by the capacitance that a known 50 pA into the second pixel measures.
+
+Drift fault that could not fail its row
+---------------------------------------
+The first planted drift fault drew the DAC's cascode switch as ``nfet_01v8_lvt``, a slip made for headroom. At ff it
+raised the drift from 0.0010 nA to 0.0107 nA, a tenth of the 0.1 nA limit, and drawn at L 0.15 um it still gave only
+0.043 nA. The switch is the only device on V_int that sees Vgs = 0, and the kit's lvt device leaks tens of pA there.
+The fault is now the switch's gate on VCAS instead of its driver's output, which leaves the sink drawing from V_int
+between packets.
