@@ -2,7 +2,7 @@ LADCOL photocurrent converter column
 ====================================
 
 LADCOL converts the photocurrents of a column of 100 photodiodes into counts on SKY130 1.8 V devices. Every pixel is
-a first-order one-bit sigma-delta loop. A PMOS mirror copies the photocurrent onto a 530 fF integrating capacitor,
+a first-order one-bit sigma-delta loop. A PMOS mirror copies the photocurrent onto a 522 fF integrating capacitor,
 and once per 1 us cycle a clocked sink removes an 80 fC packet when the previous decision found the integrator above
 VREF. The column logic counts the ones of every row, so a count over N cycles is N times the photocurrent over full
 scale (80 nA). You obtain absorbance as the ratio of a sample channel's count to a reference channel's count.
@@ -128,7 +128,31 @@ slowly at low light (``doc/powerup.rst``). A frame flagged as settled is correct
    :alt: settling of M2's current to 0.5% against photocurrent, after power-up and after a long dark spell
 
 The curves come from ``make powerup`` on the schematic (``doc/powerup.rst``). The slowest case, 4.66 ms after a long
-dark spell at ss, sets ``SETTLE_CYCLES`` to 4700.
+dark spell at ss, sets ``SETTLE_CYCLES`` to 4700. The table gives the slowest of the three corners at each current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Photocurrent
+     - Settling to 0.5% after power-up
+     - Settling to 0.5% after a long dark spell
+   * - 4 nA
+     - 1.58 ms (ff)
+     - 4.66 ms (ss)
+   * - 10 nA
+     - 0.79 ms (ff)
+     - 2.06 ms (ss)
+   * - 30 nA
+     - 0.38 ms (ff)
+     - 0.81 ms (tt, ss, ff)
+   * - 60 nA
+     - 0.25 ms (ff)
+     - 0.48 ms (tt)
+
+With ``SETTLE_CYCLES`` = 4700, ``settled`` holds for photocurrents of 4 nA and above. Below 4 nA the long-dark
+settling time grows roughly as the inverse of the current and passes 4.7 ms, so a frame flagged as settled can still
+carry a settling error. If you convert below 4 nA, raise ``SETTLE_CYCLES`` in proportion (about 19,000 cycles for
+1 nA) or wait that long after a change of light before you use the counts.
 
 After a change of light, the next frame is affected by the photodiode's settling. You should discard the first
 frame after a step down in light (``doc/crossings.rst``).
@@ -273,7 +297,7 @@ runs ``benches/noise/noise.toml`` and prints the figures below (``build/sim/nois
 The integrator bench loads PD with the photodiode's 10.7 pF, holds V_int at 0.75 V, and reads the noise of M2's
 drain current at 4, 10 and 60 nA from 0.1 Hz to 10 MHz. The photodiode's shot noise (2qI) is added analytically,
 with the mirror's low-frequency gain. The current noise, including its 1/f part, is integrated with the frame's
-sinc² weighting (a 512 us boxcar) over that band. Reset noise (kT/C on 530 fF) and the comparator's input-referred
+sinc² weighting (a 512 us boxcar) over that band. Reset noise (kT/C on C_int, 522 fF at tt) and the comparator's input-referred
 noise enter the count only through the first and last decisions of the frame, like quantization error.
 
 .. list-table::
@@ -291,8 +315,8 @@ noise enter the count only through the first and last decisions of the frame, li
      - 3.08e-5 (462 ppm of the ratio)
    * - Shot-noise floor of that ratio
      - 1.93e-5 (289 ppm of the ratio)
-   * - Reset noise, kT/C on 530 fF
-     - 0.00059 counts
+   * - Reset noise, kT/C on 522 fF
+     - 0.00058 counts
    * - Comparator input noise, 1 Hz to 1 GHz
      - 764 uV rms, 0.0072 counts
 

@@ -95,7 +95,7 @@ def input_rms(frequency, input_density, output_density):
     return math.sqrt(total) / gain
 
 
-def estimate(run, comparator, currents=(4, 10, 60), cycles=512, capacitance=530e-15, temperature=300.15):
+def estimate(run, comparator, currents=(4, 10, 60), cycles=512, capacitance=522e-15, temperature=300.15):
     frame = cycles * CYCLE
     figures = {}
 

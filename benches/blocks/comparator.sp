@@ -45,7 +45,7 @@ rclk clk_src clk 500
 rclk_lo clk_lo_src clk_lo 500
 rclk_hi clk_hi_src clk_hi 500
 
-* integrator nodes on 530 fF, held through 1 GOhm
+* integrator nodes held through 1 GOhm
 vlev1 lev1 0 {vref+2m}
 vlev2 lev2 0 {vref-2m}
 vlev3 lev3 0 {vref+5m}
