@@ -223,6 +223,9 @@ already at ground when the 20 us slope window opened, so its slope was zero, and
 The slope was also scaled by C_int alone, which left out about 60 fF of V_int wiring. The bench now runs two core
 pixels from the release of the column's reset driver, prints no figure if either V_int leaves VRST - 20 mV to
 VREF + 20 mV, and scales the slope by the capacitance that a known 50 pA into the second pixel measures.
+``make drift-leak`` runs the same bench at ff with a bench source drawing 2 uA from pixel A's V_int. In its run
+V_int fell to -0.48 V, the slope over the window was -0.035 V/s (about 0.02 pA, the figure the former bench would
+have printed), and the bench printed no drift figure, so the row fails.
 
 Drift fault that could not fail its row
 ---------------------------------------
