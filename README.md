@@ -51,7 +51,8 @@ VSSS and DGND carry sources only, and every NMOS body and substrate tap is on VS
 | ladcol_dac | `cells/ladcol_dac.spice` | hold stage transparent while EN is low, BIT forced low in reset, sink on VBD under a cascode switch driven between VSS and VCAS |
 | ladcol_clkbuf | `cells/ladcol_clkbuf.spice` | EN from CLK, STB delayed about 1 ns by poly and MIM |
 | ladcol_coldrv | `cells/ladcol_coldrv.spice` | tri-state driver of COL while EN and STB are high |
-| ladcol_pixel | `cells/ladcol_pixel.spice` | the blocks above, the reset complement, 400 fF of MIM on VCAS and on VBD, 420 fF of MOS decoupling on VDD |
+| ladcol_pixel_core | `cells/ladcol_pixel_core.spice` | the blocks above, the reset complement, 400 fF of MIM on VCAS and on VBD, 420 fF of MOS decoupling on VDD, the wire loads between blocks, and V_int on a test port |
+| ladcol_pixel | `cells/ladcol_pixel.spice` | the drawn cell: the core with its test port left inside |
 | ladcol_bias | `cells/ladcol_bias.spice` | VBN, VBD, VCAS, VREF and VRST from the 1 uA reference, IREF straight into the VBD diode, 10.8 pF on each line |
 | ladcol_colrx | `cells/ladcol_colrx.spice` | column receiver into the logic |
 | ladcol_rstdrv | `cells/ladcol_rstdrv.spice` | PIX_RST driver for the column |
@@ -189,9 +190,9 @@ These make targets run outside CI:
 |---|---|---|
 | column | `benches/column.sp` | 100-row column with converting pixels in rows 0 (60 nA), 98 (4 nA) and 99 (10 nA), the other 97 rows as loads split between the foot and the far end, rail resistance per row for VDD, VSS, VDDS, VSSS and DGND, bias lines, receiver, reset driver and the decimator co-simulated in Icarus through `d_cosim`; 2 reset cycles, a guard cycle and 128 counted cycles |
 | pixel | `benches/pixel.sp` | the column bench with the three converting pixels drawn and extracted, in `signoff/ladcol_pixel.toml` |
-| drift | `benches/drift.sp` | integrator with its DAC and switches at zero input, drift as an equivalent input current |
-| match | `benches/match.sp` | conversion gain of two channels at 30 nA on a shared bias with the other rows' loads, under mismatch, V_int held 0.1 V above VREF |
-| supply | `benches/supply.sp` | conversion gain at 30 nA at 1.62 V and 1.98 V in one run |
+| drift | `benches/drift.sp`, `benches/drift_harness.sp` | two core pixels at zero input, clocked, from the release of the column's reset driver; the slope of V_int over 20 us scaled by the capacitance that a known 50 pA into the second pixel measures; no figure if V_int leaves VRST - 20 mV to VREF + 20 mV, PD did not start at VDD or PIX_RST did not fall |
+| match | `benches/match.sp` | conversion gain of two core pixels at 30 nA on a shared bias with the other rows' loads, under mismatch, V_int held 0.1 V above VREF through the core's test port |
+| supply | `benches/supply.sp` | conversion gain of one core pixel at 30 nA at 1.62 V and 1.98 V in one run |
 | row_position | `benches/row_position.sp` | the column bench with 30 nA in rows 0 and 99 |
 | powerup | `benches/blocks/powerup.sp` | M2's settling time to 0.5% after power-up and after a long dark spell |
 | model | `benches/model/*.sp`, `benches/model/channel_tb.sv`, `python3 -m ladcol.model` | mirror gain, Early voltage and V_0 over 4 to 60 nA, C_int and the packet, the comparator's offset, VREF and VRST from block decks at the corner, then the channel model `model/ladcol_channel.sv` in Icarus: 512-cycle ratio errors and 4096-cycle endpoint INL |
