@@ -31,7 +31,8 @@ $(COSIM): $(RTL)
 # pixel layout, and the LVS schematic without estimated wire loads
 layout: $(BUILD)/gds/ladcol_pixel.gds $(BUILD)/lvs/ladcol_pixel.spice
 
-$(BUILD)/gds/ladcol_pixel.gds: layout/ladcol_pixel.py $(CELLS)
+# The script holds its own devices and connections, so the block files are no input of the GDS.
+$(BUILD)/gds/ladcol_pixel.gds: layout/ladcol_pixel.py
 	$(PYTHON_EXE) layout/ladcol_pixel.py
 
 $(BUILD)/lvs/ladcol_pixel.spice: layout/lvs_netlist.py $(CELLS)

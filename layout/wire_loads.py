@@ -42,37 +42,33 @@ def subcircuits(text):
 
 
 def estimates(cells):
-    """Estimated loads of the pixel, keyed by the pixel's flat net names."""
-    pixel = cells.get(CORE)
-    if pixel is None:
+    """Estimated loads of the pixel, keyed by the flat net names of its extraction."""
+    if PIXEL not in cells:
+        raise NetlistError(f"no {PIXEL} subcircuit in cells/")
+    if CORE not in cells:
         raise NetlistError(f"no {CORE} subcircuit in cells/")
     loads = {}
 
-    # add one capacitor to both of its nets
-    def add(name, first, second, amount, rename):
-        for net in (first, second):
-            flat = rename(net)
-            if flat not in ("vss", "vdd", "vdds", "vsss", "dgnd"):
-                loads.setdefault(flat, []).append((name, amount))
+    # walk down from the drawn cell, naming a block's own nets by the path of instances (xcore_xint_n)
+    def visit(block, path, ports, where):
+        def rename(net):
+            return ports.get(net.lower(), f"{path}{net.lower()}")
 
-    for fields in pixel["lines"]:
-        if fields[0].lower().startswith("cw_"):
-            add(fields[0], fields[1], fields[2], value(fields[3]), str.lower)
+        for fields in cells[block]["lines"]:
+            name = fields[0].lower()
+            if name.startswith("cw_"):
+                for net in fields[1:3]:
+                    flat = rename(net)
+                    if flat not in ("vss", "vdd", "vdds", "vsss", "dgnd"):
+                        loads.setdefault(flat, []).append((f"{where}{fields[0]}", value(fields[3])))
+            elif name.startswith("x") and fields[-1].lower() in cells:
+                child = fields[-1].lower()
+                nets = [rename(net) for net in fields[1:-1] if "=" not in net]
+                if len(nets) != len(cells[child]["ports"]):
+                    raise NetlistError(f"{where}{fields[0]} gives {len(nets)} nets to {child}'s {len(cells[child]['ports'])} ports")
+                visit(child, f"{path}{name}_", dict(zip(cells[child]["ports"], nets)), f"{where}{name}.")
 
-    # map each block's own nets to the pixel's
-    for fields in pixel["lines"]:
-        block = fields[-1].lower()
-        if not fields[0].lower().startswith("x") or block not in cells:
-            continue
-        instance = fields[0].lower()
-        ports = dict(zip(cells[block]["ports"], [net.lower() for net in fields[1:-1]]))
-
-        def rename(net, ports=ports, instance=instance):
-            return ports.get(net.lower(), f"{instance}_{net.lower()}")
-
-        for line in cells[block]["lines"]:
-            if line[0].lower().startswith("cw_"):
-                add(f"{instance}.{line[0]}", line[1], line[2], value(line[3]), rename)
+    visit(PIXEL, "", {port: port for port in cells[PIXEL]["ports"]}, "")
     return loads
 
 

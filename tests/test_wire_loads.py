@@ -19,25 +19,28 @@ def rows():
     return {net: (estimate, total) for net, estimate, total, _ in wire_loads.compare(wire_loads.estimates(cells), totals)}
 
 
-def test_block_nets_take_the_instance_prefix():
+def test_nets_take_the_path_of_instances():
     table = rows()
     print("wire loads:", table)
-    assert set(table) == {"in", "node", "xone_mid", "xtwo_mid"}
+    assert set(table) == {"in", "out", "node", "xcore_inner", "xcore_xone_mid", "xcore_xtwo_mid", "xcore_xthree_mid"}
 
 
 def test_estimates_sum_ground_and_coupling_capacitors():
     table = rows()
-    assert table["xone_mid"][0] == pytest.approx(3e-15)
+    assert table["xcore_xone_mid"][0] == pytest.approx(3e-15)
     assert table["node"][0] == pytest.approx(4e-15)
-    assert table["xtwo_mid"][0] == pytest.approx(3e-15)
+    assert table["xcore_xtwo_mid"][0] == pytest.approx(3e-15)
+    assert table["xcore_inner"][0] == pytest.approx(1.5e-15)
+    assert table["out"][0] == pytest.approx(1e-15)
 
 
 def test_extraction_counts_couplings_on_both_nets():
     table = rows()
-    assert table["xone_mid"][1] == pytest.approx(5e-15)
+    assert table["xcore_xone_mid"][1] == pytest.approx(5e-15)
     assert table["in"][1] == pytest.approx(1e-15)
     assert table["node"][1] == pytest.approx(3.4e-15)
-    assert table["xtwo_mid"][1] == pytest.approx(3e-15)
+    assert table["xcore_xtwo_mid"][1] == pytest.approx(3e-15)
+    assert table["xcore_xthree_mid"][1] == pytest.approx(2.5e-15)
 
 
 def test_scale_letters():
@@ -50,9 +53,23 @@ def test_scale_letters():
 
 def test_missing_net_fails():
     cells = wire_loads.subcircuits((CASES / "cells.spice").read_text())
-    text = (CASES / "extracted.spice").read_text().replace("C2 xtwo_mid VSS 2.9e-15\n", "").replace("C4 node xtwo_mid 0.1e-15\n", "")
+    text = (CASES / "extracted.spice").read_text().replace("C2 xcore_xtwo_mid VSS 2.9e-15\n", "")
+    text = text.replace("C4 node xcore_xtwo_mid 0.1e-15\n", "")
     with pytest.raises(wire_loads.NetlistError):
         wire_loads.compare(wire_loads.estimates(cells), wire_loads.extracted(text))
+
+
+def test_cells_without_the_drawn_pixel_fail():
+    text = (CASES / "cells.spice").read_text()
+    cells = wire_loads.subcircuits(text[:text.index(".subckt ladcol_pixel IN")])
+    with pytest.raises(wire_loads.NetlistError):
+        wire_loads.estimates(cells)
+
+
+def test_instance_with_wrong_net_count_fails():
+    text = (CASES / "cells.spice").read_text().replace("Xcore IN OUT VSS node", "Xcore IN OUT VSS")
+    with pytest.raises(wire_loads.NetlistError):
+        wire_loads.estimates(wire_loads.subcircuits(text))
 
 
 def test_netlist_without_pixel_fails():
