@@ -412,7 +412,7 @@ def reach_x(net, reach):
 
 
 # contacts and vias
-def licon_row(x0, x1, y, layer_below="diff"):
+def licon_row(x0, x1, y):
     span = x1 - x0 - 0.12
     count = max(1, int((span + 0.17 + 1e-6) / 0.34))
     width = count * 0.34 - 0.17
