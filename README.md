@@ -64,15 +64,25 @@ VSSS and DGND carry sources only, and every NMOS body and substrate tap is on VS
 
 `layout/ladcol_pixel.py` draws the pixel converter with klayout.db and writes `build/gds/ladcol_pixel.gds`. The cell is
 160 um x 100 um, one row of the column, and carries its share of every vertical line so that 100 cells abut. The
-quiet part (left) holds the DAC sinks in one row with a dummy at each end, the mirror in two common-centroid rows
-under one n-well (A B A B below, B A B A above, with end dummies), and C_int with the two bias decoupling
-capacitors. A tie ring separates it from the switching part (right): comparator, clock buffer, hold stage and
-column driver. `layout/lvs_netlist.py` writes the LVS schematic without the estimated wire loads, which stay in
-the block files. `make layout` runs both, and `make layout-png` redraws the picture above.
+script holds its devices, their order and every connection as literal data, and reads no SPICE file, so LVS compares
+two independent descriptions. Only `layout/lvs_netlist.py` reads the block files, to write the LVS schematic without
+the estimated wire loads, which stay in the block files. `make layout` runs both, and `make layout-png` redraws the
+picture above.
+
+The quiet part (left) holds the DAC sinks in one row with a dummy at each end, the mirror in two rows under one
+n-well, and C_int with the two bias decoupling capacitors. Each 3 um mirror segment is drawn as two 1.5 um halves,
+so every step of the stack is placed A B B A about the row centre, steps A to D in the lower row and E to H in the
+upper. The script stops the build if any step's M1 and M2 centroids, the two devices' centroids, or the sink units'
+centroid are more than 0.1 um off the row centre. The gate drive of the DAC's cascode runs beside the reset lines,
+with quiet tracks between it and V_int and the mirror output. A tie ring, with metal 1 on all four sides and tied to
+VSS at six points about 40 um from C_int, separates the quiet part from the switching part (right): comparator,
+clock buffer, hold stage and column driver. `layout/couplings.py` lists the extracted coupling onto V_int, the
+mirror output and PD from every net that swings rail to rail.
 
 `signoff run signoff/ladcol_pixel.toml` checks the drawn pixel: KLayout's and Magic's DRC, LVS with netgen,
-extraction with Magic, the `pixel` bench on the extracted netlist at each corner, and a planted layout fault (one
-mirror finger on the wrong net), which LVS must catch.
+extraction with Magic, the `pixel` bench on the extracted netlist at each corner, and two planted layout faults.
+One mirror finger on the wrong net must fail LVS. A and B swapped in one mirror step keeps LVS and DRC clean, so the
+centroid check must stop the build (`tests/test_layout.py` applies the same patch to a copy).
 
 ## Results
 
