@@ -401,3 +401,72 @@ The clock buffer's delay resistor was shortened afterwards, and the comparator g
 latch-node reset (``doc/failures.rst``), which move the pixel and the model's offset deck alike. The CI run after
 those changes, on a clean clone, gives 0.15% at tt, 0.11% at ss and 0.26% at ff, and the README's figures come
 from it.
+
+Coupling onto the quiet nets of the drawn pixel
+-----------------------------------------------
+
+The drawn pixel's tracks were reordered so that the DAC's cascode gate drive (``gateb``, ``cgate``) runs beside the
+reset lines, with VCAS and VRST between it and V_int and VDD between it and the mirror output. The table gives the
+extracted coupling (``signoff extract signoff/ladcol_pixel.toml ladcol_pixel``, then ``layout/couplings.py``) from
+each net that swings rail to rail, before the change and after it, in aF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quiet net
+     - Net that swings
+     - Before
+     - After
+   * - V_int
+     - RST
+     - 2277
+     - 1417
+   * - V_int
+     - cgate
+     - 629
+     - 615
+   * - V_int
+     - RSTB
+     - 146
+     - 164
+   * - V_int
+     - gateb
+     - 137
+     - 121
+   * - V_int
+     - STB
+     - 31
+     - 31
+   * - V_int
+     - total
+     - 3220
+     - 2348
+   * - M2's drain
+     - gateb
+     - 1510
+     - 11
+   * - M2's drain
+     - RST
+     - 563
+     - 472
+   * - M2's drain
+     - RSTB
+     - 519
+     - 544
+   * - M2's drain
+     - cgate
+     - 56
+     - 6
+   * - M2's drain
+     - total
+     - 2648
+     - 1033
+   * - PD
+     - total
+     - 6
+     - 6
+
+What remains on V_int and M2's drain is the switches' own wiring: the gates of the reset and frame switches (RST),
+the steering switch (RSTB) and the cascode switch (cgate) beside their own V_int or mirror terminals. RST and RSTB
+move once a frame, and cgate's charge is part of every packet alike. ``make wire-loads`` on the same extraction
+finds none of the 41 estimated wire loads more than 20% from the extraction.
