@@ -138,10 +138,12 @@ rerun with the new loads, and which part of the channel grew has not been traced
 
 With the same 30 nA in rows 0 and 99, `make row-position` gives N* of row 99 0.10% below row 0's at tt on the
 schematic. The drawn pixel is 160 um x 100 um (16,000 um2), with zero DRC errors in KLayout and Magic and an LVS
-match of 137 devices and 14 ports. The planted layout fault fails LVS. The planted drift fault, the DAC's cascode
-switch drawn as nfet_01v8_lvt, is not caught: it raises the drift at ff to 0.0107 nA, about a tenth of the limit.
-It stands in `signoff/pending`. The model's planted fault, the mirror's output device drawn as one segment, fails
-the model's ratio rows, and the decimator's, its slot counter one slot late, fails the logic bench.
+match of 128 devices and 14 ports (`make layout` and the pixel's sign-off). The planted layout faults fail LVS and
+stop the build at the centroid check. The planted drift fault gates the DAC's cascode switch from the VCAS line
+instead of its driver, and the drift bench then prints no figure, because V_int leaves its band. The lvt cascode
+switch planted before raised the drift at ff to only 0.0107 nA and could not fail the row (`doc/failures.rst`). The
+model's planted fault, the mirror's output device drawn as one segment, fails the model's ratio rows, and the
+decimator's, its slot counter one slot late, fails the logic bench.
 
 The model meets the agreement row at every corner, within 0.3%. It first missed by 1 to 1.3 points, because the
 block files' wire-load estimates on the logic nets were far below the extraction, and the packet deck read the
@@ -199,7 +201,7 @@ These make targets run outside CI:
 | Bench | Deck | What it measures |
 |---|---|---|
 | column | `benches/column.sp` | 100-row column with converting pixels in rows 0 (60 nA), 98 (4 nA) and 99 (10 nA), the other 97 rows as loads split between the foot and the far end, rail resistance per row for VDD, VSS, VDDS, VSSS and DGND, bias lines, receiver, reset driver and the decimator co-simulated in Icarus through `d_cosim`; 2 reset cycles, a guard cycle and 128 counted cycles |
-| pixel | `benches/pixel.sp` | the column bench with the three converting pixels drawn and extracted, in `signoff/ladcol_pixel.toml` |
+| pixel | `benches/pixel.sp` | two drawn pixels, extracted, alone on the bias block and the reset driver, converting 60 nA and 4 nA over a 128-cycle frame, with no column line, no other rows and no decimator; N*(4 nA)/N*(60 nA) for `signoff/ladcol_pixel.toml` |
 | drift | `benches/drift.sp`, `benches/drift_harness.sp` | two core pixels at zero input, clocked, from the release of the column's reset driver; the slope of V_int over 20 us scaled by the capacitance that a known 50 pA into the second pixel measures; no figure if V_int leaves VRST - 20 mV to VREF + 20 mV, PD did not start at VDD or PIX_RST did not fall |
 | match | `benches/match.sp` | conversion gain of two core pixels at 30 nA on a shared bias with the other rows' loads, under mismatch, V_int held 0.1 V above VREF through the core's test port |
 | supply | `benches/supply.sp` | conversion gain of one core pixel at 30 nA at 1.62 V and 1.98 V in one run |
