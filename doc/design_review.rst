@@ -251,7 +251,7 @@ ff with one sink's drain moved onto V_int. The findings that concern the benches
      - The fault is now a wrong net, the cascode switch's gate on VCAS instead of its driver's output
        (``tests/faults/cascode_vcas.patch``). The switch stays on and V_int leaves its band within the first
        cycle.
-     - ``cascode_gate`` fault on the ``zero_input_drift`` row at every corner.
+     - ``cascode_gate`` fault on the ``zero_input_drift`` row, which is judged at ff.
    * - R25
      - The match and supply benches instantiated the blocks, so the pixel's loads on EN, STB and BIT and its
        decoupling of VBD and VCAS were missing from both rows.
@@ -287,8 +287,9 @@ ff with one sink's drain moved onto V_int. The findings that concern the benches
      - ``layout/ladcol_pixel.py`` holds its devices and every connection as literal data. Only
        ``layout/lvs_netlist.py`` reads the block files. The script asserts that the mirror devices' centroids and
        the sink units' centroid coincide within 0.1 um, and each mirror step is drawn A B B A.
-     - LVS and the ``mirror_finger`` fault in ``signoff/ladcol_pixel.toml``. ``tests/test_layout.py`` applies
-       ``tests/faults/mirror_swap.patch`` to a copy and requires the build to fail.
+     - LVS and the ``mirror_finger`` and ``mirror_swap`` faults in ``signoff/ladcol_pixel.toml``.
+       ``tests/test_layout.py`` also applies ``tests/faults/mirror_swap.patch`` to a copy and requires the build
+       to stop at the centroid check.
    * - R31
      - The DAC's gate drive ran 0.3 um beside M2's drain for 16.7 um, and the switching part's tie ring reached
        VSS through one via beside C_int.
