@@ -6,8 +6,7 @@ PIXEL_CONFIG := signoff/ladcol_pixel.toml
 PYTHON_EXE ?= python3
 CELLS := $(wildcard cells/*.spice)
 BUILD := build
-COSIM := $(BUILD)/rtl/ladcol_decimator_cosim.vvp
-RTL := rtl/ladcol_decimator.sv benches/cosim/ladcol_decimator_cosim.sv
+COSIM := $(BUILD)/rtl/ladcol_decimator_cosim.vvp $(BUILD)/rtl/ladcol_decimator_sclk_cosim.vvp
 
 .PHONY: all setup rtl layout layout-png column block row-position test pytest signoff clean
 
@@ -22,11 +21,13 @@ $(BUILD)/setup.stamp: pyproject.toml
 	@touch $@
 
 # compile the decimator for ngspice's d_cosim
+# The column bench runs the wrapper that holds the slot clock, the block
+# benches the one that takes it as an input.
 rtl: $(COSIM)
 
-$(COSIM): $(RTL)
+$(BUILD)/rtl/%.vvp: rtl/ladcol_decimator.sv benches/cosim/%.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -o $@ $^
 
 # pixel layout, and the LVS schematic without estimated wire loads
 layout: $(BUILD)/gds/ladcol_pixel.gds $(BUILD)/lvs/ladcol_pixel.spice

@@ -140,14 +140,6 @@ Vifoot_rx vdd_foot vdd_rx 0
 Xrx col col_out vdd_rx 0 ladcol_colrx
 Xrstdrv pix_rst_logic pix_rst vdd_rx 0 ladcol_rstdrv
 
-* slot clock from the row timing source, rising 7.5 ns into each slot
-* It is generated as a logic signal to avoid resolving 200 analog edges a
-* microsecond; an analog copy is kept for the measurement.
-Vsclk_ctl sclk_ctl 0 1
-Asclk sclk_ctl d_sclk slot_clock
-.model slot_clock d_osc cntl_array=[0 2] freq_array=[100meg 100meg] duty_cycle=0.5 init_phase=270 rise_delay=1p fall_delay=1p
-Asclk_view [d_sclk] [sclk] to_analog
-
 * logic reset
 Vrstn rstn 0 pwl(0 0 200n 0 {200n+tedge} {vdd})
 Vfsel fsel 0 0
@@ -162,15 +154,35 @@ Vrr5 rr5 0 pulse(0 {vdd} 135u {tedge} {tedge} {4u-tedge} {tframe})
 Vrr6 rr6 0 pulse(0 {vdd} 135u {tedge} {tedge} {4u-tedge} {tframe})
 
 * decimator, co-simulated in Icarus
+* The slot clock SCLK runs inside the co-simulation, rising 7.5 ns into each
+* slot from time zero like the row clocks. Clocked from ngspice it put 200
+* events a microsecond on the analog time axis and cost more than the pixels.
+* SLOT_MARK is high from the decimator's slot-0 edge to its slot-1 edge, and the
+* measurement places every sample instant from it.
 * Bridges switch at half supply with 100 ps delays, set explicitly.
+
+* time points for the co-simulation
+* An output that changes inside an analog step longer than the 100 ps output
+* delay makes d_cosim cut the step back to it, and when ngspice rejects the
+* shortened step the shim reports a time reversal, which voids the run. A time
+* point 50 ps after each slot clock edge where an output can change keeps
+* every change inside the delay: slots 0 and 1 (SLOT_MARK, row 0's sample),
+* 2 and 3 (frame_done, the stored counts), 98 and 99 (the far rows' samples,
+* PIX_RST).
+.param tpoint={7.5n+50p}
+Vtpoint_a tpoint_a 0 pulse(0 1 {tpoint} {tslot} {tslot} {tcycle-3*tslot} {tcycle})
+Vtpoint_b tpoint_b 0 pulse(0 1 {tpoint+2*tslot} {tslot} {tslot} {tcycle-5*tslot} {tcycle})
+Rtpoint_a tpoint_a 0 1meg
+Rtpoint_b tpoint_b 0 1meg
+
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
-.model decimator d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ladcol_decimator_cosim.vvp"] delay=100p
+.model decimator d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ladcol_decimator_sclk_cosim.vvp"] delay=100p
 Ain [rstn clk_0 col_out fsel fsel rr0 rr1 rr2 rr3 rr4 rr5 rr6] [d_rstn d_sync d_col d_fs0 d_fs1 d_rr0 d_rr1 d_rr2 d_rr3 d_rr4 d_rr5 d_rr6] to_logic
 * d_cosim puts the first node of a bracket on the highest bit of its vector
-Adec [d_rr6 d_rr5 d_rr4 d_rr3 d_rr2 d_rr1 d_rr0 d_fs1 d_fs0 d_col d_sync d_rstn d_sclk]
-+ [d_rc12 d_rc11 d_rc10 d_rc9 d_rc8 d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_sample d_fault d_settled d_done d_pixrst] decimator
-Aout [d_pixrst d_done d_sample d_rc0 d_rc1 d_rc2 d_rc3 d_rc4 d_rc5 d_rc6 d_rc7 d_rc8 d_rc9 d_rc10 d_rc11 d_rc12] [pix_rst_logic frame_done sample rc0 rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 rc10 rc11 rc12] to_analog
+Adec [d_rr6 d_rr5 d_rr4 d_rr3 d_rr2 d_rr1 d_rr0 d_fs1 d_fs0 d_col d_sync d_rstn]
++ [d_rc12 d_rc11 d_rc10 d_rc9 d_rc8 d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_mark d_sample d_fault d_settled d_done d_pixrst] decimator
+Aout [d_pixrst d_done d_mark d_sample d_rc0 d_rc1 d_rc2 d_rc3 d_rc4 d_rc5 d_rc6 d_rc7 d_rc8 d_rc9 d_rc10 d_rc11 d_rc12] [pix_rst_logic frame_done slot_mark sample rc0 rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 rc10 rc11 rc12] to_analog
 
 * start the integrators in the band
 * The logic's outputs are low at the operating point, so the pixels start out of
@@ -182,7 +194,7 @@ Aout [d_pixrst d_done d_sample d_rc0 d_rc1 d_rc2 d_rc3 d_rc4 d_rc5 d_rc6 d_rc7 d
 
 .tran 0.2n {139u+(frames-1)*tframe} 0 5n
 .control
-save vdd sclk pix_rst_far col frame_done sample rc0 rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 rc10 rc11 rc12
+save vdd slot_mark pix_rst_far col frame_done sample rc0 rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 rc10 rc11 rc12
 + rr0 rr1 rr2 rr3 rr4 rr5 rr6 clk_0 clk_98 clk_99 x0.vint x98.vint x99.vint
 + vivdd_0#branch vivdd_98#branch vivdd_99#branch vivdds_0#branch vivdds_98#branch vivdds_99#branch vipkt_0#branch vipkt_98#branch vipkt_99#branch
 + vibias#branch vifoot_rx#branch vbd_far vcas_far vrst_far vref_far
@@ -226,7 +238,7 @@ let vrst = v(vrst_far)
 let vref = v(vref_far)
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat vdd sclk pix_rst col sample frame_done rd_row_0 rd_row_1 rd_row_2 rd_row_3 rd_row_4 rd_row_5 rd_row_6
+wrdata column.dat vdd slot_mark pix_rst col sample frame_done rd_row_0 rd_row_1 rd_row_2 rd_row_3 rd_row_4 rd_row_5 rd_row_6
 + rd_count_0 rd_count_1 rd_count_2 rd_count_3 rd_count_4 rd_count_5 rd_count_6 rd_count_7 rd_count_8 rd_count_9 rd_count_10 rd_count_11 rd_count_12
 + clk_0 clk_98 clk_99 vint_0 vint_98 vint_99 ipkt_0 ipkt_98 ipkt_99 ivdd_0 ivdd_98 ivdd_99 i_foot vbd vcas vrst vref
 .endc

@@ -9,6 +9,8 @@ import numpy as np
 from ladcol.waveforms import WaveformError, Waveforms
 
 ROWS = 100
+SLOT = 10e-9
+CYCLE = ROWS * SLOT
 SAMPLE_DELAY = 20e-9
 PACKET_LEAD = 2e-9
 PACKET_TAIL = 10e-9
@@ -17,9 +19,14 @@ CHARGE_FLOOR = 5e-15
 DECIMATOR_SAMPLE_DELAY = 5e-9
 READ_MARGIN = 1e-9
 READ_WINDOW_MIN = 20e-9
+MARK_DELAY = 0.2e-9
+MARK_TOLERANCE = 0.1e-9
+BAND_MARGIN = 0.02
+STRAY_CHARGE_MAX = 0.25
+STRAY_BIN = 20e-9
 BIAS_LINES = ("vbd", "vcas", "vrst")
-SHARED_COLUMNS = ["time", "vdd", "sclk", "pix_rst", "col", "sample", "frame_done", "i_foot",
-                  "vbd", "vcas", "vrst", "vref"]
+PIXEL_COLUMNS = ["time", "vdd", "pix_rst", "i_foot", "vbd", "vcas", "vrst", "vref"]
+SHARED_COLUMNS = PIXEL_COLUMNS + ["slot_mark", "col", "sample", "frame_done"]
 READ_COLUMNS = [f"rd_row_{bit}" for bit in range(7)] + [f"rd_count_{bit}" for bit in range(13)]
 
 
@@ -133,6 +140,71 @@ def score_row(result, frame, threshold):
     result.nstar = result.n + result.dvint / result.dvpkt
 
 
+def check_frame(waves, result, frame):
+    """Refuse a row whose loop did not run where the frame claims.
+
+    The guard pulse must carry no packet, and between the two sample points
+    no 20 ns outside the pulses may carry a quarter packet. V_int at every
+    sample point must lie in the integrator band at full scale, VREF - dV_pkt
+    to VREF + 2 dV_pkt, with a margin. Returns the largest charge found
+    outside the pulses.
+    """
+    if result.packets[0]:
+        raise WaveformError(f"{waves.source}: row {result.row} has a packet in its guard pulse "
+                            f"({result.charges[0] * 1e15:.2f} fC), the frame is not where pix_rst puts it")
+
+    # Look for packet-sized charge between the pulses
+    # Only short bins are compared, because the displacement current of the
+    # pixel's wiring to DGND adds up to tens of fC over a frame but little in 20 ns.
+    starts = np.arange(result.samples[0], result.samples[frame] - STRAY_BIN, STRAY_BIN / 2)
+    charges = waves.integral(f"ipkt_{result.row}", starts, starts + STRAY_BIN)
+    opens, closes = result.rises - PACKET_LEAD, result.falls + PACKET_TAIL
+    latest = np.searchsorted(opens, starts + STRAY_BIN) - 1
+    in_pulse = (latest >= 0) & (closes[np.maximum(latest, 0)] > starts)
+    between = np.abs(np.where(in_pulse, 0.0, charges))
+    largest = int(np.argmax(between))
+    stray = float(between[largest])
+    packet = float(np.median(result.charges[1:][result.packets[1:]]))
+    if stray > STRAY_CHARGE_MAX * packet:
+        raise WaveformError(f"{waves.source}: row {result.row}'s packet ammeter carries {stray * 1e15:.2f} fC "
+                            f"in 20 ns at {starts[largest] * 1e6:.4f} us, outside its pulses, against a "
+                            f"{packet * 1e15:.2f} fC packet")
+
+    vref = waves.mean("vref", result.samples[0], result.samples[frame])
+    low = vref - result.dvpkt - BAND_MARGIN
+    high = vref + 2 * result.dvpkt + BAND_MARGIN
+    outside = np.flatnonzero((result.vint < low) | (result.vint > high))
+    if outside.size:
+        pulse = int(outside[0])
+        raise WaveformError(f"{waves.source}: row {result.row}'s V_int is {result.vint[pulse]:.4f} V at the sample "
+                            f"point after pulse {pulse}, outside its band {low:.4f} V to {high:.4f} V")
+    return stray
+
+
+def slot_clock_rises(waves):
+    """Rising edges of the decimator's slot clock, placed from its slot-0 mark.
+
+    The co-simulated decimator runs its 10 ns slot clock inside Icarus and
+    raises slot_mark at the edge of slot 0 in every cycle, one output delay
+    and half a bridge edge before the mark crosses half the supply. Every mark
+    must fall on the 1 us cycle grid of the first one.
+    """
+    marks = waves.edges("slot_mark", rising=True)
+    if marks.size < 2:
+        raise WaveformError(f"{waves.source}: slot_mark rises {marks.size} time(s), no slot clock to place")
+    gaps = np.diff(marks)
+    wrong = np.flatnonzero(np.abs(gaps - CYCLE) > MARK_TOLERANCE)
+    if wrong.size:
+        index = int(wrong[0])
+        raise WaveformError(f"{waves.source}: slot_mark rises at {marks[index] * 1e6:.5f} us and "
+                            f"{marks[index + 1] * 1e6:.5f} us, not one {CYCLE * 1e6:g} us cycle apart")
+
+    # Extend the grid of the first edge over the whole record
+    first = marks[0] - MARK_DELAY
+    steps = np.arange(-np.floor(first / SLOT), np.floor((waves.end - first) / SLOT) + 1)
+    return first + steps * SLOT
+
+
 def check_counts(waves, result, frame, sclk_rises):
     """Compare the packet, the column line and the decimator sample in each counted pulse."""
     first = np.searchsorted(sclk_rises, result.rises[1:], side="left")
@@ -182,9 +254,15 @@ def row_at(results, current_na):
     return None
 
 
-def measure(waves, rows, frame, report=print):
-    """All figures of one frame, in print order."""
-    waves.require(SHARED_COLUMNS + READ_COLUMNS + [name for row in rows for name in row_columns(row)])
+def measure(waves, rows, frame, report=print, alone=False):
+    """All figures of one frame, in print order.
+
+    With alone set, the bench has pixels on their bias and reset driver with
+    no column line and no decimator, so the count check and the read-back are
+    left out and no count_errors figure is given.
+    """
+    shared = PIXEL_COLUMNS if alone else SHARED_COLUMNS + READ_COLUMNS
+    waves.require(shared + [name for row in rows for name in row_columns(row)])
 
     falls = waves.edges("pix_rst", rising=False)
     if falls.size == 0:
@@ -198,18 +276,25 @@ def measure(waves, rows, frame, report=print):
     report(f"column: packet threshold {threshold * 1e15:.2f} fC")
     for result in results:
         score_row(result, frame, threshold)
+        stray = check_frame(waves, result, frame)
+        report(f"column: row {result.row} in its band, at most {stray * 1e15:.3f} fC in 20 ns between pulses")
 
     # Check slots and read the decimator
-    sclk_rises = waves.edges("sclk", rising=True)
-    for result in results:
-        check_counts(waves, result, frame, sclk_rises)
-    read_decimator(waves, results, frame_start)
-    count_errors = sum(result.slot_errors + int(result.decimator_count != result.column_count)
-                       for result in results)
-    for result in results:
-        report(f"column: row {result.row} at {result.current_na:g} nA: {result.n} packets, "
-               f"column {result.column_count}, decimator {result.decimator_count}, "
-               f"{result.slot_errors} disagreeing slots")
+    count_errors = None
+    if alone:
+        for result in results:
+            report(f"column: row {result.row} at {result.current_na:g} nA: {result.n} packets, no column line")
+    else:
+        sclk_rises = slot_clock_rises(waves)
+        for result in results:
+            check_counts(waves, result, frame, sclk_rises)
+        read_decimator(waves, results, frame_start)
+        count_errors = sum(result.slot_errors + int(result.decimator_count != result.column_count)
+                           for result in results)
+        for result in results:
+            report(f"column: row {result.row} at {result.current_na:g} nA: {result.n} packets, "
+                   f"column {result.column_count}, decimator {result.decimator_count}, "
+                   f"{result.slot_errors} disagreeing slots")
 
     # Average over F whole cycles from the earliest first sample point
     earliest = min(results, key=lambda result: result.samples[0])
@@ -221,7 +306,8 @@ def measure(waves, rows, frame, report=print):
         figures["nstar_ratio_60_10"] = sixty.nstar / ten.nstar
     if four and sixty:
         figures["nstar_ratio_4_60"] = four.nstar / sixty.nstar
-    figures["count_errors"] = count_errors
+    if count_errors is not None:
+        figures["count_errors"] = count_errors
     if sixty:
         figures["full_scale_na"] = 60 * frame / sixty.nstar
 
@@ -261,6 +347,8 @@ def main(argv=None):
     parser.add_argument("file", help="waveform file written by wrdata")
     parser.add_argument("--rows", type=parse_rows, required=True, help="active rows as row:current_nA pairs")
     parser.add_argument("--frame", type=int, default=128, help="counted cycles F")
+    parser.add_argument("--alone", action="store_true",
+                        help="pixels on their bias and reset driver, with no column line or decimator")
     arguments = parser.parse_args(argv)
     if arguments.frame < 2:
         parser.error("--frame must be 2 or more")
@@ -269,7 +357,7 @@ def main(argv=None):
         print(f"column: reading {arguments.file}", flush=True)
         waves = Waveforms.read(arguments.file)
         print(f"column: {waves.time.size} points to {waves.end * 1e6:.3f} us", flush=True)
-        figures = measure(waves, arguments.rows, arguments.frame)
+        figures = measure(waves, arguments.rows, arguments.frame, alone=arguments.alone)
     except WaveformError as error:
         print(f"column: error: {error}", file=sys.stderr)
         return 1

@@ -287,3 +287,147 @@ def test_command_line_rejects_bad_rows(nominal):
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 2
     assert "bad row:current pair" in result.stderr
+
+
+# Slot clock placed from the decimator's mark
+
+def test_slot_clock_half_a_slot_early_is_seen(tmp_path, capsys):
+    path = tmp_path / "early_clock.txt"
+    column_waves.make(path, column_waves.ColumnBench(rows=ROWS, frame=FRAME, sclk_shift=-5e-9))
+    code, figures, error = run(path, capsys=capsys)
+    assert code == 0, error
+    assert figures["count_errors"] > 0
+
+
+def test_missing_slot_mark(nominal, tmp_path, capsys):
+    path = rewrite(nominal[0], tmp_path / "no_mark.txt", lambda lines: drop_column(lines, "slot_mark"))
+    code, _, error = run(path, capsys=capsys)
+    assert code == 1
+    assert "missing column(s) slot_mark" in error
+
+
+def test_slipped_slot_mark(tmp_path, capsys):
+    path = tmp_path / "slipped.txt"
+    column_waves.make(path, column_waves.ColumnBench(rows=ROWS, frame=FRAME, mark_slips={12: 3e-9}))
+    code, figures, error = run(path, capsys=capsys)
+    assert code == 1
+    assert "not one 1 us cycle apart" in error
+    assert not figures
+
+
+def test_slot_clock_rises_on_the_grid(nominal):
+    waves = Waveforms.read(nominal[0])
+    rises = column.slot_clock_rises(waves)
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, 10e-9), abs=1e-15)
+    into_slot = (rises - rises[0]) % 10e-9
+    assert np.abs(np.minimum(into_slot, 10e-9 - into_slot)).max() < 1e-13
+    assert (rises[0] % 10e-9) == pytest.approx(column_waves.SCLK_DELAY, abs=1e-13)
+    assert rises[-1] <= waves.end < rises[-1] + 10e-9
+
+
+# Loops that did not run where the frame claims
+
+@pytest.mark.parametrize("options, phrase", [
+    ({"vint_offset": {98: 0.5}}, "outside its band"),
+    ({"vint_offset": {99: -0.2}}, "outside its band"),
+    ({"guard_packet": True}, "packet in its guard pulse"),
+    ({"stray_packet": True}, "outside its pulses"),
+])
+def test_loop_out_of_place(tmp_path, capsys, options, phrase):
+    path = tmp_path / "misplaced.txt"
+    column_waves.make(path, column_waves.ColumnBench(rows=ROWS, frame=FRAME, **options))
+    code, figures, error = run(path, capsys=capsys)
+    assert code == 1
+    assert phrase in error
+    assert not figures
+
+
+# Pixels alone, with no column line or decimator
+
+ALONE_ROWS = {0: 60, 98: 4}
+ALONE_TEXT = "0:60,98:4"
+
+
+def run_alone(path, rows=ALONE_TEXT, frame=128, capsys=None):
+    code = column.main([str(path), "--rows", rows, "--frame", str(frame), "--alone"])
+    captured = capsys.readouterr()
+    return code, column_waves.read_figures(captured.out), captured.err
+
+
+@pytest.fixture(scope="module")
+def alone(tmp_path_factory):
+    path = tmp_path_factory.mktemp("alone") / "pixel.txt"
+    truth = column_waves.make(path, column_waves.ColumnBench(rows=ALONE_ROWS, frame=128, alone=True))
+    return path, truth
+
+
+def test_alone_known_answer(alone, capsys):
+    path, truth = alone
+    code, figures, error = run_alone(path, capsys=capsys)
+    assert code == 0, error
+    assert figures["nstar_ratio_4_60"] == pytest.approx(4 / 60, abs=1e-7)
+    assert figures["full_scale_na"] == pytest.approx(80.0, abs=1e-5)
+    assert "count_errors" not in figures
+    for row in ALONE_ROWS:
+        assert abs(truth.dvint[row]) > 0.01, "choose F so that every row keeps a residue"
+        assert figures[f"n_{row}"] == truth.counts[row]
+        assert figures[f"nstar_{row}"] == pytest.approx(truth.nstar[row], abs=1e-5)
+
+
+def test_alone_sees_twice_the_light(tmp_path, capsys):
+    path = tmp_path / "double.txt"
+    column_waves.make(path, column_waves.ColumnBench(rows={0: 60, 98: 8}, frame=128, alone=True))
+    code, figures, error = run_alone(path, capsys=capsys)
+    assert code == 0, error
+    assert figures["nstar_ratio_4_60"] == pytest.approx(8 / 60, abs=1e-6)
+
+
+def test_alone_swapped_clock_edges(alone, tmp_path, capsys):
+    def invert(lines):
+        index = lines[0].split().index("clk_98")
+        edited = [lines[0]]
+        for line in lines[1:]:
+            fields = line.split()
+            fields[index] = f"{column_waves.VDD - float(fields[index]):.12e}"
+            edited.append(" ".join(fields))
+        return edited
+    path = rewrite(alone[0], tmp_path / "swapped.txt", invert)
+    code, figures, error = run_alone(path, capsys=capsys)
+    assert code == 1 or abs(figures["nstar_ratio_4_60"] - 4 / 60) > 1e-4
+
+
+def test_alone_needs_no_column_line(alone, capsys):
+    # The same file fails the column measurement, which needs the decimator's signals
+    code, _, error = run(alone[0], rows=ALONE_TEXT, frame=128, capsys=capsys)
+    assert code == 1
+    assert "missing column(s) slot_mark" in error
+
+
+@pytest.mark.parametrize("edit, phrase", [
+    (lambda lines: drop_column(lines, "vint_98"), "missing column(s) vint_98"),
+    (lambda lines: drop_column(lines, "pix_rst"), "missing column(s) pix_rst"),
+    (lambda lines: replace_field(lines, 900, 5, "nan"), "non-finite value"),
+    (lambda lines: replace_field(lines, 900, 5, "0.7.5"), "unreadable value"),
+])
+def test_alone_bad_input(alone, tmp_path, capsys, edit, phrase):
+    path = rewrite(alone[0], tmp_path / "bad.txt", edit)
+    code, figures, error = run_alone(path, capsys=capsys)
+    assert code == 1
+    assert phrase in error
+    assert not figures
+
+
+def test_alone_reset_high_at_last_sample(tmp_path, capsys):
+    path = tmp_path / "early_reset.txt"
+    column_waves.make(path, column_waves.ColumnBench(rows=ALONE_ROWS, frame=128, alone=True, rise_early=True))
+    code, figures, error = run_alone(path, capsys=capsys)
+    assert code == 1
+    assert "pix_rst is high" in error and "after pulse 128" in error
+
+
+def test_alone_command_line(alone):
+    result = subprocess.run([sys.executable, "-m", "ladcol.column", str(alone[0]), "--rows", ALONE_TEXT,
+                             "--frame", "128", "--alone"], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    figures = column_waves.read_figures(result.stdout)
+    assert figures["nstar_ratio_4_60"] == pytest.approx(4 / 60, abs=1e-7)

@@ -11,8 +11,10 @@ ROWS = 100
 EDGE = 0.2e-9
 SCLK_DELAY = 7.5e-9
 LOGIC_DELAY = 0.5e-9
+MARK_DELAY = 0.2e-9
 DRIVER_DELAY = 1e-9
 READ_WINDOW = 100e-9
+MAX_STEP = 5e-9
 
 VDD = 1.8
 C_INT = 530e-15
@@ -34,6 +36,12 @@ class ColumnBench:
     sample_late: bool = False
     count_offset: dict = field(default_factory=dict)
     read_rows: list = None
+    alone: bool = False
+    sclk_shift: float = 0.0
+    mark_slips: dict = field(default_factory=dict)
+    guard_packet: bool = False
+    stray_packet: bool = False
+    vint_offset: dict = field(default_factory=dict)
     ivdd_base: float = 5e-6
     ivdd_pulse: float = 20e-6
     i_foot: float = 70e-6
@@ -127,12 +135,22 @@ def simulate(bench):
     end = bench.cycles * CYCLE
     frame, guard = bench.frame, bench.guard_cycle
 
-    # Draw clocks and control
+    # Draw the reset and the decimator's slot-0 mark
+    # The mark is high from the slot-0 clock edge to the slot-1 edge of each
+    # cycle, delayed as the co-simulation's output and bridge delay it.
     signals["vdd"] = (np.array([0.0, end]), np.array([VDD, VDD]))
-    edges = [cycle * CYCLE + slot * SLOT + SCLK_DELAY for cycle in range(bench.cycles) for slot in range(ROWS)]
-    signals["sclk"] = _intervals([(edge, edge + SLOT / 2) for edge in edges])
     signals["pix_rst"] = _digital([(bench.release, 0), (bench.rerise, 1)], initial=1)
-    signals["frame_done"] = _intervals([(bench.done_time, bench.done_time + SLOT)])
+    marks = []
+    for cycle in range(bench.cycles):
+        rise = cycle * CYCLE + SCLK_DELAY + MARK_DELAY + bench.sclk_shift + bench.mark_slips.get(cycle, 0.0)
+        marks.append((rise, rise + SLOT))
+    if not bench.alone:
+        signals["slot_mark"] = _intervals(marks)
+        signals["frame_done"] = _intervals([(bench.done_time, bench.done_time + SLOT)])
+
+        # Draw the slot clock itself for benches/crossings/overrange.py, which reads it
+        edges = [cycle * CYCLE + slot * SLOT + SCLK_DELAY for cycle in range(bench.cycles) for slot in range(ROWS)]
+        signals["sclk"] = _intervals([(edge, edge + SLOT / 2) for edge in edges])
 
     # Run the pixel loops
     bits, packets, column_spans, sample_spans = {}, {}, [], []
@@ -145,7 +163,7 @@ def simulate(bench):
             if bench.in_reset(start):
                 decided, removed = 0, 0
                 continue
-            bit = decided
+            bit = decided | int(bench.guard_packet and cycle == guard)
             if cycle >= guard:
                 bits[row].append(bit)
             if bit:
@@ -163,13 +181,19 @@ def simulate(bench):
                                      stop + SCLK_DELAY + LOGIC_DELAY + late))
 
         signals[f"clk_{row}"] = _intervals([bench.pulse(row, cycle) for cycle in range(bench.cycles)])
-        signals[f"ipkt_{row}"] = _pulses(packets[row], Q_PKT / (SLOT - EDGE))
+        # A packet's worth of charge half a cycle after the middle pulse's, outside every window
+        spans = list(packets[row])
+        if bench.stray_packet:
+            start = bench.pulse(row, guard + frame // 2)[0] + CYCLE / 2
+            spans = sorted(spans + [(start, start + SLOT)])
+        signals[f"ipkt_{row}"] = _pulses(spans, Q_PKT / (SLOT - EDGE))
         base = bench.ivdd_base + 0.01e-6 * current_na
         supply_times, supply_pulses = _pulses([bench.pulse(row, cycle) for cycle in range(bench.cycles)],
                                               bench.ivdd_pulse)
         signals[f"ivdd_{row}"] = (supply_times, supply_pulses + base)
-    signals["col"] = _intervals(column_spans)
-    signals["sample"] = _intervals(sample_spans)
+    if not bench.alone:
+        signals["col"] = _intervals(column_spans)
+        signals["sample"] = _intervals(sample_spans)
 
     # Draw supply and bias lines
     reset_spans = [(0.0, bench.release), (bench.rerise, end)]
@@ -190,17 +214,19 @@ def simulate(bench):
     first_read = (guard + frame + 2) * CYCLE + READ_WINDOW
     selections = [(first_read + index * READ_WINDOW, row) for index, row in enumerate(read_rows)]
     selections.append((first_read + len(read_rows) * READ_WINDOW, 0))
-    for bit in range(7):
-        signals[f"rd_row_{bit}"] = _digital([(time, (row >> bit) & 1) for time, row in selections])
-    for bit in range(13):
-        changes = []
-        for time, row in [(bench.done_time, 0)] + selections:
-            value = counts.get(row, 0) + bench.count_offset.get(row, 0)
-            changes.append((time + SCLK_DELAY + LOGIC_DELAY, (value >> bit) & 1))
-        signals[f"rd_count_{bit}"] = _digital(changes)
+    if not bench.alone:
+        for bit in range(7):
+            signals[f"rd_row_{bit}"] = _digital([(time, (row >> bit) & 1) for time, row in selections])
+        for bit in range(13):
+            changes = []
+            for time, row in [(bench.done_time, 0)] + selections:
+                value = counts.get(row, 0) + bench.count_offset.get(row, 0)
+                changes.append((time + SCLK_DELAY + LOGIC_DELAY, (value >> bit) & 1))
+            signals[f"rd_count_{bit}"] = _digital(changes)
 
-    # Put every breakpoint on one time axis
-    grid = np.unique(np.concatenate([times for times, _ in signals.values()] + [[end]]))
+    # Put every breakpoint on one time axis, with at most 5 ns between points as in the bench
+    steps = np.arange(0.0, end, MAX_STEP) if bench.alone else []
+    grid = np.unique(np.concatenate([times for times, _ in signals.values()] + [steps, [end]]))
     grid = grid[(grid >= 0) & (grid <= end)]
     names = ["time"] + list(signals)
     columns = [grid] + [np.interp(grid, times, values) for times, values in signals.values()]
@@ -212,6 +238,7 @@ def simulate(bench):
         charge = np.concatenate(([0.0], np.cumsum(np.diff(grid) * 0.5 * (packet[1:] + packet[:-1]))))
         vint = VRST + (current_na * 1e-9 * (grid - bench.release) - charge) / C_INT
         vint[(grid <= bench.release) | (grid > bench.rerise + EDGE)] = VRST
+        vint += bench.vint_offset.get(row, 0.0)
         names.append(f"vint_{row}")
         columns.append(vint)
 
