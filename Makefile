@@ -32,7 +32,8 @@ $(BUILD)/rtl/%.vvp: rtl/ladcol_decimator.sv benches/cosim/%.sv
 # pixel layout, and the LVS schematic without estimated wire loads
 layout: $(BUILD)/gds/ladcol_pixel.gds $(BUILD)/lvs/ladcol_pixel.spice
 
-$(BUILD)/gds/ladcol_pixel.gds: layout/ladcol_pixel.py $(CELLS)
+# The script holds its own devices and connections, so the block files are no input of the GDS.
+$(BUILD)/gds/ladcol_pixel.gds: layout/ladcol_pixel.py
 	$(PYTHON_EXE) layout/ladcol_pixel.py
 
 $(BUILD)/lvs/ladcol_pixel.spice: layout/lvs_netlist.py $(CELLS)
@@ -107,6 +108,11 @@ EXTRACTED ?= $(BUILD)/signoff/ladcol_pixel/netlists/ladcol_pixel.spice
 .PHONY: wire-loads
 wire-loads:
 	$(PYTHON) layout/wire_loads.py $(EXTRACTED)
+
+# the drift bench with 2 uA drawn from V_int, which must give no figure, outside CI
+.PHONY: drift-leak
+drift-leak: setup
+	signoff sim benches/blocks/blocks.toml drift_leak --corner ff -j 1 --out $(BUILD)/sim/drift_leak
 
 # the same 30 nA in rows 0 and 99, outside CI
 row-position: setup rtl
