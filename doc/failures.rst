@@ -45,6 +45,25 @@ With the slot clock as an analog pulse source, its 200 edges a microsecond took 
 microsecond, and the 12 us trial of the column took 94 s. The slot clock is now a d_osc logic source with an analog
 copy for the measurement, which cut the time points by more than half.
 
+Column run past its time-out, then time reversals
+-------------------------------------------------
+Even as a d_osc source, the slot clock put its edges on the analog time axis through the analog copy, and under
+CI's load every column run passed its 40-minute time-out. Without the analog copy the run took 23 minutes, but the
+Icarus shim reported 287 time reversals. A decimator output that changes inside an analog step longer than the
+100 ps output delay makes d_cosim cut the step back to it, and when ngspice rejects the shortened step the shim
+sees time run backwards. The slot clock now runs inside the co-simulation
+(``benches/cosim/ladcol_decimator_sclk_cosim.sv``), two pulse sources put a time point 50 ps after each slot clock
+edge where an output can change (slots 0 to 3, 98 and 99), and the measurement places the sample instants from the
+decimator's slot mark. The column run at tt then printed no time reversal and took 11.1 CPU minutes, against 17.4
+for the bench with the analog copy, with every locked figure within 0.01% of it (``doc/attempts.rst``).
+
+At ff the same bench still gave two time reversals, at 0.3975 us and 132.3975 us, both at a slot-39 edge. Between
+the driven slots the column line floats, and at 70 C the junction leakage of the off drivers pulls a low line up
+through the receiver's threshold (about 1 V) in about 0.4 us, so the decimator's sampled bit changed there, at no
+fixed slot and away from every time point.
+The co-simulation now shows the sampled bit only at the edges of slots 0, 98 and 99, where the converting rows drive
+the line and the measurement reads it, and holds it in between. The decimator itself still samples every slot.
+
 Decimator vectors reversed
 --------------------------
 The first column deck wired d_cosim's brackets from bit 0 upwards. d_cosim puts the first node of a bracket on the

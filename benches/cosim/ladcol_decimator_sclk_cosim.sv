@@ -43,11 +43,23 @@ module ladcol_decimator_sclk_cosim (
         .reset_fault (reset_fault)
     );
 
+    // Show the sampled column bit in the converting rows' slots only
+    // Between those slots the column line floats, and at ff it leaks through
+    // the receiver's threshold at no fixed slot. A change of this output there
+    // falls between the deck's time points, and an analog step rejected around
+    // it sends the shim back in time. The held bit changes only at the edges of
+    // slots 0, 98 and 99, where the measurement reads it.
+    logic sample_view = 1'b0;
+
+    always @(posedge sclk)
+        if (decimator.slot_next == 7'd0 || decimator.slot_next >= 7'd98)
+            sample_view <= inputs[2];
+
     // Mark the slot-0 edge of every cycle once aligned
     // The measurement places the sample instants from this mark, so that they
     // are the edges of the clock that the decimator really ran on.
     assign slot_mark = decimator.aligned && (decimator.slot == 7'd0);
 
-    assign outputs = {rd_count, slot_mark, decimator.column_sample, reset_fault, settled, frame_done, pix_rst};
+    assign outputs = {rd_count, slot_mark, sample_view, reset_fault, settled, frame_done, pix_rst};
 
 endmodule
