@@ -124,11 +124,21 @@ test: pytest signoff
 pytest: setup rtl
 	$(PYTHON) -m pytest -q
 
+# split the cores between the two configurations
+# The pixel's configuration, about 9 CPU minutes against the column's 100,
+# gets a quarter of the cores and ends early, after which the flow's own
+# threads take them up. The column keeps at least two jobs, so that a 2-core
+# machine still runs it within CI's time.
+CORES := $(shell nproc)
+PIXEL_JOBS := $(shell jobs=$$(( $(CORES) / 4 )); echo $$(( jobs > 1 ? jobs : 1 )))
+COLUMN_JOBS := $(shell jobs=$$(( $(CORES) - $(PIXEL_JOBS) )); echo $$(( jobs > 2 ? jobs : 2 )))
+
 # both configurations side by side, the pixel's report printed after the column's
 signoff: setup rtl layout
 	@mkdir -p $(BUILD)/logs
-	@signoff run $(PIXEL_CONFIG) -j 3 > $(BUILD)/logs/signoff_pixel.log 2>&1 & pixel=$$!; \
-	signoff run $(CONFIG) -j 5; column=$$?; \
+	@echo "signoff: $(CORES) cores, $(PIXEL_CONFIG) -j $(PIXEL_JOBS), $(CONFIG) -j $(COLUMN_JOBS)"
+	@signoff run $(PIXEL_CONFIG) -j $(PIXEL_JOBS) > $(BUILD)/logs/signoff_pixel.log 2>&1 & pixel=$$!; \
+	signoff run $(CONFIG) -j $(COLUMN_JOBS); column=$$?; \
 	wait $$pixel; pixel_status=$$?; \
 	cat $(BUILD)/logs/signoff_pixel.log; \
 	echo "signoff: $(CONFIG) exit $$column, $(PIXEL_CONFIG) exit $$pixel_status"; \
