@@ -470,3 +470,203 @@ What remains on V_int and M2's drain is the switches' own wiring: the gates of t
 the steering switch (RSTB) and the cascode switch (cgate) beside their own V_int or mirror terminals. RST and RSTB
 move once a frame, and cgate's charge is part of every packet alike. ``make wire-loads`` on the same extraction
 finds none of the 41 estimated wire loads more than 20% from the extraction.
+
+Column bench cost
+-----------------
+
+The column bench runs at tt, ss and ff in CI under a 40-minute time-out, and each run should finish within half of
+it. Its cost is set by the decimator's 100 MHz slot clock more than by the three pixels. Every run below used one
+ngspice thread. The first three are earlier runs on an 8-core Xeon at 2.0 GHz. The others were made on an 8-core
+AMD EPYC (``nproc`` 8, ``lscpu`` model name "AMD EPYC"), two at a time beside up to three unrelated ngspice runs,
+while the virtual machine lost up to a fifth of its time to steal. Their CPU time (user and system) is the figure to
+compare, and their wall time is an upper bound. The reference at tt is the bench of main run directly with ngspice.
+Every other EPYC run is a ``signoff sim`` run, whose time includes the pixel's extraction and LVS (a few seconds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 7 9 9 11 10 18
+
+   * - Bench
+     - corner
+     - wall
+     - CPU
+     - time points
+     - time reversals
+     - verdict
+   * - Slot clock from a d_osc source with an analog copy (main), under CI's load, Xeon
+     - tt
+     - over 40 min
+     - not recorded
+     - none written
+     - not recorded
+     - timed out
+   * - The same without the analog copy, alone, Xeon
+     - tt
+     - 23 min
+     - not recorded
+     - not recorded
+     - 287
+     - void
+   * - No decimator and no slot clock, alone, Xeon
+     - tt
+     - 16 min
+     - not recorded
+     - 44,749
+     - none
+     - no count check
+   * - Reference: the bench of main, EPYC
+     - tt
+     - 20:54
+     - 17.4 min
+     - 162,328
+     - none
+     - all rows met
+   * - Reference: the bench of main, EPYC
+     - ff
+     - 15:14
+     - 15.1 min
+     - 160,888
+     - none
+     - all rows met
+   * - 1: slot clock inside the co-simulation, time points 50 ps after the slot clock edges where outputs change
+     - tt
+     - 14:27
+     - 11.1 min
+     - 70,119
+     - none
+     - all rows met
+   * - 1, the same
+     - ss
+     - 11:28
+     - 11.3 min
+     - 69,950
+     - none
+     - all rows met
+   * - 1, the same
+     - ff
+     - 8:23
+     - 8.3 min
+     - 69,357
+     - 2
+     - void
+   * - 2: the sampled column bit shown only in slots 0, 98 and 99
+     - tt
+     - 9:05
+     - 9.0 min
+     - 70,119
+     - none
+     - all rows met
+   * - 2, the same
+     - ss
+     - 9:56
+     - 9.8 min
+     - 69,950
+     - none
+     - all rows met
+   * - 2, the same
+     - ff
+     - 9:04
+     - 9.0 min
+     - 68,946
+     - none
+     - all rows met
+
+The change is kept only if every locked figure moves by less than 0.02% from the reference and the new bench prints
+no time reversal. The reference and attempt 1 at tt were run side by side in separate run folders. Attempt 1 met the
+figures at tt, but at ff the Icarus shim reported two time reversals, both at a slot-39 edge, where the decimator's
+sampled bit changed because the floating column line leaked through the receiver's threshold
+(``doc/failures.rst``). Attempt 2 shows that bit only in the converting rows' slots, and gave the same time points
+and figures as attempt 1 at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure at tt
+     - reference
+     - attempts 1 and 2
+     - move
+   * - N*(60)/N*(10)
+     - 6.00180
+     - 6.00163
+     - -0.003%
+   * - N*(4)/N*(60)
+     - 0.0666705
+     - 0.0666763
+     - +0.009%
+   * - count errors
+     - 0
+     - 0
+     - none
+   * - full scale
+     - 80.6747 nA
+     - 80.6716 nA
+     - -0.004%
+   * - supply current per channel
+     - 5.44619 uA
+     - 5.44634 uA
+     - +0.003%
+
+The reference was also run at ff, through ``signoff sim``, beside attempt 2 at ss. Attempt 2 at ff against it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure at ff
+     - reference
+     - attempt 2
+     - move
+   * - N*(60)/N*(10)
+     - 5.98921
+     - 5.98894
+     - -0.005%
+   * - N*(4)/N*(60)
+     - 0.0668433
+     - 0.0668454
+     - +0.003%
+   * - count errors
+     - 0
+     - 0
+     - none
+   * - full scale
+     - 82.2155 nA
+     - 82.2175 nA
+     - +0.002%
+   * - supply current per channel
+     - 6.24180 uA
+     - 6.24198 uA
+     - +0.003%
+
+Every row's packet count agreed with the column line and the decimator in every run that gave figures (95, 6 and 16
+packets in rows 0, 98 and 99 at tt), and the new bench found each row's V_int inside its band at every sample point.
+The two tt runs of the new bench differ by 2.1 CPU minutes with the same time points, which is the spread of this
+machine's load.
+
+The drawn pixel's own bench, two extracted pixels alone on the bias block and the reset driver, was run once at each
+corner with ``signoff sim signoff/ladcol_pixel.toml pixel``. Its time-out is 20 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - corner
+     - wall
+     - CPU
+     - N*(4)/N*(60)
+   * - tt
+     - 3:00
+     - 3.0 min
+     - 0.066789
+   * - ss
+     - 2:29
+     - 2.5 min
+     - 0.066730
+   * - ff
+     - 2:54
+     - 2.9 min
+     - 0.066858
+
+At ss both pixels converted through the whole frame (95 and 6 packets, the packet charge matching the input charge),
+V_int of both lay inside its band at every sample point and between 0.667 V and 0.967 V through the frame, and
+PIX_RST fell at 2.998 us and rose again after the spare cycle.

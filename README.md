@@ -150,8 +150,9 @@ block files' wire-load estimates on the logic nets were far below the extraction
 packet on those estimates; they are now rounded from the extraction and `make wire-loads` compares them
 (`doc/attempts.rst`, `doc/failures.rst`).
 
-A column run at one corner takes about 10 minutes of wall time on this machine on the schematic and about 14 minutes
-with the extracted pixel, one ngspice thread with the decimator in Icarus.
+A column run at one corner with the extracted pixel takes 9 to 10 CPU minutes on an 8-core AMD EPYC, one ngspice
+thread with the decimator and its slot clock in Icarus. With the slot clock clocked from ngspice it took 17.4 at tt
+(`doc/attempts.rst`).
 
 ## Running it
 
@@ -182,6 +183,38 @@ in SIGNOFF OPEN for the column, with all 20 rows met and only the uncaught drift
 pending list, and in SIGNOFF PASS for the drawn pixel. The planted faults of the model, the logic and the layout were
 caught there. The extracted, model and flow figures above come from that run.
 
+### Time in CI
+
+CI has 120 minutes for `.ci/run` on the submitting machine, which has 8 cores now and may have 2 later. The run aims
+at 30 minutes on 8 cores and about 200 CPU minutes, with every bench inside half of its time-out. `make signoff`
+gives the drawn pixel's configuration a quarter of the cores (at least one job) and the column's configuration the
+rest (at least two jobs), so `-j 2` and `-j 6` on 8 cores and `-j 1` and `-j 2` on 2. The flow bench runs on half the
+cores by itself.
+
+The times below are CPU time (user and system). Those marked measured come from single runs (`signoff sim` for the
+benches) on an 8-core AMD EPYC with at most two ngspice runs at a time, and the flow's is recorded from earlier runs.
+The whole of `.ci/run` has not been run with these benches.
+
+| Configuration | Bench | Runs | Time-out | One run | All runs | Source |
+|---|---|---|---|---|---|---|
+| column | column | tt, ss, ff | 40 min | 9.0 to 9.8 min | 27.8 min | measured at each corner |
+| column | match | 20 samples at tt, ss, ff | 30 min | 9 to 11 s | 10 min | measured, 2 samples a corner |
+| column | supply | tt, ss, ff | 30 min | 9 s | 0.5 min | measured at tt |
+| column | drift, and the cascode_gate fault | ff, twice | 30 min | 1.7 min | 3.4 min | measured once |
+| column | model, and the mirror_stack fault | tt, ss, ff, twice | 30 min | 2.1 min | 12.8 min | measured at tt |
+| column | agreement | tt, ss, ff | 30 min | 3.1 min | 9.3 min | measured at tt |
+| column | logic, and the slot_late fault | 2 | 30 min | 13 s | 0.5 min | measured once |
+| column | flow | 1 | 40 min | about 36 min, 18 min of wall time on 2 cores | about 36 min | recorded |
+| pixel | pixel | tt, ss, ff | 20 min | 2.5 to 3.0 min | 8.4 min | measured at each corner |
+| pixel | DRC, LVS, extraction, mirror_finger and mirror_swap faults | 1 | | 10 s | 0.2 min | measured |
+| | pytest | 1 | | 47 s | 0.8 min | measured |
+| | total | | | | about 110 min | |
+
+The column's configuration holds about 100 CPU minutes on six jobs and the pixel's about 9 on two. The longest
+single runs are the flow and the three column runs, which the column's configuration lists first. From these
+figures a whole `.ci/run` should take about 20 to 25 minutes on 8 cores and about 60 minutes on 2, where each
+column run shares a core with another job for a few minutes and stays within 20 minutes.
+
 These make targets run outside CI:
 
 | Target | Runs |
@@ -200,7 +233,7 @@ These make targets run outside CI:
 
 | Bench | Deck | What it measures |
 |---|---|---|
-| column | `benches/column.sp` | 100-row column with converting pixels in rows 0 (60 nA), 98 (4 nA) and 99 (10 nA), the other 97 rows as loads split between the foot and the far end, rail resistance per row for VDD, VSS, VDDS, VSSS and DGND, bias lines, receiver, reset driver and the decimator co-simulated in Icarus through `d_cosim`; 2 reset cycles, a guard cycle and 128 counted cycles |
+| column | `benches/column.sp` | 100-row column with converting pixels in rows 0 (60 nA), 98 (4 nA) and 99 (10 nA), the other 97 rows as loads split between the foot and the far end, rail resistance per row for VDD, VSS, VDDS, VSSS and DGND, bias lines, receiver, reset driver and the decimator co-simulated in Icarus through `d_cosim`, its slot clock running inside the co-simulation; 2 reset cycles, a guard cycle and 128 counted cycles |
 | pixel | `benches/pixel.sp` | two drawn pixels, extracted, alone on the bias block and the reset driver, converting 60 nA and 4 nA over a 128-cycle frame, with no column line, no other rows and no decimator; N*(4 nA)/N*(60 nA) for `signoff/ladcol_pixel.toml` |
 | drift | `benches/drift.sp`, `benches/drift_harness.sp` | two core pixels at zero input, clocked, from the release of the column's reset driver; the slope of V_int over 20 us scaled by the capacitance that a known 50 pA into the second pixel measures; no figure if V_int leaves VRST - 20 mV to VREF + 20 mV, PD did not start at VDD or PIX_RST did not fall |
 | match | `benches/match.sp` | conversion gain of two core pixels at 30 nA on a shared bias with the other rows' loads, under mismatch, V_int held 0.1 V above VREF through the core's test port |
@@ -214,7 +247,8 @@ These make targets run outside CI:
 
 `python3 -m ladcol.column` reads the column bench's waveforms and prints N, dV_int, dV_pkt and N* for each row, the
 count check and the supply current. The count check compares, in every counted slot, the DAC packet, the column line
-at the slot clock's edge and the decimator's sampled bit, and compares the decimator's counts with the column's.
+at the slot clock's edge and the decimator's sampled bit, and compares the decimator's counts with the column's. The
+slot clock's edges are placed from the decimator's slot mark, so they are the edges that the decimator ran on.
 
 ## Documents
 
