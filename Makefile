@@ -6,8 +6,7 @@ PIXEL_CONFIG := signoff/ladcol_pixel.toml
 PYTHON_EXE ?= python3
 CELLS := $(wildcard cells/*.spice)
 BUILD := build
-COSIM := $(BUILD)/rtl/ladcol_decimator_cosim.vvp
-RTL := rtl/ladcol_decimator.sv benches/cosim/ladcol_decimator_cosim.sv
+COSIM := $(BUILD)/rtl/ladcol_decimator_cosim.vvp $(BUILD)/rtl/ladcol_decimator_sclk_cosim.vvp
 
 .PHONY: all setup rtl layout layout-png column block row-position test pytest signoff clean
 
@@ -22,11 +21,13 @@ $(BUILD)/setup.stamp: pyproject.toml
 	@touch $@
 
 # compile the decimator for ngspice's d_cosim
+# The column bench runs the wrapper that holds the slot clock, the block
+# benches the one that takes it as an input.
 rtl: $(COSIM)
 
-$(COSIM): $(RTL)
+$(BUILD)/rtl/%.vvp: rtl/ladcol_decimator.sv benches/cosim/%.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -o $@ $^
 
 # pixel layout, and the LVS schematic without estimated wire loads
 layout: $(BUILD)/gds/ladcol_pixel.gds $(BUILD)/lvs/ladcol_pixel.spice
@@ -123,11 +124,21 @@ test: pytest signoff
 pytest: setup rtl
 	$(PYTHON) -m pytest -q
 
+# split the cores between the two configurations
+# The pixel's configuration, about 9 CPU minutes against the column's 100,
+# gets a quarter of the cores and ends early, after which the flow's own
+# threads take them up. The column keeps at least two jobs, so that a 2-core
+# machine still runs it within CI's time.
+CORES := $(shell nproc)
+PIXEL_JOBS := $(shell jobs=$$(( $(CORES) / 4 )); echo $$(( jobs > 1 ? jobs : 1 )))
+COLUMN_JOBS := $(shell jobs=$$(( $(CORES) - $(PIXEL_JOBS) )); echo $$(( jobs > 2 ? jobs : 2 )))
+
 # both configurations side by side, the pixel's report printed after the column's
 signoff: setup rtl layout
 	@mkdir -p $(BUILD)/logs
-	@signoff run $(PIXEL_CONFIG) -j 3 > $(BUILD)/logs/signoff_pixel.log 2>&1 & pixel=$$!; \
-	signoff run $(CONFIG) -j 5; column=$$?; \
+	@echo "signoff: $(CORES) cores, $(PIXEL_CONFIG) -j $(PIXEL_JOBS), $(CONFIG) -j $(COLUMN_JOBS)"
+	@signoff run $(PIXEL_CONFIG) -j $(PIXEL_JOBS) > $(BUILD)/logs/signoff_pixel.log 2>&1 & pixel=$$!; \
+	signoff run $(CONFIG) -j $(COLUMN_JOBS); column=$$?; \
 	wait $$pixel; pixel_status=$$?; \
 	cat $(BUILD)/logs/signoff_pixel.log; \
 	echo "signoff: $(CONFIG) exit $$column, $(PIXEL_CONFIG) exit $$pixel_status"; \

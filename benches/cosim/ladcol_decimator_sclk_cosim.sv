@@ -1,0 +1,65 @@
+// LADCOL decimator with its slot clock, for ngspice d_cosim
+
+`timescale 1ns/1ps
+
+module ladcol_decimator_sclk_cosim (
+    input  logic [11:0] inputs,
+    output logic [18:0] outputs
+);
+
+    localparam realtime SLOT = 10.0;
+    localparam realtime SCLK_RISE = 7.5;
+
+    logic        sclk = 1'b0;
+    logic        pix_rst, frame_done, settled, reset_fault;
+    logic        slot_mark;
+    logic [12:0] rd_count;
+
+    // Run the slot clock inside Icarus
+    // The row clocks are pulse sources that start at time zero with the same
+    // 10 ns slot, so a clock counted from time zero here shares their timing
+    // source. Its edges stay inside the co-simulation: ngspice sees only the
+    // outputs that change, not 200 clock events a microsecond.
+    initial begin
+        #(SCLK_RISE);
+        forever begin
+            sclk = 1'b1;
+            #(SLOT / 2) sclk = 1'b0;
+            #(SLOT / 2);
+        end
+    end
+
+    ladcol_decimator decimator (
+        .sclk        (sclk),
+        .rst_n       (inputs[0]),
+        .sync        (inputs[1]),
+        .col         (inputs[2]),
+        .frame_sel   (inputs[4:3]),
+        .pix_rst     (pix_rst),
+        .rd_row      (inputs[11:5]),
+        .rd_count    (rd_count),
+        .frame_done  (frame_done),
+        .settled     (settled),
+        .reset_fault (reset_fault)
+    );
+
+    // Show the sampled column bit in the converting rows' slots only
+    // Between those slots the column line floats, and at ff it leaks through
+    // the receiver's threshold at no fixed slot. A change of this output there
+    // falls between the deck's time points, and an analog step rejected around
+    // it sends the shim back in time. The held bit changes only at the edges of
+    // slots 0, 98 and 99, where the measurement reads it.
+    logic sample_view = 1'b0;
+
+    always @(posedge sclk)
+        if (decimator.slot_next == 7'd0 || decimator.slot_next >= 7'd98)
+            sample_view <= inputs[2];
+
+    // Mark the slot-0 edge of every cycle once aligned
+    // The measurement places the sample instants from this mark, so that they
+    // are the edges of the clock that the decimator really ran on.
+    assign slot_mark = decimator.aligned && (decimator.slot == 7'd0);
+
+    assign outputs = {rd_count, slot_mark, sample_view, reset_fault, settled, frame_done, pix_rst};
+
+endmodule
