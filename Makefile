@@ -112,6 +112,16 @@ wire-loads:
 drift-leak: setup
 	signoff sim benches/blocks/blocks.toml drift_leak --corner ff -j 1 --out $(BUILD)/sim/drift_leak
 
+# two-channel match outside CI: the same 20 seeds at tt with one device group's
+# mismatch removed at a time, and 100 samples at tt, ss and ff (doc/attempts.rst)
+.PHONY: match-split match-spread
+match-split: setup
+	$(PYTHON) -m ladcol.match split --corner tt --samples 20 -j 3
+
+SPREAD_OUT ?= $(BUILD)/sim/match_spread
+match-spread: setup
+	$(PYTHON) -m ladcol.match spread --corners tt,ss,ff --samples 100 -j 3 --out $(SPREAD_OUT)
+
 # the same 30 nA in rows 0 and 99, outside CI
 row-position: setup rtl
 	signoff sim benches/blocks/blocks.toml row_position --corner tt -j 1 --out $(BUILD)/sim/row_position

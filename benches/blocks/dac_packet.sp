@@ -1,19 +1,12 @@
 * LADCOL DAC packet bench
 
-* power the block and bias the sink from its diode
+* power the block and bias it from the column's own bias block
+* VCAS comes from the bias block's replica, so the cascode's headroom is the column's.
 Vsupply vdd 0 {vdd}
 Vdgnd dgnd 0 0
-Ibias vdd vbd 8u
-XBDA vbd vbd dgnd 0 sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XBDB vbd vbd dgnd 0 sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XBDC vbd vbd dgnd 0 sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XBDD vbd vbd dgnd 0 sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Cbd vbd 0 10p
-
-* hold VCAS 0.44 V above VBD
-Vcasofs cas_ofs 0 0.44
-Ecas vcas_src cas_ofs vbd 0 1
-Vcas vcas_src vcas 0
+Iref vdd iref 1u
+Xbias iref vbn vbd vcas_line vref vrst vdd 0 dgnd ladcol_bias
+Vcas vcas_line vcas 0
 
 * drive the row clock, 10 ns once a microsecond from 0.2 us
 Ven en_src 0 pulse(0 {vdd} 0.2u 200p 200p 9.8n 1u)
@@ -58,6 +51,8 @@ Xdac outp outn en rst vint vbd vcas bit vdd 0 0 dgnd ladcol_dac
 .control
 * tighten reltol for charges of a few attocoulombs
 option reltol=1e-5
+save vsense#branch vcas#branch bit vint vcas vbd vrst xdac.tail
++ @m.xdac.xmc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdac.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
 set tags = ( _0v45 _0v60 _0v75 _0v90 _1v05 )
 set index = 1
 set packets = ( )
@@ -78,6 +73,14 @@ foreach level 0.45 0.6 0.75 0.9 1.05
   meas tran q4 integ i(vsense) from=4.195u to=4.245u
   meas tran qcas integ i(vcas) from=4.195u to=4.245u
 
+  * saturation margins mid-packet in pulse 1
+  let cascode_margin = v(vint) - v(xdac.tail) - @m.xdac.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+  let sink_margin = v(xdac.tail) - @m.xdac.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
+  meas tran cascmargin find cascode_margin at=1.206u
+  meas tran sinkmargin find sink_margin at=1.206u
+  meas tran tailmid find v(xdac.tail) at=1.206u
+  meas tran vcaslevel find v(vcas) at=1.15u
+
   let packet = -(q1 + q3 + q4) / 3 * 1e15
   let history = (q3 - q4) * 1e15
   let empty = -(q0 + q2) / 2 * 1e15
@@ -87,10 +90,30 @@ foreach level 0.45 0.6 0.75 0.9 1.05
   echo "empty_pulse_fc$tag = $&empty"
   echo "vcas_charge_fc$tag = $&cascharge"
   echo "bit_in_reset_v$tag = $&bitreset"
+  echo "cascode_vds_margin_v$tag = $&cascmargin"
+  echo "sink_vds_margin_v$tag = $&sinkmargin"
+  echo "tail_v$tag = $&tailmid"
+  echo "vcas_v$tag = $&vcaslevel"
   set packets = ( $packets "$&packet" )
   let index = $index + 1
   set index = "$&index"
 end
+
+* repeat pulse 1 with V_int at the bias block's VRST, the bottom of the band
+op
+let vrst_level = v(vrst)
+echo "vrst_v = $&vrst_level"
+alter Vlevel dc = $&vrst_level
+tran 20p 1.3u
+meas tran qvrst integ i(vsense) from=1.195u to=1.245u
+let cascode_margin = v(vint) - v(xdac.tail) - @m.xdac.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_margin = v(xdac.tail) - @m.xdac.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran cascvrst find cascode_margin at=1.206u
+meas tran sinkvrst find sink_margin at=1.206u
+let packet_vrst = -qvrst * 1e15
+echo "packet_pulse1_fc_vrst = $&packet_vrst"
+echo "cascode_vds_margin_v_vrst = $&cascvrst"
+echo "sink_vds_margin_v_vrst = $&sinkvrst"
 
 * spread over the band and down to 0.45 V
 let band = ($packets[5] - $packets[2]) / $packets[3] * 100
