@@ -51,7 +51,8 @@ VSSS and DGND carry sources only, and every NMOS body and substrate tap is on VS
 | ladcol_dac | `cells/ladcol_dac.spice` | hold stage transparent while EN is low, BIT forced low in reset, sink on VBD under a cascode switch driven between VSS and VCAS |
 | ladcol_clkbuf | `cells/ladcol_clkbuf.spice` | EN from CLK, STB delayed about 1 ns by poly and MIM |
 | ladcol_coldrv | `cells/ladcol_coldrv.spice` | tri-state driver of COL while EN and STB are high |
-| ladcol_pixel | `cells/ladcol_pixel.spice` | the blocks above, the reset complement, 400 fF of MIM on VCAS and on VBD, 420 fF of MOS decoupling on VDD |
+| ladcol_pixel_core | `cells/ladcol_pixel_core.spice` | the blocks above, the reset complement, 400 fF of MIM on VCAS and on VBD, 420 fF of MOS decoupling on VDD, the wire loads between blocks, and V_int on a test port |
+| ladcol_pixel | `cells/ladcol_pixel.spice` | the drawn cell: the core with its test port left inside |
 | ladcol_bias | `cells/ladcol_bias.spice` | VBN, VBD, VCAS, VREF and VRST from the 1 uA reference, IREF straight into the VBD diode, 10.8 pF on each line |
 | ladcol_colrx | `cells/ladcol_colrx.spice` | column receiver into the logic |
 | ladcol_rstdrv | `cells/ladcol_rstdrv.spice` | PIX_RST driver for the column |
@@ -63,15 +64,25 @@ VSSS and DGND carry sources only, and every NMOS body and substrate tap is on VS
 
 `layout/ladcol_pixel.py` draws the pixel converter with klayout.db and writes `build/gds/ladcol_pixel.gds`. The cell is
 160 um x 100 um, one row of the column, and carries its share of every vertical line so that 100 cells abut. The
-quiet part (left) holds the DAC sinks in one row with a dummy at each end, the mirror in two common-centroid rows
-under one n-well (A B A B below, B A B A above, with end dummies), and C_int with the two bias decoupling
-capacitors. A tie ring separates it from the switching part (right): comparator, clock buffer, hold stage and
-column driver. `layout/lvs_netlist.py` writes the LVS schematic without the estimated wire loads, which stay in
-the block files. `make layout` runs both, and `make layout-png` redraws the picture above.
+script holds its devices, their order and every connection as literal data, and reads no SPICE file, so LVS compares
+two independent descriptions. Only `layout/lvs_netlist.py` reads the block files, to write the LVS schematic without
+the estimated wire loads, which stay in the block files. `make layout` runs both, and `make layout-png` redraws the
+picture above.
+
+The quiet part (left) holds the DAC sinks in one row with a dummy at each end, the mirror in two rows under one
+n-well, and C_int with the two bias decoupling capacitors. Each 3 um mirror segment is drawn as two 1.5 um halves,
+so every step of the stack is placed A B B A about the row centre, steps A to D in the lower row and E to H in the
+upper. The script stops the build if any step's M1 and M2 centroids, the two devices' centroids, or the sink units'
+centroid are more than 0.1 um off the row centre. The gate drive of the DAC's cascode runs beside the reset lines,
+with quiet tracks between it and V_int and the mirror output. A tie ring, with metal 1 on all four sides and tied to
+VSS at six points about 40 um from C_int, separates the quiet part from the switching part (right): comparator,
+clock buffer, hold stage and column driver. `layout/couplings.py` lists the extracted coupling onto V_int, the
+mirror output and PD from every net that swings rail to rail.
 
 `signoff run signoff/ladcol_pixel.toml` checks the drawn pixel: KLayout's and Magic's DRC, LVS with netgen,
-extraction with Magic, the `pixel` bench on the extracted netlist at each corner, and a planted layout fault (one
-mirror finger on the wrong net), which LVS must catch.
+extraction with Magic, the `pixel` bench on the extracted netlist at each corner, and two planted layout faults.
+One mirror finger on the wrong net must fail LVS. A and B swapped in one mirror step keeps LVS and DRC clean, so the
+centroid check must stop the build (`tests/test_layout.py` applies the same patch to a copy).
 
 ## Results
 
@@ -127,10 +138,12 @@ rerun with the new loads, and which part of the channel grew has not been traced
 
 With the same 30 nA in rows 0 and 99, `make row-position` gives N* of row 99 0.10% below row 0's at tt on the
 schematic. The drawn pixel is 160 um x 100 um (16,000 um2), with zero DRC errors in KLayout and Magic and an LVS
-match of 137 devices and 14 ports. The planted layout fault fails LVS. The planted drift fault, the DAC's cascode
-switch drawn as nfet_01v8_lvt, is not caught: it raises the drift at ff to 0.0107 nA, about a tenth of the limit.
-It stands in `signoff/pending`. The model's planted fault, the mirror's output device drawn as one segment, fails
-the model's ratio rows, and the decimator's, its slot counter one slot late, fails the logic bench.
+match of 128 devices and 14 ports (`make layout` and the pixel's sign-off). The planted layout faults fail LVS and
+stop the build at the centroid check. The planted drift fault gates the DAC's cascode switch from the VCAS line
+instead of its driver, and the drift bench then prints no figure, because V_int leaves its band. The lvt cascode
+switch planted before raised the drift at ff to only 0.0107 nA and could not fail the row (`doc/failures.rst`). The
+model's planted fault, the mirror's output device drawn as one segment, fails the model's ratio rows, and the
+decimator's, its slot counter one slot late, fails the logic bench.
 
 The model meets the agreement row at every corner, within 0.3%. It first missed by 1 to 1.3 points, because the
 block files' wire-load estimates on the logic nets were far below the extraction, and the packet deck read the
@@ -188,10 +201,10 @@ These make targets run outside CI:
 | Bench | Deck | What it measures |
 |---|---|---|
 | column | `benches/column.sp` | 100-row column with converting pixels in rows 0 (60 nA), 98 (4 nA) and 99 (10 nA), the other 97 rows as loads split between the foot and the far end, rail resistance per row for VDD, VSS, VDDS, VSSS and DGND, bias lines, receiver, reset driver and the decimator co-simulated in Icarus through `d_cosim`; 2 reset cycles, a guard cycle and 128 counted cycles |
-| pixel | `benches/pixel.sp` | the column bench with the three converting pixels drawn and extracted, in `signoff/ladcol_pixel.toml` |
-| drift | `benches/drift.sp` | integrator with its DAC and switches at zero input, drift as an equivalent input current |
-| match | `benches/match.sp` | conversion gain of two channels at 30 nA on a shared bias with the other rows' loads, under mismatch, V_int held 0.1 V above VREF |
-| supply | `benches/supply.sp` | conversion gain at 30 nA at 1.62 V and 1.98 V in one run |
+| pixel | `benches/pixel.sp` | two drawn pixels, extracted, alone on the bias block and the reset driver, converting 60 nA and 4 nA over a 128-cycle frame, with no column line, no other rows and no decimator; N*(4 nA)/N*(60 nA) for `signoff/ladcol_pixel.toml` |
+| drift | `benches/drift.sp`, `benches/drift_harness.sp` | two core pixels at zero input, clocked, from the release of the column's reset driver; the slope of V_int over 20 us scaled by the capacitance that a known 50 pA into the second pixel measures; no figure if V_int leaves VRST - 20 mV to VREF + 20 mV, PD did not start at VDD or PIX_RST did not fall |
+| match | `benches/match.sp` | conversion gain of two core pixels at 30 nA on a shared bias with the other rows' loads, under mismatch, V_int held 0.1 V above VREF through the core's test port |
+| supply | `benches/supply.sp` | conversion gain of one core pixel at 30 nA at 1.62 V and 1.98 V in one run |
 | row_position | `benches/row_position.sp` | the column bench with 30 nA in rows 0 and 99 |
 | powerup | `benches/blocks/powerup.sp` | M2's settling time to 0.5% after power-up and after a long dark spell |
 | model | `benches/model/*.sp`, `benches/model/channel_tb.sv`, `python3 -m ladcol.model` | mirror gain, Early voltage and V_0 over 4 to 60 nA, C_int and the packet, the comparator's offset, VREF and VRST from block decks at the corner, then the channel model `model/ladcol_channel.sv` in Icarus: 512-cycle ratio errors and 4096-cycle endpoint INL |
