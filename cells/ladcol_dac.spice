@@ -40,7 +40,8 @@ XDN cgate gateb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * cascode switch, gate small for about 3 fC from VCAS, Vdsat 0.15 V at 6 uA
 XMC VINT cgate tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sink, three units of the four-unit VBD diode, 37.5 um2 for matching
+* sink, three 2.5 x 5 um units, each about twice the current of the bias block's 2.5 x 10.6 um
+* diode on VBD, 37.5 um2 for matching
 * The tail takes about 20 fC of channel and junction charge in each packet, so the sink runs at 6 uA for 80 fC in 10 ns.
 XMSA tail VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMSB tail VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58

@@ -1,26 +1,42 @@
 * LADCOL integrator
 .subckt ladcol_integrator PD VINT RST RSTB VRST VDD VSS
 
-* input diode, eight 3 x 18.75 um segments: 450 um2 holds three sigma of the
-* two-channel match under 3%, W/L as before for gm/ID 8.2 /V at 30 nA
-XM1A m1a PD VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.87 pd=0.21 ps=6.58
-XM1B m1b PD m1a VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.32 pd=0.21 ps=0.21
-XM1C m1c PD m1b VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.32 pd=0.21 ps=0.21
-XM1D m1d PD m1c VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.32 pd=0.21 ps=0.21
-XM1E m1e PD m1d VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.32 pd=0.21 ps=0.21
-XM1F m1f PD m1e VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.32 pd=0.21 ps=0.21
-XM1G m1g PD m1f VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.32 pd=0.21 ps=0.21
-XM1H PD PD m1g VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.87 as=0.32 pd=6.58 ps=0.21
+* input diode, eight 3 x 18.75 um segments of 450 um2 in all, gm/ID 8.2 /V at 30 nA
+* Each segment is two parallel 1.5 um halves with their own diffusions, as drawn A B B A.
+XM1AL m1a PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1AR m1a PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1BL m1b PD m1a VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1BR m1b PD m1a VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1CL m1c PD m1b VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1CR m1c PD m1b VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1DL m1d PD m1c VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1DR m1d PD m1c VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1EL m1e PD m1d VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1ER m1e PD m1d VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1FL m1f PD m1e VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1FR m1f PD m1e VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1GL m1g PD m1f VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1GR m1g PD m1f VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1HL PD PD m1g VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM1HR PD PD m1g VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
 
 * output copy, same stack as the diode
-XM2A m2a PD VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.87 pd=0.21 ps=6.58
-XM2B m2b PD m2a VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.32 pd=0.21 ps=0.21
-XM2C m2c PD m2b VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.32 pd=0.21 ps=0.21
-XM2D m2d PD m2c VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.32 pd=0.21 ps=0.21
-XM2E m2e PD m2d VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.32 pd=0.21 ps=0.21
-XM2F m2f PD m2e VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.32 pd=0.21 ps=0.21
-XM2G m2g PD m2f VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.32 as=0.32 pd=0.21 ps=0.21
-XM2H mirror PD m2g VDD sky130_fd_pr__pfet_01v8 w=3 l=18.75 ad=0.87 as=0.32 pd=6.58 ps=0.21
+XM2AL m2a PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2AR m2a PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2BL m2b PD m2a VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2BR m2b PD m2a VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2CL m2c PD m2b VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2CR m2c PD m2b VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2DL m2d PD m2c VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2DR m2d PD m2c VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2EL m2e PD m2d VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2ER m2e PD m2d VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2FL m2f PD m2e VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2FR m2f PD m2e VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2GL m2g PD m2f VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2GR m2g PD m2f VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2HL mirror PD m2g VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XM2HR mirror PD m2g VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
 
 * steer the copy to VINT in a frame, minimum size for at most 80 nA
 * The frame switch is low-Vt because its only drive is V_int. A standard device at ss takes tens of microseconds to close the last 0.1 V at zero input.

@@ -22,7 +22,7 @@ NO_MISMATCH = " mult=1e6"
 
 # device groups of one channel: cell and instance pattern
 GROUPS = {
-    "mirror": [("ladcol_integrator", r"XM[12][A-H]")],
+    "mirror": [("ladcol_integrator", r"XM[12][A-H][LR]")],
     "sinks": [("ladcol_dac", r"XMS[A-C]")],
     "cascode": [("ladcol_dac", r"XMC")],
     "gate_drivers": [("ladcol_dac", r"XD[PN]|XG[PN][12]")],
