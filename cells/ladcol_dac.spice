@@ -26,26 +26,31 @@ XBP2 BIT RST nbit VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=0.3
 XBN1 BIT qn VSSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBN2 BIT RST VSSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* gate the packet with EN and BIT, minimum size
-XGP1 gateb EN VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGP2 gateb BIT VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGN1 gateb EN ngate VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3
-XGN2 ngate BIT VSSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26
+* gate the packet with EN and BIT, twice minimum width
+* The edges of gateb start and end each packet, so the thresholds of minimum devices here spread the packet
+* between pixels. Twice the width took most of that share out of the match spread, and more took no further share.
+XGP1 gateb EN VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGP2 gateb BIT VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGN1 gateb EN ngate VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XGN2 ngate BIT VSSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* drive the cascode gate between VSS and VCAS, minimum size
-* The PMOS sits in its own well on VCAS, so its drain junction takes no net charge from the line.
-XDP cgate gateb VCAS VCAS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN cgate gateb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* drive the cascode gate between VSS and VCAS
+* The PMOS sits in its own well on VCAS, so its drain junction takes no net charge from the line. Its only drive
+* is VCAS, so it is 1.5 um wide to keep its threshold from moving the start of the packet.
+XDP cgate gateb VCAS VCAS sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDN cgate gateb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* cascode switch, gate small for about 3 fC from VCAS, Vdsat 0.15 V at 6 uA
-XMC VINT cgate tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode switch, 2 um to halve the threshold spread that the tail's charge follows
+XMC VINT cgate tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sink, three 2.5 x 5 um units, each about twice the current of the bias block's 2.5 x 10.6 um
-* diode on VBD, 37.5 um2 for matching
+* sink, three 2.37 x 5 um units, each about twice the current of the bias block's 2.5 x 10.6 um
+* diode on VBD, 35.6 um2 for matching
+* The width holds the packet near 80 fC at tt with the 2 um cascode switch and its wider drivers. Units of
+* 5 x 10 um doubled the packet with the channel charge that each packet draws from V_int, so the sink is not grown.
 * The tail takes about 20 fC of channel and junction charge in each packet, so the sink runs at 6 uA for 80 fC in 10 ns.
-XMSA tail VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMSB tail VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMSC tail VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMSA tail VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.37 l=5 ad=0.687 as=0.687 pd=5.32 ps=5.32
+XMSB tail VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.37 l=5 ad=0.687 as=0.687 pd=5.32 ps=5.32
+XMSC tail VBD DGND VSS sky130_fd_pr__nfet_01v8 w=2.37 l=5 ad=0.687 as=0.687 pd=5.32 ps=5.32
 
 * estimated wire loads, rounded from the drawn pixel's extraction
 * Couplings between nets that swing apart are kept as their own capacitors (make wire-loads).

@@ -17,8 +17,12 @@ CENTROID_TOLERANCE = 0.1
 # Each mirror segment (w = 3 in the schematic) is drawn as two parallel halves, so that every
 # step of both stacks can sit A B B A about the row centre.
 MIRROR_HALF = (1.5, 18.75)
-SINK_UNIT = (2.5, 5.0)
-CASCODE = (1.0, 0.35)
+SINK_UNIT = (2.37, 5.0)
+CASCODE = (2.0, 0.35)
+CASCODE_DRIVER_P = (1.5, 0.15)
+CASCODE_DRIVER_N = (0.84, 0.15)
+GATE_NAND_P = (0.84, 0.15)
+GATE_NAND_N = (1.68, 0.15)
 C_INT = 16.0
 C_BIAS = 14.0
 C_DELAY = 2.5
@@ -41,14 +45,14 @@ DEVICES = {
     "xint.CI": (MIM, C_INT, C_INT),
     # hold stage and DAC
     "xdac.MSA": (NFET, *SINK_UNIT), "xdac.MSB": (NFET, *SINK_UNIT), "xdac.MSC": (NFET, *SINK_UNIT),
-    "xdac.MC": (NFET, *CASCODE), "xdac.DN": (NFET, 0.42, 0.15), "xdac.DP": (PFET, 0.42, 0.15),
+    "xdac.MC": (NFET, *CASCODE), "xdac.DN": (NFET, *CASCODE_DRIVER_N), "xdac.DP": (PFET, *CASCODE_DRIVER_P),
     "xdac.IEN": (NFET, 0.42, 0.15), "xdac.NIP": (NFET, 1, 0.15), "xdac.NEP": (NFET, 1, 0.15),
     "xdac.NIN": (NFET, 1, 0.15), "xdac.NEN": (NFET, 1, 0.15), "xdac.NHP": (NFET, 0.42, 0.15),
     "xdac.NKP": (NFET, 0.42, 0.15), "xdac.NHN": (NFET, 0.42, 0.15), "xdac.NKN": (NFET, 0.42, 0.15),
-    "xdac.BN1": (NFET, 0.42, 0.15), "xdac.BN2": (NFET, 0.42, 0.15), "xdac.GN1": (NFET, 0.84, 0.15),
-    "xdac.GN2": (NFET, 0.84, 0.15), "xdac.IEP": (PFET, 0.84, 0.15), "xdac.PLP": (PFET, 0.42, 0.15),
+    "xdac.BN1": (NFET, 0.42, 0.15), "xdac.BN2": (NFET, 0.42, 0.15), "xdac.GN1": (NFET, *GATE_NAND_N),
+    "xdac.GN2": (NFET, *GATE_NAND_N), "xdac.IEP": (PFET, 0.84, 0.15), "xdac.PLP": (PFET, 0.42, 0.15),
     "xdac.PLN": (PFET, 0.42, 0.15), "xdac.BP1": (PFET, 1, 0.15), "xdac.BP2": (PFET, 1, 0.15),
-    "xdac.GP1": (PFET, 0.42, 0.15), "xdac.GP2": (PFET, 0.42, 0.15),
+    "xdac.GP1": (PFET, *GATE_NAND_P), "xdac.GP2": (PFET, *GATE_NAND_P),
     # comparator
     "xcmp.M0": (NFET, 4, 4), "xcmp.M1": (NFET_LVT, 4, 0.5), "xcmp.M2": (NFET_LVT, 4, 0.5),
     "xcmp.M3": (PFET_LVT, 1, 1), "xcmp.M4": (PFET_LVT, 1, 1), "xcmp.M5": (NFET, 1, 0.5),
@@ -112,10 +116,10 @@ SUPPLY_STRIPS = [
 ]
 
 # met4 jumpers joining one net's tracks in different channels: net, x
-# The mirror output's jumper rises beside the M2H halves at the mirror's centre, clear of the stubs of
-# the steering switches and their RST and RSTB gates.
+# The mirror output's jumper rises 5 um right of the mirror's centre, just past the reset complement's
+# stubs. At 40.0 it met the RSTB stub once the wider cascode driver moved the quiet PMOS row.
 JUMPERS = {
-    "xint.mirror": 40.0, "xdac.tail": 53.0,
+    "xint.mirror": 42.4, "xdac.tail": 53.0,
     "xcmp.pre_a": 83.4, "xcmp.pre_b": 84.2, "xdac.gateb": 85.0, "STB": 85.8,
     "EN": 86.6, "BIT": 87.4, "OUTP": 88.2, "OUTN": 89.0,
 }
