@@ -272,6 +272,320 @@ more gate capacitance, so it settles more slowly (``doc/powerup.rst``). The pack
 larger mirror's runs used a copy of the cell files with the new mirror, before the integrator cell took the same
 sizes. Every run drew the bench's 20 samples at the default seed.
 
+Match spread
+------------
+
+The match bench runs two schematic core pixels (``ladcol_pixel_core``) with every load of the pixel on EN, STB,
+BIT, VCAS and VBD. Two make targets trace its spread outside the sign-off, both on the schematic and both reading
+the signed gain differences of the bench:
+
+- ``make match-split`` runs the 20 fixed seeds at tt once with every device as drawn and once for each device
+  group with that group's mismatch removed.
+- ``make match-spread`` runs 100 samples at tt, ss and ff.
+
+A group's mismatch is removed by ``mult=1e6`` on its instances. The kit's MOS models use ``mult`` only in the
+mismatch term of the threshold (``/sqrt(l*w*mult)``), and a single nfet_01v8 of 2.5 um x 5 um carried 1.962117 uA
+with and without ``mult=1e6`` at tt without mismatch, so the nominal circuit does not move. The run with every
+group removed gives 0.002%, and the comparator's run gives the same mean as the whole run to 0.001%.
+
+The kit's MIM model has no mismatch, so C_int's is added by hand as 0.1% a capacitor for 16 um x 16 um, 0.141% on
+the difference of two channels, summed in quadrature into the column "with C_int". In a charge-balance loop the
+count depends on the mirror current over the packet charge, and C_int cancels to first order, so this term is an
+upper bound. The share of a group is the standard deviation, sample by sample, of the whole run's difference minus
+the run without that group's mismatch. The mirror part is the spread of the ratio of the two mirror gains, and the
+packet part the spread of the ratio of the two packets.
+
+.. list-table:: ``make match-split``, schematic, tt, the 20 seeds of the sign-off, 16.9 minutes on 3 cores
+   :header-rows: 1
+
+   * - Mismatch removed on
+     - Standard deviation
+     - With C_int
+     - Three sigma with C_int
+     - Worst sample
+     - Mirror part
+     - Packet part
+     - Share of the group
+   * - nothing (whole)
+     - 1.422%
+     - 1.429%
+     - 4.29%
+     - 2.896%
+     - 0.686%
+     - 1.075%
+     -
+   * - mirror (M1 and M2, 32 halves)
+     - 1.075%
+     - 1.084%
+     - 3.25%
+     - 2.077%
+     - 0.001%
+     - 1.075%
+     - 0.691%
+   * - sinks (XMSA to XMSC)
+     - 1.186%
+     - 1.195%
+     - 3.58%
+     - 2.377%
+     - 0.686%
+     - 0.887%
+     - 0.688%
+   * - cascode switch (XMC)
+     - 1.254%
+     - 1.262%
+     - 3.79%
+     - 2.510%
+     - 0.686%
+     - 0.955%
+     - 0.410%
+   * - gate drivers (XDP, XDN, XGP1, XGP2, XGN1, XGN2)
+     - 1.243%
+     - 1.251%
+     - 3.75%
+     - 2.440%
+     - 0.686%
+     - 0.810%
+     - 0.826%
+   * - clock buffer
+     - 1.485%
+     - 1.491%
+     - 4.47%
+     - 3.235%
+     - 0.686%
+     - 1.143%
+     - 0.152%
+   * - comparator
+     - 1.422%
+     - 1.429%
+     - 4.29%
+     - 2.898%
+     - 0.686%
+     - 1.075%
+     - 0.001%
+   * - rest of the pixel (hold stage, steering and reset switches, column driver, reset complement)
+     - 1.422%
+     - 1.429%
+     - 4.29%
+     - 2.896%
+     - 0.686%
+     - 1.074%
+     - 0.001%
+   * - every device
+     - 0.002%
+     - 0.141%
+     - 0.42%
+     - 0.075%
+     - 0.001%
+     - 0.002%
+     - 1.421%
+
+With the bench on the core pixel, the 20 samples at tt spread far more than the 1.03% that the blocks' bench gave,
+and the worst of them, 2.896%, sits close to the 3% row. The gate drivers of the cascode switch set the largest
+share, then the mirror and the sinks, then the cascode switch. The minimum PMOS that lifts the cascode gate to VCAS
+has only VCAS as its drive, so its threshold moves the start of each packet, and the minimum PMOS of the NAND moves
+its end. The comparator and the rest of the pixel take no part, because the bench holds V_int above VREF and every
+decision is a one.
+
+``make match-spread`` then ran 100 samples at each corner, on the schematic, before and after the growth below.
+Samples 1 to 20 at tt are the sign-off's 20 seeds, so the locked row's figure is the worst of those 20.
+
+.. list-table:: ``make match-spread``, schematic, 100 samples a corner
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - Mean
+     - Standard deviation
+     - Three sigma with C_int
+     - Worst of 100
+     - Worst of the first 20
+     - Mirror part
+     - Packet part
+   * - before (28.1 minutes on 2 cores)
+     - tt
+     - -0.030%
+     - 1.207%
+     - 3.65%
+     - 3.578%
+     - 2.896%
+     - 0.521%
+     - 1.065%
+   * - before
+     - ss
+     - -0.064%
+     - 1.577%
+     - 4.75%
+     - 4.486%
+     - 3.166%
+     - 0.550%
+     - 1.467%
+   * - before
+     - ff
+     - -0.014%
+     - 1.048%
+     - 3.17%
+     - 2.927%
+     - 2.556%
+     - 0.482%
+     - 0.895%
+   * - after (18.1 minutes on 3 cores)
+     - tt
+     - -0.012%
+     - 0.937%
+     - 2.84%
+     - 2.578%
+     - 2.380%
+     - 0.521%
+     - 0.751%
+   * - after
+     - ss
+     - -0.036%
+     - 1.010%
+     - 3.06%
+     - 2.633%
+     - 2.339%
+     - 0.550%
+     - 0.828%
+   * - after
+     - ff
+     - 0.006%
+     - 0.866%
+     - 2.63%
+     - 2.436%
+     - 2.283%
+     - 0.483%
+     - 0.686%
+
+Before the growth, one sample in 100 at tt (3.578%) and several at ss (up to 4.486%) broke the 3% row, although
+the sign-off's 20 seeds at tt stayed under it. The design aims at three standard deviations under 2.5% at every
+corner, so that any 20 samples pass 3% with margin. It is not reached. After the growth every one of the 300
+samples is under 3%, and three sigma is 2.84% at tt, 3.06% at ss and 2.63% at ff.
+
+Growth
+~~~~~~
+
+Each trial ran the sign-off's 20 seeds at tt on a copy of the cell files (``python3 -m ladcol.match spread
+--corners tt --samples 20 --cells DIR``), on the schematic. The same seeds give each device the same draw when only
+its size changes, so a trial's difference from the whole run, sample by sample, shows what the change removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Change from the design before
+     - Standard deviation
+     - Worst of 20
+     - Packet at tt
+     - Time
+   * - 1
+     - Cascode gate PMOS 1.5 um wide (was 0.42 um), its NMOS and the NAND's devices twice as wide, cascode
+       switch 2 um wide (was 1 um)
+     - 1.155%
+     - 2.354%
+     - 84.7 fC
+     - 5 minutes, 2 cores
+   * - 2
+     - Trial 1 with sink units of 5 um x 10 um (was 2.5 um x 5 um)
+     - no figure
+     - no figure
+     - 160 fC
+     - 5 minutes, 1 core
+   * - 3
+     - Trial 1 with the cascode gate PMOS 3 um wide and the NAND's devices 3.6 times their first width
+     - 1.142%
+     - 2.341%
+     - 85.1 fC
+     - 5 minutes, 1 core
+
+Trial 1 took the gate drivers' share almost entirely out: its packet part, 0.764%, is what the sinks (0.688%), the
+cascode switch at 2 um (about 0.29%) and the clock buffer (0.152%) leave together. Trial 3 moved the spread by only
+0.12% more, sample by sample, so the drivers are done. In trial 2 the packet doubled and the bench printed no
+figure, because the sinks' channel charge, drawn from V_int through the cascode in every packet, grows with their
+area. The sink can therefore not be grown without redesigning the packet, and a smaller width is the only trim it
+takes. Two samples each gave 83.8 fC with trial 1, 82.1 fC with the sink 5.4 um long, 81.3 fC with it 5.6 um long,
+and 80.4 fC with units 2.4 um wide, against 79.5 fC for the design before. The design after is trial 1 with sink
+units 2.37 um wide, and its mean packet over the 100 samples at tt is 80.49 fC against 80.76 fC before.
+
+What remains is the mirror, about 0.52% at tt, and the sinks, about 0.69%. The mirror already fills the quiet side
+of the cell from y 37 um to 91 um, and halving its part needs four times its area. Its gm/ID cannot fall much
+either, because the photodiode node's headroom at ss holds Vsg of M1 at 60 nA to about 1.37 V of the 1.52 V
+allowed. Three standard deviations under 2.5% therefore need a redrawn floorplan for the mirror and a packet that
+does not carry the sinks' channel charge, and that is left open.
+
+The layout data in ``layout/ladcol_pixel.py`` follow the schematic (cascode switch, its drivers, the NAND and the
+sink units). The wider cascode gate PMOS moved the quiet PMOS row, which put the reset complement's RSTB stub on
+the mirror output's jumper at x 40 um, and LVS failed with the two nets joined. The jumper now rises at x 42.4 um,
+and ``signoff run signoff/ladcol_pixel.toml --only drc,lvs`` passes both checks.
+
+Cascode headroom
+~~~~~~~~~~~~~~~~
+
+The packet bench (``benches/blocks/dac_packet.sp``) now biases the DAC from the column's own bias block, so VCAS
+and VBD come from the replica and the diode of ``ladcol_bias``. It prints the cascode switch's and the sink's Vds
+above Vdsat in the middle of a packet at each held V_int, and repeats one packet with V_int at the bias block's
+VRST, the bottom of the band. Each entry is one run of ``signoff sim benches/blocks/blocks.toml dac_packet
+--corner C`` on the schematic, about 4.4 minutes on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - VRST
+     - Cascode margin at VRST
+     - Sink margin at VRST
+     - Cascode margin at 0.60 V
+     - Packet at 0.75 V
+     - Spread over the band
+     - Charge from VCAS
+   * - before
+     - tt
+     - 0.682 V
+     - 0.206 V
+     - 0.178 V
+     - 0.125 V
+     - 81.39 fC
+     - 0.573%
+     - 17.8 fC
+   * - before
+     - ss
+     - 0.714 V
+     - 0.229 V
+     - 0.208 V
+     - 0.116 V
+     - 80.65 fC
+     - 0.730%
+     - 18.5 fC
+   * - after
+     - tt
+     - 0.682 V
+     - 0.188 V
+     - 0.228 V
+     - 0.107 V
+     - 81.11 fC
+     - 0.459%
+     - 20.7 fC
+   * - after
+     - ss
+     - 0.714 V
+     - 0.205 V
+     - 0.261 V
+     - 0.093 V
+     - 80.92 fC
+     - 0.628%
+     - 21.4 fC
+
+At ss the cascode switch keeps 0.205 V above Vdsat at VRST, more than the 0.1 V aimed at, so VCAS and the switch's
+width were left as grown for matching. The wider switch needs less Vgs, which lifts the tail by about 30 mV: the
+sink gains that much margin and the switch loses about 20 mV. At 0.60 V, below VRST, the margin at ss falls to
+0.093 V. The spread over the band (0.60 V to 1.05 V) stays above the 0.3% block budget at both corners. VCAS gives
+about 21 fC in each packet, the charge of the whole cascode gate node and not only of the switch's gate, so a
+column with every row converting a one draws about 2.1 uA from the 30 uA replica branch.
+
+After the growth, ``signoff sim signoff/ladcol.toml drift --corner ff`` gave 0.0027 nA of drift against the 0.1 nA
+limit, and ``signoff sim signoff/ladcol.toml supply --corner tt,ss,ff`` gave a gain shift of 0.276% at tt, 0.323% at
+ss and 0.193% at ff against 0.704%, 1.008% and 0.420% in the last CI run before it (schematic, one run each).
+
 Row position
 ------------
 

@@ -217,15 +217,21 @@ come from ``make test``, in which the converting pixels are the drawn pixel extr
    * - Gain shift, 1.62 to 1.98 V at 30 nA
      - 3%
      - schematic, supply bench
-     - 0.704%
-     - 1.008%
-     - 0.420%
-   * - Two-channel gain difference, worst of 20
+     - 0.276%
+     - 0.323%
+     - 0.193%
+   * - Two-channel gain difference, worst of the sign-off's 20 seeds
      - 3% at tt
-     - schematic, match bench
-     - 2.10%
-     - 2.08% (earlier loads)
-     - 1.72% (earlier loads)
+     - schematic, match bench, ``make match-spread``
+     - 2.380%
+     - 2.339%
+     - 2.283%
+   * - Two-channel gain difference, three standard deviations of 100 samples, C_int added
+     - 2.5% aimed at, not met
+     - schematic, match bench, ``make match-spread``
+     - 2.84%
+     - 3.06%
+     - 2.63%
 
 The channel model (``model/ladcol_channel.sv``) takes its parameters from block decks at the same corner and runs
 512-cycle frames from 4 to 60 nA and 4096-cycle records for the INL. Its figures below come from ``make test``.

@@ -188,5 +188,8 @@ with the mirror of eight 3 um by 18.75 um segments a device.
 
 The output resistance has more than ten times its budget at every corner, and the gain moves by less than 0.05%
 over the band of currents and of V_int. gm/ID at ss, 8.55 /V, is just above the 8.5 /V bound that the plan's
-matching budget assumes. That bound is a block budget and gates nothing. The match bench, which judges matching,
-gives three sigma under 3% at every corner with this mirror (``doc/attempts.rst``).
+matching budget assumes. That bound is a block budget and gates nothing. In the match bench, which judges
+matching, this mirror's part of the two-channel difference has a standard deviation of 0.52% at tt, 0.55% at ss and
+0.48% at ff (``make match-spread``, 100 samples a corner, schematic). Three standard deviations of the whole
+difference are 2.84%, 3.06% and 2.63%, above the 2.5% that the design aims at (``doc/attempts.rst``, section
+"Match spread").

@@ -46,7 +46,7 @@ VSSS and DGND carry sources only, and every NMOS body and substrate tap is on VS
 
 | Block | File | Function |
 |---|---|---|
-| ladcol_integrator | `cells/ladcol_integrator.spice` | PMOS mirror of eight 3 um x 18.75 um segments a device (450 um2), 522 fF MIM integrator, reset to VRST, M2 steered to VSS in reset |
+| ladcol_integrator | `cells/ladcol_integrator.spice` | PMOS mirror of eight 3 um x 18.75 um segments a device (450 um2), each two 1.5 um halves as drawn, 522 fF MIM integrator, reset to VRST, M2 steered to VSS in reset |
 | ladcol_comparator | `cells/ladcol_comparator.spice` | lvt input preamp on a 1 uA tail, track stage and cross-coupled latch clocked by STB, latch nodes emptied at each pulse, NOR output buffers |
 | ladcol_dac | `cells/ladcol_dac.spice` | hold stage transparent while EN is low, BIT forced low in reset, sink on VBD under a cascode switch driven between VSS and VCAS |
 | ladcol_clkbuf | `cells/ladcol_clkbuf.spice` | EN from CLK, STB delayed about 1 ns by poly and MIM |
@@ -106,9 +106,10 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 | supply current per channel | 10 uA, tt | schematic | 4.48 uA | 4.21 uA (not judged) | 5.39 uA (not judged) |
 | supply current per channel | 10 uA, tt | extracted | 5.41 uA | 5.05 uA (not judged) | 6.33 uA (not judged) |
 | zero-input drift | 0.1 nA, ff | `make test`, drift bench | | | 0.0010 nA |
-| gain shift from 1.62 V to 1.98 V at 30 nA, 27 C | 3% | `make test`, supply bench | 0.704% | 1.008% | 0.420% |
-| two-channel gain difference, worst of 20 samples | 3%, tt | match bench, tt in `make test`, ss and ff in `doc/attempts.rst` | 2.10% | 2.08% | 1.72% |
-| two-channel gain difference, spread of 20 samples | | as above | 1.03% (standard deviation) | 0.90% (rms) | 0.79% (rms) |
+| gain shift from 1.62 V to 1.98 V at 30 nA, 27 C | 3% | schematic, supply bench (`signoff sim signoff/ladcol.toml supply`) | 0.276% | 0.323% | 0.193% |
+| two-channel gain difference, worst of the 20 seeds | 3%, tt | schematic, match bench, `make match-spread` | 2.380% | 2.339% (not judged) | 2.283% (not judged) |
+| two-channel gain difference, worst of 100 samples | | as above | 2.578% | 2.633% | 2.436% |
+| two-channel gain difference, three standard deviations of 100 samples, C_int added | 2.5% aimed at | as above | 2.84% | 3.06% | 2.63% |
 | 512-cycle ratio error, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0.27% | 0.53% | 0.54% |
 | 512-cycle ratio error, 4 nA against 60 nA | 10% | model, `make test` | 0.53% | 1.32% | 1.35% |
 | endpoint INL, 4 to 60 nA, 4096 cycles (stretch) | 0.5% of full scale | model, `make test` | 0.021% | 0.011% | 0.015% |
@@ -128,13 +129,15 @@ The flow bench runs the stock flow on 4 cores inside the sign-off, and `flow/run
 flow's own reports. `make flow` runs the same script outside the sign-off.
 
 Both ratios sit within half of their tolerance at every corner, on the schematic and with the drawn pixel: 5.94 to
-6.06 and 0.06533 to 0.06800. The largest supply shift is 1.01%, at ss, against the 1.5% that the design aims at; it was 0.22% before the wire loads were rounded from the extraction and the comparator changed, and which change moved it has not been traced. The match
-row runs at tt in the sign-off. Its ss and ff figures come from runs of the same match bench at those corners with
-the same mirror, before the extracted wire loads went into the block files (`doc/attempts.rst`), and they are rms
-values of the signed differences. In the CI run described under "Running it", the 20 samples at tt have a standard deviation of 1.03%, so
-three standard deviations are 3.10%, above the 3% that the design aims at, while the worst sample, 2.10%, meets the
-row. With the former wire-load estimates they were 2.52% at tt, 2.70% at ss and 2.36% at ff; ss and ff were not
-rerun with the new loads, and which part of the channel grew has not been traced. It stands in `signoff/pending`.
+6.06 and 0.06533 to 0.06800. The largest supply shift is 0.323%, at ss, against the 1.5% that the design aims at. It was 1.01% in the last CI run, before the cascode switch, its drivers and the sinks were resized for matching, and which of those changes lowered it has not been traced. The match
+row runs at tt in the sign-off on the 20 seeds that are samples 1 to 20 of `make match-spread`. The match figures
+above come from that target's run of 100 samples a corner on the schematic, after the cascode switch, its gate
+drivers and the packet's NAND were grown and the sink units trimmed to 2.37 um. Before that growth the same run gave
+three standard deviations of 3.65% at tt, 4.75% at ss and 3.17% at ff, and single samples of 3.578% at tt and
+4.486% at ss. The design aims at three standard deviations under 2.5%, which is not met at any corner: the mirror
+(about 0.52%) and the sinks (about 0.69%) are what remains, and neither can grow in the present cell
+(`doc/attempts.rst`, section "Match spread"). The column, drift, model and extracted figures above were made
+before that growth and have not been rerun with it, apart from one drift run at ff (0.0027 nA, `doc/attempts.rst`).
 
 With the same 30 nA in rows 0 and 99, `make row-position` gives N* of row 99 0.10% below row 0's at tt on the
 schematic. The drawn pixel is 160 um x 100 um (16,000 um2), with zero DRC errors in KLayout and Magic and an LVS
@@ -195,6 +198,8 @@ These make targets run outside CI:
 | `make noise` | `.noise` on the integrator and the comparator's preamp, and the noise estimate of the 512-cycle counts (`doc/datasheet.rst`) |
 | `make curves` | the datasheet's plots from the tables recorded in `doc/curves` |
 | `make flow` | the decimator through the stock OpenROAD flow, with the figures of the flow rows |
+| `make match-split` | the match bench's 20 seeds at tt, whole and with each device group's mismatch removed in turn (`doc/attempts.rst`) |
+| `make match-spread` | the match bench with 100 samples at tt, ss and ff (`doc/attempts.rst`) |
 
 ## Benches
 
