@@ -28,8 +28,8 @@ XMBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 * cascode gate level, 30 uA
 * A replica of the pixel's cascode at its current density sits on 0.37 V of
 * poly, so VCAS holds the pixel's sink drain near 0.37 V. Each packet takes
-* about 5 fC of gate charge from VCAS for good, so a bright column loads the line
-* with up to 0.4 uA. At 30 uA the branch keeps that load to a few millivolts.
+* about 21 fC from VCAS for good, the charge of the whole cascode gate node, so a
+* column of ones loads the line with about 2.1 uA, which the 30 uA branch carries.
 XMPCAS1 VCAS PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMPCAS2 VCAS PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMPCAS3 VCAS PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
