@@ -26,8 +26,10 @@ XMPBN VBN PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.5
 XMBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gate level, 30 uA
-* A replica of the pixel's cascode at its current density sits on 0.37 V of
-* poly, so VCAS holds the pixel's sink drain near 0.37 V. Each packet takes
+* A 5 um replica of the cascode switch sits on 0.37 V of poly. The pixel's switch is
+* 2 um wide at 6 uA, half the replica's density, so its tail sits near 0.40 V at tt
+* (packet bench), which keeps the cascode 0.19 V and the sink 0.23 V above Vdsat
+* at VRST. Each packet takes
 * about 21 fC from VCAS for good, the charge of the whole cascode gate node, so a
 * column of ones loads the line with about 2.1 uA, which the 30 uA branch carries.
 XMPCAS1 VCAS PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
