@@ -251,7 +251,9 @@ ff with one sink's drain moved onto V_int. The findings that concern the benches
      - The fault is now a wrong net, the cascode switch's gate on VCAS instead of its driver's output
        (``tests/faults/cascode_vcas.patch``). The switch stays on and V_int leaves its band within the first
        cycle.
-     - ``cascode_gate`` fault on the ``zero_input_drift`` row, which is judged at ff.
+     - ``tests/test_drift_fault.py``, which applies the patch to a copy and requires the drift bench at ff to
+       print no figure. The ``cascode_gate`` fault on the ``zero_input_drift`` row stays open in
+       ``signoff/pending``, because signoff does not count a row without a figure as a catch.
    * - R25
      - The match and supply benches instantiated the blocks, so the pixel's loads on EN, STB and BIT and its
        decoupling of VBD and VCAS were missing from both rows.
@@ -303,4 +305,4 @@ ff with one sink's drain moved onto V_int. The findings that concern the benches
      - serious
      - ``ladcol_pixel`` is a thin cell around ``ladcol_pixel_core``, which holds every device and wire load and
        has no layout. The three benches name the core.
-     - ``cascode_gate`` fault on the drift row.
+     - ``tests/test_drift_fault.py``, on the core as the drift bench names it.

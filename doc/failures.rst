@@ -253,3 +253,12 @@ raised the drift from 0.0010 nA to 0.0107 nA, a tenth of the 0.1 nA limit, and d
 0.043 nA. The switch is the only device on V_int that sees Vgs = 0, and the kit's lvt device leaks tens of pA there.
 The fault is now the switch's gate on VCAS instead of its driver's output, which leaves the sink drawing from V_int
 between packets.
+
+A refusal is not a catch
+------------------------
+In the clean-clone CI run the ``cascode_gate`` fault drove V_int at ff down to 0.620 V, below its band, and the
+drift bench printed no figure, as it must. The faults check still reported no catch, because signoff counts a row
+that gives no value as a crash and requires a planted fault to turn a passing row into a failing one. The bench
+was not changed to print a figure outside its band. The fault stays open in ``signoff/pending`` as a tool item,
+and ``tests/test_drift_fault.py`` stands in for it: it applies the patch to a copy, runs the drift bench at ff and
+requires the band message with no figure (110 s on one core).
