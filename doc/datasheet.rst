@@ -160,8 +160,9 @@ frame after a step down in light (``doc/crossings.rst``).
 Results
 -------
 
-Schematic figures come from ``signoff sim signoff/ladcol.toml column --schematic --corner C``. Extracted figures
-come from ``make test``, in which the converting pixels are the drawn pixel extracted by Magic.
+Schematic figures come from ``signoff sim signoff/ladcol.toml column --schematic --corner C``, which simulates the
+pixel's LVS netlist, the hand-written blocks without their estimated wire loads. Extracted figures come from ``make
+test``, in which the converting pixels are the drawn pixel extracted by Magic.
 
 .. list-table::
    :header-rows: 1
@@ -175,45 +176,45 @@ come from ``make test``, in which the converting pixels are the drawn pixel extr
    * - N*(60 nA)/N*(10 nA)
      - 5.88 to 6.12
      - schematic
-     - 6.0031
-     - 6.0083
-     - 6.0000
+     - 6.0024
+     - 6.0089
+     - 6.0008
    * - N*(60 nA)/N*(10 nA)
      - 5.88 to 6.12
      - extracted
-     - 5.9996
-     - 6.0062
-     - 5.9889
+     - 6.0081
+     - 6.0061
+     - 6.0072
    * - N*(4 nA)/N*(60 nA)
      - 0.0640 to 0.0693
      - schematic
-     - 0.066663
-     - 0.066643
-     - 0.066733
+     - 0.066715
+     - 0.066600
+     - 0.066719
    * - N*(4 nA)/N*(60 nA)
      - 0.0640 to 0.0693
      - extracted
-     - 0.066630
-     - 0.066584
-     - 0.066828
+     - 0.066675
+     - 0.066541
+     - 0.066687
    * - Full scale
      - 76 to 84 nA at tt
      - extracted
-     - 80.77 nA
-     - 80.14 nA
-     - 82.30 nA
+     - 80.21 nA
+     - 79.99 nA
+     - 81.12 nA
    * - Supply current per channel
      - 10 uA at tt
      - extracted
-     - 5.41 uA
-     - 5.05 uA
-     - 6.33 uA
+     - 5.32 uA
+     - 5.19 uA
+     - 6.32 uA
    * - Zero-input drift
      - 0.1 nA at ff
-     - schematic, drift bench
+     - schematic core, drift bench
      -
      -
-     - 0.0010 nA
+     - 0.0027 nA
    * - Gain shift, 1.62 to 1.98 V at 30 nA
      - 3%
      - schematic, supply bench
@@ -248,31 +249,32 @@ The channel model (``model/ladcol_channel.sv``) takes its parameters from block 
    * - Ratio error, 10 to 60 nA against 60 nA, 512 cycles
      - 4%
      - model
-     - 0.27%
+     - 0%
+     - 0.26%
      - 0.53%
-     - 0.54%
    * - Ratio error, 4 nA against 60 nA, 512 cycles
      - 10%
      - model
-     - 0.53%
-     - 1.32%
-     - 1.35%
+     - 0.79%
+     - 1.06%
+     - 0.27%
    * - Endpoint INL, 4 to 60 nA, 4096 cycles
      - 0.5% of full scale (stretch)
      - model
-     - 0.021%
-     - 0.011%
+     - 0.023%
+     - 0.013%
      - 0.015%
    * - N*(30 nA), model against the drawn pixel
      - 1.5%
      - model and extracted
-     - 0.15%
-     - 0.11%
-     - 0.26%
+     - 1.04%
+     - 1.42%
+     - 0.99%
 
-The model meets the agreement limit at every corner. Its block decks carry the wire loads rounded from the drawn
-pixel's extraction; with the first, far smaller estimates on the logic nets the model's packet read 2.6% large
-(``doc/attempts.rst``).
+The model meets the agreement limit at every corner, with 0.08% to spare at ss. The model converts as if each
+packet carried about 1% more charge than the drawn pixel's, and the cause has not been traced. Its block decks
+carry the wire loads rounded from the drawn pixel's extraction; with the first, far smaller estimates on the logic
+nets the model's packet read 2.6% large (``doc/attempts.rst``).
 
 .. image:: curves/inl.png
    :alt: endpoint INL of the model's 4096-cycle records from 4 to 60 nA at each corner

@@ -87,8 +87,8 @@ centroid check must stop the build (`tests/test_layout.py` applies the same patc
 ## Results
 
 The column figures below come from two kinds of run. "Schematic" is `signoff sim signoff/ladcol.toml column
---schematic --corner C`, every block from its hand-written SPICE netlist with junction areas and estimated wire
-loads rounded from the drawn pixel's extraction. "Extracted" is `make test` (`signoff run` of both configurations), in which the three converting pixels are
+--schematic --corner C`, which simulates the pixel's LVS netlist from `layout/lvs_netlist.py`: every block from its
+hand-written SPICE netlist with junction areas, but without the estimated wire loads. "Extracted" is `make test` (`signoff run` of both configurations), in which the three converting pixels are
 the drawn pixel extracted by Magic, and the bias block, receiver, reset driver and the other rows' loads are
 schematics. The sign-off report labels those column rows "on the schematic", because the blocks at the column foot
 have no layout. "Model" figures come from the real-number channel model in Icarus, whose parameters are taken at the
@@ -96,24 +96,25 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 
 | Row | Limit | Run | tt | ss | ff |
 |---|---|---|---|---|---|
-| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | schematic | 6.0031 | 6.0083 | 6.0000 |
-| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | extracted | 5.9996 | 6.0062 | 5.9889 |
-| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | schematic | 0.066663 | 0.066643 | 0.066733 |
-| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | extracted | 0.066630 | 0.066584 | 0.066828 |
+| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | schematic | 6.0024 | 6.0089 | 6.0008 |
+| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | extracted | 6.0081 | 6.0061 | 6.0072 |
+| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | schematic | 0.066715 | 0.066600 | 0.066719 |
+| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | extracted | 0.066675 | 0.066541 | 0.066687 |
 | count errors, three rows | 0 | both | 0 | 0 | 0 |
-| full scale | 76 to 84 nA, tt | schematic | 80.24 nA | 79.34 nA (not judged) | 81.70 nA (not judged) |
-| full scale | 76 to 84 nA, tt | extracted | 80.77 nA | 80.14 nA (not judged) | 82.30 nA (not judged) |
-| supply current per channel | 10 uA, tt | schematic | 4.48 uA | 4.21 uA (not judged) | 5.39 uA (not judged) |
-| supply current per channel | 10 uA, tt | extracted | 5.41 uA | 5.05 uA (not judged) | 6.33 uA (not judged) |
-| zero-input drift | 0.1 nA, ff | `make test`, drift bench | | | 0.0010 nA |
-| gain shift from 1.62 V to 1.98 V at 30 nA, 27 C | 3% | schematic, supply bench (`signoff sim signoff/ladcol.toml supply`) | 0.276% | 0.323% | 0.193% |
-| two-channel gain difference, worst of the 20 seeds | 3%, tt | schematic, match bench, `make match-spread` | 2.380% | 2.339% (not judged) | 2.283% (not judged) |
+| full scale | 76 to 84 nA, tt | schematic | 77.26 nA | 76.46 nA (not judged) | 78.69 nA (not judged) |
+| full scale | 76 to 84 nA, tt | extracted | 80.21 nA | 79.99 nA (not judged) | 81.12 nA (not judged) |
+| supply current per channel | 10 uA, tt | schematic | 4.74 uA | 4.29 uA (not judged) | 5.51 uA (not judged) |
+| supply current per channel | 10 uA, tt | extracted | 5.32 uA | 5.19 uA (not judged) | 6.32 uA (not judged) |
+| zero-input drift | 0.1 nA, ff | `make test`, drift bench on the core | | | 0.0027 nA |
+| gain shift from 1.62 V to 1.98 V at 30 nA, 27 C | 3% | `make test`, supply bench on the core | 0.276% | 0.323% | 0.193% |
+| two-channel gain difference, worst of the 20 seeds | 3%, tt | `make test` at tt, `make match-spread` at ss and ff, match bench on the core | 2.380% | 2.339% (not judged) | 2.283% (not judged) |
 | two-channel gain difference, worst of 100 samples | | as above | 2.578% | 2.633% | 2.436% |
 | two-channel gain difference, three standard deviations of 100 samples, C_int added | 2.5% aimed at | as above | 2.84% | 3.06% | 2.63% |
-| 512-cycle ratio error, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0.27% | 0.53% | 0.54% |
-| 512-cycle ratio error, 4 nA against 60 nA | 10% | model, `make test` | 0.53% | 1.32% | 1.35% |
-| endpoint INL, 4 to 60 nA, 4096 cycles (stretch) | 0.5% of full scale | model, `make test` | 0.021% | 0.011% | 0.015% |
-| N*(30 nA), model against the drawn pixel | 1.5% | model and extracted, `make test` | 0.15% | 0.11% | 0.26% |
+| 512-cycle ratio error, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0% | 0.26% | 0.53% |
+| 512-cycle ratio error, 4 nA against 60 nA | 10% | model, `make test` | 0.79% | 1.06% | 0.27% |
+| endpoint INL, 4 to 60 nA, 4096 cycles (stretch) | 0.5% of full scale | model, `make test` | 0.023% | 0.013% | 0.015% |
+| N*(30 nA), model against the drawn pixel | 1.5% | model and extracted, `make test` | 1.04% | 1.42% | 0.99% |
+| N*(4 nA)/N*(60 nA), two drawn pixels alone (drawn pixel's configuration) | 0.0640 to 0.0693 | extracted, `make test` | 0.066784 | 0.066720 | 0.066800 |
 
 | Logic and flow | Limit | Run | Figure |
 |---|---|---|---|
@@ -129,33 +130,39 @@ The flow bench runs the stock flow on 4 cores inside the sign-off, and `flow/run
 flow's own reports. `make flow` runs the same script outside the sign-off.
 
 Both ratios sit within half of their tolerance at every corner, on the schematic and with the drawn pixel: 5.94 to
-6.06 and 0.06533 to 0.06800. The largest supply shift is 0.323%, at ss, against the 1.5% that the design aims at. It was 1.01% in the last CI run, before the cascode switch, its drivers and the sinks were resized for matching, and which of those changes lowered it has not been traced. The match
+6.06 and 0.06533 to 0.06800. The largest supply shift is 0.323%, at ss, against the 1.5% that the design aims at. It was 1.01% in the CI run before the cascode switch, its drivers and the sinks were resized for matching, and which of those changes lowered it has not been traced. The match
 row runs at tt in the sign-off on the 20 seeds that are samples 1 to 20 of `make match-spread`. The match figures
 above come from that target's run of 100 samples a corner on the schematic, after the cascode switch, its gate
 drivers and the packet's NAND were grown and the sink units trimmed to 2.37 um. Before that growth the same run gave
 three standard deviations of 3.65% at tt, 4.75% at ss and 3.17% at ff, and single samples of 3.578% at tt and
 4.486% at ss. The design aims at three standard deviations under 2.5%, which is not met at any corner: the mirror
 (about 0.52%) and the sinks (about 0.69%) are what remains, and neither can grow in the present cell
-(`doc/attempts.rst`, section "Match spread"). The column, drift, model and extracted figures above were made
-before that growth and have not been rerun with it, apart from one drift run at ff (0.0027 nA, `doc/attempts.rst`).
+(`doc/attempts.rst`, section "Match spread"). Every other figure above comes from the design after that growth.
 
 With the same 30 nA in rows 0 and 99, `make row-position` gives N* of row 99 0.10% below row 0's at tt on the
 schematic. The drawn pixel is 160 um x 100 um (16,000 um2), with zero DRC errors in KLayout and Magic and an LVS
-match of 128 devices and 14 ports (`make layout` and the pixel's sign-off). The planted layout faults fail LVS and
-stop the build at the centroid check. The planted drift fault gates the DAC's cascode switch from the VCAS line
-instead of its driver, and the drift bench then prints no figure, because V_int leaves its band. The lvt cascode
+match of 144 devices and 14 ports in the pixel's sign-off. The planted layout faults fail LVS and stop the build
+at the centroid check. The planted drift fault gates the DAC's cascode switch from the VCAS line instead of its
+driver, and the drift bench then prints no figure, because V_int leaves its band (down to 0.620 V at ff). The
+sign-off does not count a row that gives no figure as a catch, so the fault stands in `signoff/pending` as a tool
+item, and `tests/test_drift_fault.py` requires the bench's refusal on a patched copy instead. The lvt cascode
 switch planted before raised the drift at ff to only 0.0107 nA and could not fail the row (`doc/failures.rst`). The
 model's planted fault, the mirror's output device drawn as one segment, fails the model's ratio rows, and the
 decimator's, its slot counter one slot late, fails the logic bench.
 
-The model meets the agreement row at every corner, within 0.3%. It first missed by 1 to 1.3 points, because the
-block files' wire-load estimates on the logic nets were far below the extraction, and the packet deck read the
-packet on those estimates; they are now rounded from the extraction and `make wire-loads` compares them
-(`doc/attempts.rst`, `doc/failures.rst`).
+The model meets the agreement row at every corner, but with less room than before: 1.04% at tt, 1.42% at ss and
+0.99% at ff against 1.5%. The CI run before the layout was redrawn from its own data and before the matching
+growth gave 0.15%, 0.11% and 0.26%. The model converts as if each packet carried about 1% more charge than the
+drawn pixel's (81.1 fC against 80.3 fC at tt, from the two N* at 30 nA). The model's packet deck drives the DAC's
+inputs from ideal sources, while in the pixel the comparator drives the grown NAND, which is one candidate. The
+cause has not been traced, and the margin stands in `signoff/pending` as a design target. The agreement first missed by 1 to 1.3 points, because the block files' wire-load estimates on the logic
+nets were far below the extraction; they are now rounded from the extraction, and `make wire-loads` finds none of
+the 41 nets more than 20% off (`doc/attempts.rst`, `doc/failures.rst`).
 
 A column run at one corner with the extracted pixel takes 9 to 10 CPU minutes on an 8-core AMD EPYC, one ngspice
-thread with the decimator and its slot clock in Icarus. With the slot clock clocked from ngspice it took 17.4 at tt
-(`doc/attempts.rst`).
+thread with the decimator and its slot clock in Icarus, and 12.5 to 12.8 minutes of wall time inside the CI run
+below. With the slot clock clocked from ngspice it took 17.4 CPU minutes at tt (`doc/attempts.rst`). On the LVS
+netlist (`--schematic`) it takes about 6 minutes.
 
 ## Running it
 
