@@ -262,3 +262,14 @@ that gives no value as a crash and requires a planted fault to turn a passing ro
 was not changed to print a figure outside its band. The fault stays open in ``signoff/pending`` as a tool item,
 and ``tests/test_drift_fault.py`` stands in for it: it applies the patch to a copy, runs the drift bench at ff and
 requires the band message with no figure (110 s on one core).
+
+Schematic runs without the wire loads
+-------------------------------------
+The README described the column's ``--schematic`` runs as the block files with their estimated wire loads. Those
+runs name the drawn pixel's schematic, ``build/lvs/ladcol_pixel.spice``, which holds the blocks without the wire
+loads, and ngspice keeps the first definition of a subcircuit and ignores the later ones from ``cells/*.spice``.
+The schematic figures are therefore those of the LVS netlist, and the documents now say so. In a ``--schematic`` run
+of the agreement bench the model's block decks read the same copies, so its parameters differ from those of
+``make test`` (a packet of 77.0 fC against 80.9 fC at ss), and that run says nothing about the model's agreement.
+The runs in ``make test`` are not affected: the extraction replaces the pixel, and every block comes once, from its
+block file.
