@@ -160,7 +160,7 @@ nets were far below the extraction; they are now rounded from the extraction, an
 the 41 nets more than 20% off (`doc/attempts.rst`, `doc/failures.rst`).
 
 A column run at one corner with the extracted pixel takes 9 to 10 CPU minutes on an 8-core AMD EPYC, one ngspice
-thread with the decimator and its slot clock in Icarus, and 12.5 to 12.8 minutes of wall time inside the CI run
+thread with the decimator and its slot clock in Icarus, and 10.9 to 11.4 minutes of wall time inside the CI run
 below. With the slot clock clocked from ngspice it took 17.4 CPU minutes at tt (`doc/attempts.rst`). On the LVS
 netlist (`--schematic`) it takes about 6 minutes.
 
@@ -188,10 +188,13 @@ make test
 
 Both commands install the Python packages they import, draw the pixel and compile the decimator for the
 co-simulation first. CI runs `.ci/run`, which also installs `make`, prints `signoff/pending` and then calls
-`make test`. It fails when either configuration ends in SIGNOFF FAIL. A whole CI run on a clean clone with an empty HOME took 36 minutes on 8 cores, the flow bench included. It ended
-in SIGNOFF OPEN for the column, with all 20 rows met and only the uncaught drift fault open, which stands on the
-pending list, and in SIGNOFF PASS for the drawn pixel. The planted faults of the model, the logic and the layout were
-caught there. The extracted, model and flow figures above come from that run.
+`make test`. It fails when either configuration ends in SIGNOFF FAIL. A whole CI run on a clean clone with an
+empty HOME took 22.6 minutes of wall time and 100 CPU minutes on an 8-core AMD EPYC, the flow bench included. It
+ended in SIGNOFF OPEN for the column, with all 20 rows met and two of the three planted faults caught, and in
+SIGNOFF PASS for the drawn pixel, with both layout faults caught. The one fault not counted, the cascode switch
+gated from VCAS, makes the drift bench refuse to print a figure, which the sign-off does not count as a catch; it
+stands in `signoff/pending` as a tool item. The extracted, model and flow figures above come from that run, and a
+run of the same commit before it, without `tests/test_drift_fault.py`, gave the same figures.
 
 ### Time in CI
 
@@ -201,29 +204,33 @@ gives the drawn pixel's configuration a quarter of the cores (at least one job) 
 rest (at least two jobs), so `-j 2` and `-j 6` on 8 cores and `-j 1` and `-j 2` on 2. The flow bench runs on half the
 cores by itself.
 
-The times below are CPU time (user and system). Those marked measured come from single runs (`signoff sim` for the
-benches) on an 8-core AMD EPYC with at most two ngspice runs at a time, and the flow's is recorded from earlier runs.
-The whole of `.ci/run` has not been run with these benches.
+| Run | Wall time | CPU time |
+|---|---|---|
+| `.ci/run`, clean clone, empty HOME, 8-core AMD EPYC | 22.6 min | 100 min |
+| pytest inside it, with the drift fault's own run | 2.3 min | |
+| column configuration's rows (`spec`) | 16.0 min | |
+| column configuration's faults | 4.1 min | |
+| drawn pixel's rows (`spec`) | 5.4 min | |
+| one column run inside it (tt, ss, ff) | 10.9 to 11.4 min, against a 40-minute time-out | |
 
-| Configuration | Bench | Runs | Time-out | One run | All runs | Source |
-|---|---|---|---|---|---|---|
-| column | column | tt, ss, ff | 40 min | 9.0 to 9.8 min | 27.8 min | measured at each corner |
-| column | match | 20 samples at tt, ss, ff | 30 min | 9 to 11 s | 10 min | measured, 2 samples a corner |
-| column | supply | tt, ss, ff | 30 min | 9 s | 0.5 min | measured at tt |
-| column | drift, and the cascode_gate fault | ff, twice | 30 min | 1.7 min | 3.4 min | measured once |
-| column | model, and the mirror_stack fault | tt, ss, ff, twice | 30 min | 2.1 min | 12.8 min | measured at tt |
-| column | agreement | tt, ss, ff | 30 min | 3.1 min | 9.3 min | measured at tt |
-| column | logic, and the slot_late fault | 2 | 30 min | 13 s | 0.5 min | measured once |
-| column | flow | 1 | 40 min | about 36 min, 18 min of wall time on 2 cores | about 36 min | recorded |
-| pixel | pixel | tt, ss, ff | 20 min | 2.5 to 3.0 min | 8.4 min | measured at each corner |
-| pixel | DRC, LVS, extraction, mirror_finger and mirror_swap faults | 1 | | 10 s | 0.2 min | measured |
-| | pytest | 1 | | 47 s | 0.8 min | measured |
-| | total | | | | about 110 min | |
+The CPU times of the single benches below come from runs of `signoff sim` on the same machine with at most two
+ngspice runs at a time, and the flow's from earlier runs.
 
-The column's configuration holds about 100 CPU minutes on six jobs and the pixel's about 9 on two. The longest
-single runs are the flow and the three column runs, which the column's configuration lists first. From these
-figures a whole `.ci/run` should take about 20 to 25 minutes on 8 cores and about 60 minutes on 2, where each
-column run shares a core with another job for a few minutes and stays within 20 minutes.
+| Configuration | Bench | Runs | Time-out | One run | All runs |
+|---|---|---|---|---|---|
+| column | column | tt, ss, ff | 40 min | 9.0 to 9.8 min | 27.8 min |
+| column | match | 20 samples at tt, ss, ff | 30 min | 9 to 11 s | 10 min |
+| column | supply | tt, ss, ff | 30 min | 9 s | 0.5 min |
+| column | drift, and the cascode_gate fault | ff, twice | 30 min | 1.7 min | 3.4 min |
+| column | model, and the mirror_stack fault | tt, ss, ff, twice | 30 min | 2.1 min | 12.8 min |
+| column | agreement | tt, ss, ff | 30 min | 3.1 min | 9.3 min |
+| column | logic, and the slot_late fault | 2 | 30 min | 13 s | 0.5 min |
+| column | flow | 1 | 40 min | about 36 min, 18 min of wall time on 2 cores | about 36 min |
+| pixel | pixel | tt, ss, ff | 20 min | 2.5 to 3.0 min | 8.4 min |
+| pixel | DRC, LVS, extraction, mirror_finger and mirror_swap faults | 1 | | 10 s | 0.2 min |
+
+On a 2-core machine the same 100 CPU minutes should take about 55 to 60 minutes of wall time; that figure is an
+estimate, not a run.
 
 These make targets run outside CI:
 
