@@ -352,8 +352,8 @@ device is eight 3 um by 18.75 um segments. The lowest r_out/I_D across the cross
 needed), so a 0.3 V swing changes the copy by about 0.03%. At ss and 100 nA, the mirror gain moves from 0.99946 to
 0.99745 as V_int goes from 1.05 V to 1.22 V (``doc/crossings.rst``).
 
-The switches are sized against hot leakage. The zero-input drift at ff (1.98 V, 70 C) is 0.0010 nA, a hundredth
-of the 0.1 nA limit.
+The switches are sized against hot leakage. The zero-input drift at ff (1.98 V, 70 C) is 0.0027 nA, under three
+hundredths of the 0.1 nA limit (drift bench on the schematic core, ``make test``).
 
 Headroom is held at ss, cold and 1.62 V. With V_int at 1.05 V, PD stays 0.252 V above VSS at 60 nA, 0.204 V at
 80 nA and 0.162 V at 100 nA (schematic, ss, ``build/sim/crossings/overrange_ss``).

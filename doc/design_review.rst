@@ -152,8 +152,8 @@ from the reading of the revised plan, and N1 to N3 were found while the repairs 
        area. With V_int held at 0.9 V, three sigma was 3.07% at tt, 3.27% at ss and 2.87% at ff, and the
        mirror's part was the larger one. Each mirror device is now eight 3 um by 18.75 um segments (450 um2),
        which gives 2.48%, 2.70% and 2.36% (``doc/attempts.rst``). The README gives the rms of the 20 samples.
-       With the wire loads later rounded from the extraction, the CI run gives 3.10% at tt; this stands in
-       ``signoff/pending`` (``match_three_sigma``).
+       With the wire loads later rounded from the extraction, the CI run gave 3.10% at tt. R26 replaces these
+       figures with 100 samples a corner, and ``match_three_sigma`` stands in ``signoff/pending``.
      - ``match`` bench, ``channel_match`` at every corner.
    * - R16
      - A minimum-length cascode switch leaked 5.5 pA at ff and cannot fail the drift row as a planted fault.
@@ -161,7 +161,7 @@ from the reading of the revised plan, and N1 to N3 were found while the repairs 
      - The planted slip becomes the cascode switch drawn as nfet_01v8_lvt. It is not caught either: the drift
        bench reads 0.0107 nA at ff with it (0.0010 nA without, ``make test``), and 0.043 nA with the lvt switch at
        L = 0.15 um, against the 0.1 nA limit. The fault stays open in ``signoff/pending``.
-     - ``[[fault]] cascode_leak`` on the drift row, not caught.
+     - Replaced by R24: the drift fault is now the cascode switch gated from VCAS.
    * - R17
      - Dropping the estimated wire loads from the block files would strip them from the block benches too.
      - serious
