@@ -1,8 +1,9 @@
 # LADCOL pixel couplings on quiet nets
 import argparse
 import pathlib
-import re
 import sys
+
+from wire_loads import PIXEL, NetlistError, subcircuits, value
 
 QUIET = {"vint": "V_int", "xcore_xint_mirror": "M2 drain (mirror)", "pd": "PD"}
 
@@ -11,18 +12,6 @@ RAIL_TO_RAIL = {"clk", "rst", "col", "xcore_rstb", "xcore_en", "xcore_stb", "xco
 RAIL_TO_RAIL_BLOCKS = ("xcore_xclk_", "xcore_xdrv_", "xcore_xdac_", "xcore_xcmp_")
 NOT_RAIL_TO_RAIL = {"xcore_xdac_tail", "xcore_xcmp_tail", "xcore_xcmp_pre_a", "xcore_xcmp_pre_b",
                     "xcore_xcmp_track", "xcore_xcmp_track_p", "xcore_xcmp_track_n"}
-
-
-class NetlistError(Exception):
-    pass
-
-
-def value(text):
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnum]?)", text.lower())
-    if not match:
-        raise NetlistError(f"not a capacitance: {text}")
-    return float(match.group(1)) * scales.get(match.group(2), 1.0)
 
 
 def swings(net):
@@ -34,22 +23,15 @@ def swings(net):
 
 def couplings(text):
     """Capacitance between each quiet net and every other net of the flat pixel."""
-    inside = False
+    blocks = subcircuits(text)
+    if PIXEL not in blocks:
+        raise NetlistError(f"no {PIXEL} subcircuit in the extracted netlist")
     table = {net: {} for net in QUIET}
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            inside = fields[1] == "ladcol_pixel"
-            continue
-        if fields[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or fields[0][0].lower() != "c":
+    for fields in blocks[PIXEL]["lines"]:
+        if fields[0][0].lower() != "c":
             continue
         if len(fields) < 4:
-            raise NetlistError(f"unparsed capacitor: {line}")
+            raise NetlistError(f"unparsed capacitor: {' '.join(fields)}")
         first, second, amount = fields[1].lower(), fields[2].lower(), value(fields[3])
         for quiet, other in ((first, second), (second, first)):
             if quiet in table:

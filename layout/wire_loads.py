@@ -79,8 +79,10 @@ def extracted(text):
         raise NetlistError(f"no {PIXEL} subcircuit in the extracted netlist")
     totals = {}
     for fields in blocks[PIXEL]["lines"]:
-        if fields[0][0].lower() != "c" or len(fields) < 4:
+        if fields[0][0].lower() != "c":
             continue
+        if len(fields) < 4:
+            raise NetlistError(f"unparsed capacitor: {' '.join(fields)}")
         amount = value(fields[3])
         for net in fields[1:3]:
             totals[net.lower()] = totals.get(net.lower(), 0.0) + amount
