@@ -260,7 +260,8 @@ ff with one sink's drain moved onto V_int. The findings that concern the benches
      - serious
      - Both benches instantiate ``ladcol_pixel_core`` with V_int held through its test port, with the column's
        reset driver, a loaded column line and the receiver.
-     - ``match`` and ``supply`` rows.
+     - ``match`` and ``supply`` rows. ``tests/test_bench_refusal.py`` holds V_int below VREF in a patched copy
+       and requires both benches to give no figure.
    * - R26
      - The match figures rested on 20 samples at tt, and two files claimed three sigma under 3% at every corner,
        which no run showed.

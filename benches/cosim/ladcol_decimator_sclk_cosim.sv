@@ -55,6 +55,13 @@ module ladcol_decimator_sclk_cosim (
         if (decimator.slot_next == 7'd0 || decimator.slot_next >= 7'd98)
             sample_view <= inputs[2];
 
+    // Stop the run if the shown bit ever differs from the decimator's own sample
+    always @(negedge sclk)
+        if (decimator.aligned && (decimator.slot == 7'd0 || decimator.slot >= 7'd98)
+                && sample_view !== decimator.column_sample)
+            $fatal(1, "cosim: shown column bit %b, decimator's sample %b in slot %0d",
+                   sample_view, decimator.column_sample, decimator.slot);
+
     // Mark the slot-0 edge of every cycle once aligned
     // The measurement places the sample instants from this mark, so that they
     // are the edges of the clock that the decimator really ran on.

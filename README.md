@@ -267,7 +267,10 @@ These make targets run outside CI:
 `python3 -m ladcol.column` reads the column bench's waveforms and prints N, dV_int, dV_pkt and N* for each row, the
 count check and the supply current. The count check compares, in every counted slot, the DAC packet, the column line
 at the slot clock's edge and the decimator's sampled bit, and compares the decimator's counts with the column's. The
-slot clock's edges are placed from the decimator's slot mark, so they are the edges that the decimator ran on.
+slot clock's edges are placed from the decimator's slot mark, so they are the edges that the decimator ran on. The
+co-simulation shows the decimator's sampled bit only in the slots of rows 0, 98 and 99, because the bench leaves the
+column line floating in the other rows' slots, and it stops the run if the bit shown there ever differs from the
+decimator's own sample (`tests/test_cosim_wrapper.py` plants a stale bit in slot 0).
 
 ## Documents
 
