@@ -51,7 +51,7 @@ Xdac outp outn en rst vint vbd vcas bit vdd 0 0 dgnd ladcol_dac
 .control
 * tighten reltol for charges of a few attocoulombs
 option reltol=1e-5
-save vsense#branch vcas#branch bit vint vcas vbd vrst xdac.tail
+save vsense#branch vcas#branch bit vint vcas vbd vrst xdac.tail xdac.cgate
 + @m.xdac.xmc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdac.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
 set tags = ( _0v45 _0v60 _0v75 _0v90 _1v05 )
 set index = 1
@@ -73,13 +73,9 @@ foreach level 0.45 0.6 0.75 0.9 1.05
   meas tran q4 integ i(vsense) from=4.195u to=4.245u
   meas tran qcas integ i(vcas) from=4.195u to=4.245u
 
-  * saturation margins mid-packet in pulse 1
-  let cascode_margin = v(vint) - v(xdac.tail) - @m.xdac.xmc.msky130_fd_pr__nfet_01v8[vdsat]
-  let sink_margin = v(xdac.tail) - @m.xdac.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
-  meas tran cascmargin find cascode_margin at=1.206u
-  meas tran sinkmargin find sink_margin at=1.206u
-  meas tran tailmid find v(xdac.tail) at=1.206u
+  * find the cascode gate mid-packet in pulse 1
   meas tran vcaslevel find v(vcas) at=1.15u
+  meas tran cgatemid find v(xdac.cgate) at=1.206u
 
   let packet = -(q1 + q3 + q4) / 3 * 1e15
   let history = (q3 - q4) * 1e15
@@ -90,10 +86,21 @@ foreach level 0.45 0.6 0.75 0.9 1.05
   echo "empty_pulse_fc$tag = $&empty"
   echo "vcas_charge_fc$tag = $&cascharge"
   echo "bit_in_reset_v$tag = $&bitreset"
-  echo "cascode_vds_margin_v$tag = $&cascmargin"
-  echo "sink_vds_margin_v$tag = $&sinkmargin"
-  echo "tail_v$tag = $&tailmid"
   echo "vcas_v$tag = $&vcaslevel"
+
+  * measure saturation margins only where the cascode gate is up
+  if cgatemid gt 0.8 * vcaslevel
+    let cascode_margin = v(vint) - v(xdac.tail) - @m.xdac.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+    let sink_margin = v(xdac.tail) - @m.xdac.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
+    meas tran cascmargin find cascode_margin at=1.206u
+    meas tran sinkmargin find sink_margin at=1.206u
+    meas tran tailmid find v(xdac.tail) at=1.206u
+    echo "cascode_vds_margin_v$tag = $&cascmargin"
+    echo "sink_vds_margin_v$tag = $&sinkmargin"
+    echo "tail_v$tag = $&tailmid"
+  else
+    echo "no margins at V_int = $level V: the cascode gate was at $&cgatemid V mid-packet"
+  end
   set packets = ( $packets "$&packet" )
   let index = $index + 1
   set index = "$&index"
@@ -106,14 +113,20 @@ echo "vrst_v = $&vrst_level"
 alter Vlevel dc = $&vrst_level
 tran 20p 1.3u
 meas tran qvrst integ i(vsense) from=1.195u to=1.245u
-let cascode_margin = v(vint) - v(xdac.tail) - @m.xdac.xmc.msky130_fd_pr__nfet_01v8[vdsat]
-let sink_margin = v(xdac.tail) - @m.xdac.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran cascvrst find cascode_margin at=1.206u
-meas tran sinkvrst find sink_margin at=1.206u
+meas tran cgatevrst find v(xdac.cgate) at=1.206u
+meas tran vcasvrst find v(vcas) at=1.15u
 let packet_vrst = -qvrst * 1e15
 echo "packet_pulse1_fc_vrst = $&packet_vrst"
-echo "cascode_vds_margin_v_vrst = $&cascvrst"
-echo "sink_vds_margin_v_vrst = $&sinkvrst"
+if cgatevrst gt 0.8 * vcasvrst
+  let cascode_margin = v(vint) - v(xdac.tail) - @m.xdac.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+  let sink_margin = v(xdac.tail) - @m.xdac.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
+  meas tran cascvrst find cascode_margin at=1.206u
+  meas tran sinkvrst find sink_margin at=1.206u
+  echo "cascode_vds_margin_v_vrst = $&cascvrst"
+  echo "sink_vds_margin_v_vrst = $&sinkvrst"
+else
+  echo "no margins at VRST: the cascode gate was at $&cgatevrst V mid-packet"
+end
 
 * spread over the band and down to 0.45 V
 let band = ($packets[5] - $packets[2]) / $packets[3] * 100
