@@ -160,7 +160,7 @@ nets were far below the extraction; they are now rounded from the extraction, an
 the 41 nets more than 20% off (`doc/attempts.rst`, `doc/failures.rst`).
 
 A column run at one corner with the extracted pixel takes 9 to 10 CPU minutes on an 8-core AMD EPYC, one ngspice
-thread with the decimator and its slot clock in Icarus, and 10.9 to 11.4 minutes of wall time inside the CI run
+thread with the decimator and its slot clock in Icarus, and 10.9 to 11.1 minutes of wall time inside the CI run
 below. With the slot clock clocked from ngspice it took 17.4 CPU minutes at tt (`doc/attempts.rst`). On the LVS
 netlist (`--schematic`) it takes about 6 minutes.
 
@@ -189,12 +189,12 @@ make test
 Both commands install the Python packages they import, draw the pixel and compile the decimator for the
 co-simulation first. CI runs `.ci/run`, which also installs `make`, prints `signoff/pending` and then calls
 `make test`. It fails when either configuration ends in SIGNOFF FAIL. A whole CI run on a clean clone with an
-empty HOME took 22.6 minutes of wall time and 100 CPU minutes on an 8-core AMD EPYC, the flow bench included. It
+empty HOME took 22.5 minutes of wall time and 98 CPU minutes on an 8-core AMD EPYC, the flow bench included. It
 ended in SIGNOFF OPEN for the column, with all 20 rows met and two of the three planted faults caught, and in
 SIGNOFF PASS for the drawn pixel, with both layout faults caught. The one fault not counted, the cascode switch
 gated from VCAS, makes the drift bench refuse to print a figure, which the sign-off does not count as a catch; it
-stands in `signoff/pending` as a tool item. The extracted, model and flow figures above come from that run, and a
-run of the same commit before it, without `tests/test_drift_fault.py`, gave the same figures.
+stands in `signoff/pending` as a tool item. The extracted, model and flow figures above come from that run, and two
+earlier clean-clone runs, before the last tests and bench checks were added, gave the same figures.
 
 ### Time in CI
 
@@ -206,12 +206,12 @@ cores by itself.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `.ci/run`, clean clone, empty HOME, 8-core AMD EPYC | 22.6 min | 100 min |
-| pytest inside it, with the drift fault's own run | 2.3 min | |
-| column configuration's rows (`spec`) | 16.0 min | |
-| column configuration's faults | 4.1 min | |
-| drawn pixel's rows (`spec`) | 5.4 min | |
-| one column run inside it (tt, ss, ff) | 10.9 to 11.4 min, against a 40-minute time-out | |
+| `.ci/run`, clean clone, empty HOME, 8-core AMD EPYC | 22.5 min | 98 min |
+| pytest inside it, with the drift fault's and the bench refusals' own runs | 2.8 min | |
+| column configuration's rows (`spec`) | 15.7 min | |
+| column configuration's faults | 3.9 min | |
+| drawn pixel's rows (`spec`) | 5.6 min | |
+| one column run inside it (tt, ss, ff) | 10.9 to 11.1 min, against a 40-minute time-out | |
 
 The CPU times of the single benches below come from runs of `signoff sim` on the same machine with at most two
 ngspice runs at a time, and the flow's from earlier runs.
@@ -229,7 +229,7 @@ ngspice runs at a time, and the flow's from earlier runs.
 | pixel | pixel | tt, ss, ff | 20 min | 2.5 to 3.0 min | 8.4 min |
 | pixel | DRC, LVS, extraction, mirror_finger and mirror_swap faults | 1 | | 10 s | 0.2 min |
 
-On a 2-core machine the same 100 CPU minutes should take about 55 to 60 minutes of wall time; that figure is an
+On a 2-core machine the same 98 CPU minutes should take about 55 to 60 minutes of wall time; that figure is an
 estimate, not a run.
 
 These make targets run outside CI:
