@@ -4,7 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from planting import ROOT, plant
+
 WRAPPER = Path("benches") / "cosim" / "ladcol_decimator_sclk_cosim.sv"
 BENCH = ROOT / "tests" / "cases" / "cosim" / "sclk_wrapper_tb.sv"
 SLOT0_DROPPED = ROOT / "tests" / "cases" / "cosim" / "slot0_dropped.patch"
@@ -15,9 +16,7 @@ def simulate(folder, patch=None):
     (folder / WRAPPER.parent).mkdir(parents=True)
     shutil.copy(ROOT / WRAPPER, folder / WRAPPER)
     if patch:
-        applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=folder,
-                                 capture_output=True, text=True)
-        assert applied.returncode == 0, applied.stdout + applied.stderr
+        plant(folder, patch)
     compiled = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", str(ROOT / "rtl" / "ladcol_decimator.sv"),
                                str(WRAPPER), str(BENCH)], cwd=folder, capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr

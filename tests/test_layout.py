@@ -3,9 +3,9 @@
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from planting import ROOT, plant
+
 SCRIPT = ROOT / "layout" / "ladcol_pixel.py"
 SWAP = ROOT / "tests" / "faults" / "mirror_swap.patch"
 
@@ -15,10 +15,7 @@ def build(folder, patch=None):
     (folder / "layout").mkdir()
     shutil.copy(SCRIPT, folder / "layout" / SCRIPT.name)
     if patch:
-        applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=folder,
-                                 capture_output=True, text=True)
-        print(applied.stdout, applied.stderr)
-        assert applied.returncode == 0, "the patch does not apply to the layout script"
+        plant(folder, patch)
     run = subprocess.run([sys.executable, str(folder / "layout" / SCRIPT.name)], cwd=folder,
                          capture_output=True, text=True, timeout=120)
     print(run.stdout, run.stderr)
