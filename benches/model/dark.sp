@@ -8,8 +8,8 @@ Vvrst vrst 0 0.675
 
 * a 4 nA pixel: light current and the kit's n+/p-well diode of 100 x 100 um
 * The diode's current is read at this pixel's own PD voltage. The dark pixel's PD
-* sits higher, and there the current is about 5% larger a 100 mV at 27 C, where it
-* is 20 pA, and within 0.1% at 70 C.
+* sits higher, where the current grows about 1% a 100 mV at 27 C (21 pA), 5% at
+* 0 C (2 pA) and under 0.1% at 70 C (1.28 nA).
 Ipd pd 0 4n
 Vidark pd pd_diode 0
 Ddark 0 pd_diode sky130_fd_pr__diode_pw2nd_05v5 area=1e4 pj=400
