@@ -29,14 +29,16 @@ $(BUILD)/rtl/%.vvp: rtl/ladcol_decimator.sv benches/cosim/%.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-# pixel layout, and the LVS schematic without estimated wire loads
-layout: $(BUILD)/gds/ladcol_pixel.gds $(BUILD)/lvs/ladcol_pixel.spice
+# pixel layouts, ordinary and dark row, and their LVS schematics without estimated wire loads
+PIXEL_CELLS := ladcol_pixel ladcol_pixel_dark
+layout: $(PIXEL_CELLS:%=$(BUILD)/gds/%.gds) $(PIXEL_CELLS:%=$(BUILD)/lvs/%.spice)
 
 # The script holds its own devices and connections, so the block files are no input of the GDS.
-$(BUILD)/gds/ladcol_pixel.gds: layout/ladcol_pixel.py
+# One run of each script writes both cells.
+$(BUILD)/gds/ladcol_pixel.gds $(BUILD)/gds/ladcol_pixel_dark.gds &: layout/ladcol_pixel.py
 	$(PYTHON_EXE) layout/ladcol_pixel.py
 
-$(BUILD)/lvs/ladcol_pixel.spice: layout/lvs_netlist.py $(CELLS)
+$(BUILD)/lvs/ladcol_pixel.spice $(BUILD)/lvs/ladcol_pixel_dark.spice &: layout/lvs_netlist.py $(CELLS)
 	$(PYTHON) layout/lvs_netlist.py
 
 # redraw the committed picture of the layout

@@ -42,6 +42,10 @@ Vrst_logic rst_logic 0 pwl(0 {vdd} {trelease} {vdd} {trelease+tedge} 0 {trerise}
 Rrst_logic rst_logic rst_in 500
 Xrstdrv rst_in pix_rst vdd 0 ladcol_rstdrv
 
+* dark-row reset line, settled low, through its own driver
+Vrst_dark_logic rst_dark_in 0 0
+Xrstdrv_dark rst_dark_in pix_rst_dark vdd 0 ladcol_rstdrv
+
 * row clocks, 200 ps edges through 500 Ohm
 Vclk_0 clks_0 0 pulse(0 {vdd} {0*tslot-tedge/2} {tedge} {tedge} {tslot-tedge} {tcycle})
 Vclk_98 clks_98 0 pulse(0 {vdd} {98*tslot-tedge/2} {tedge} {tedge} {tslot-tedge} {tcycle})
@@ -66,11 +70,11 @@ Rcol_98 col_98 vss_98 1g
 Vivdd_0 vdd_0 vddp_0 0
 Vipkt_0 dgndp_0 dgnd_0 0
 Vivdds_0 vdds_0 vddsp_0 0
-X0 pd_0 clk_0 pix_rst col_0 vref vrst vbn vbd vcas vddp_0 vss_0 dgndp_0 vddsp_0 vsss_0 ladcol_pixel
+X0 pd_0 clk_0 pix_rst pix_rst_dark col_0 vref vrst vbn vbd vcas vddp_0 vss_0 dgndp_0 vddsp_0 vsss_0 ladcol_pixel
 Vivdd_98 vdd_98 vddp_98 0
 Vipkt_98 dgndp_98 dgnd_98 0
 Vivdds_98 vdds_98 vddsp_98 0
-X98 pd_98 clk_98 pix_rst col_98 vref vrst vbn vbd vcas vddp_98 vss_98 dgndp_98 vddsp_98 vsss_98 ladcol_pixel
+X98 pd_98 clk_98 pix_rst pix_rst_dark col_98 vref vrst vbn vbd vcas vddp_98 vss_98 dgndp_98 vddsp_98 vsss_98 ladcol_pixel
 
 * start the integrators in the band, as the column bench does
 .ic v(x0.vint)=0.675 v(x98.vint)=0.675

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds" / "ladcol_pixel.gds"
+GDS_DIR = ROOT / "build" / "gds"
 PNG = ROOT / "layout" / "ladcol_pixel.png"
 
 CELL_WIDTH = 160.0
@@ -97,17 +97,26 @@ LAYERS = {
 }
 
 # vertical lines of the column: name, layer, left edge, width, x of the vias from the tracks
+# RST_DARK runs through every cell to the dark row; it sits 1.5 um right of C_int's
+# plate, since capm.11 keeps other metal 3 1.34 um from a MIM.
 COLUMN_LINES = [
     ("VBD", "m3", 1.0, 0.8, 1.4),
     ("VCAS", "m3", 3.0, 0.8, 3.4),
     ("VBN", "m3", 5.0, 0.8, 5.4),
     ("VREF", "m3", 7.0, 0.8, 7.4),
     ("VRST", "m3", 9.0, 2.0, 10.0),
+    ("RST_DARK", "m3", 80.5, 0.6, 80.8),
     ("RST", "m3", 81.6, 0.8, 82.0),
     ("COL", "m3", 156.0, 2.5, 157.25),
     ("DGND", "m4", 1.5, 10.0, 2.4),
 ]
 LINE_VIA = {name: (layer, via_x) for name, layer, _, _, via_x in COLUMN_LINES}
+
+# the two cells and the reset line each taps
+# The reset tracks cross both reset lines in both cells, so the cells differ
+# only in the via that taps one of them.
+RESET_LINES = ("RST", "RST_DARK")
+CELLS = {"ladcol_pixel": "RST", "ladcol_pixel_dark": "RST_DARK"}
 
 # metal 5 supply strips: net, left edge, right edge
 SUPPLY_STRIPS = [
@@ -340,16 +349,29 @@ LATCH = {
     ],
 }
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("ladcol_pixel")
-layer_index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+layout = None
+top = None
+layer_index = {}
+reset_tap = "RST"
 
 TRACKS = {}
 PIN_NET = {}
 PIN_TRACK = {}
 CHANNELS = {}
 MARKERS = ("rail", "dummy", "tap")
+
+
+# start an empty layout for one cell
+def start_cell(name):
+    global layout, top, reset_tap
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    layer_index.clear()
+    layer_index.update({layer: layout.layer(*spec) for layer, spec in LAYERS.items()})
+    for table in (TRACKS, PIN_NET, PIN_TRACK, CHANNELS):
+        table.clear()
+    reset_tap = CELLS[name]
 
 
 def snap(value):
@@ -406,7 +428,9 @@ def line_x(net):
 def reach_x(net, reach):
     xs = []
     for item in reach:
-        if item == "line":
+        if item == "line" and net in RESET_LINES:
+            xs += [line_x(line) for line in RESET_LINES]
+        elif item == "line":
             xs.append(line_x(net))
         elif item == "jumper":
             xs.append(JUMPERS[net])
@@ -623,7 +647,7 @@ def record_track(net, pins, y, x_lo, x_hi, reach):
     for pin in pins.split():
         PIN_TRACK.setdefault(pin, []).append(y)
     if "line" in reach:
-        layer, x = LINE_VIA[net]
+        layer, x = LINE_VIA[reset_tap if net in RESET_LINES else net]
         via2(x, y)
         if layer == "m4":
             via3(x, y)
@@ -952,6 +976,16 @@ def ring():
 
 
 def main():
+    for name in CELLS:
+        draw(name)
+    if "--png" in sys.argv:
+        write_png(GDS_DIR / "ladcol_pixel.gds")
+    return 0
+
+
+def draw(cell_name):
+    start_cell(cell_name)
+    print(f"layout: drawing {cell_name}, reset tracks tapped from {reset_tap}")
     rect("boundary", 0, 0, CELL_WIDTH, CELL_HEIGHT)
 
     # column lines and supply strips
@@ -1078,21 +1112,19 @@ def main():
     check_every_pin()
 
     print(f"layout: top of quiet side {mirror_top:.2f}, switching side {cmp_top:.2f}")
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(GDS))
-    print(f"layout: wrote {GDS.relative_to(ROOT)}")
-    if "--png" in sys.argv:
-        write_png()
-    return 0
+    gds = GDS_DIR / f"{cell_name}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    print(f"layout: wrote {gds.relative_to(ROOT)}")
 
 
 # picture for the documents, metal 3 and above left out so the devices show
-def write_png():
+def write_png(gds):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     colours = {"nwell": "#c8c8ff", "diff": "#40a040", "tap": "#80c080", "poly": "#d03030", "li": "#a060c0",
                "m1": "#3070d0", "m2": "#d0a020", "capm": "#606060", "rpm": "#e08080"}
     view.clear_layers()

@@ -60,6 +60,10 @@ Rrst_b pix_rst_mid pix_rst_far 600
 Crst_mid pix_rst_mid 0 0.5p
 Crst_far pix_rst_far 0 0.5p
 
+* dark-row reset line, settled low, through its own driver
+Vrst_dark_logic rst_dark_in 0 0
+Xrstdrv_dark rst_dark_in pix_rst_dark vdd 0 ladcol_rstdrv
+
 * row-0 clock, 200 ps edges through 500 Ohm
 Vclk clks 0 pulse(0 {vdd} {-tedge/2} {tedge} {tedge} {tslot-tedge} {tcycle})
 Rclk clks clk_0 500
@@ -70,7 +74,7 @@ Cpd pd vss_0 {cpd}
 
 * converting pixel with its packet ammeter
 Vipkt dgndp dgnd_0 0
-X0 pd clk_0 pix_rst col vref vrst vbn vbd vcas vdd_0 vss_0 dgndp vdds_0 vsss_0 ladcol_pixel
+X0 pd clk_0 pix_rst pix_rst_dark col vref vrst vbn vbd vcas vdd_0 vss_0 dgndp vdds_0 vsss_0 ladcol_pixel
 
 * start the integrator in the band, as the column bench does
 .ic v(x0.vint)=0.675
