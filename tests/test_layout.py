@@ -27,6 +27,8 @@ def test_script_builds_with_common_centroids(tmp_path):
     assert run.returncode == 0
     assert "layout: centroids of M1 and M2" in run.stdout
     assert (tmp_path / "build" / "gds" / "ladcol_pixel.gds").stat().st_size > 0
+    assert "layout: drawing ladcol_pixel_dark, reset tracks tapped from RST_DARK" in run.stdout
+    assert (tmp_path / "build" / "gds" / "ladcol_pixel_dark.gds").stat().st_size > 0
 
 
 def test_swapped_mirror_step_fails_the_centroid_check(tmp_path):
