@@ -5,7 +5,12 @@
 module ladcol_decimator #(
     // A 4 nA light step after a long dark spell brings M2 within 0.5 % of its
     // final current only after 4.66 ms at ss, the slowest power-up case.
-    parameter int SETTLE_CYCLES = 4700
+    parameter int SETTLE_CYCLES = 4700,
+    parameter int DARK_ROW = 1,
+    // The dark pixel's photodiode approaches its level from below in weak
+    // inversion after power-up, and its mirror carries about 0.57 pC / t in
+    // excess: 148 pA at 4.7 ms, under 4 pA at 150 ms.
+    parameter int DARK_SETTLE_CYCLES = 150000
 ) (
     input  logic        sclk,
     input  logic        rst_n,
@@ -13,16 +18,21 @@ module ladcol_decimator #(
     input  logic        col,
     input  logic [1:0]  frame_sel,
     output logic        pix_rst,
+    output logic        pix_rst_dark,
     input  logic [6:0]  rd_row,
     output logic [12:0] rd_count,
+    output logic [23:0] rd_dark,
+    output logic [31:0] rd_cycles,
     output logic        frame_done,
     output logic        settled,
+    output logic        dark_settled,
     output logic        reset_fault
 );
 
     localparam int ROWS = 100;
     localparam int LAST_SLOT = ROWS - 1;
     localparam int SETTLE_WIDTH = $clog2(SETTLE_CYCLES + 1);
+    localparam int DARK_WAIT_WIDTH = $clog2(DARK_SETTLE_CYCLES + 1);
 
     // Release reset synchronously
     logic reset_meta, reset_done;
@@ -79,6 +89,9 @@ module ladcol_decimator #(
 
     assign elapsed_next = (elapsed == SETTLE_WIDTH'(SETTLE_CYCLES)) ? elapsed : elapsed + 1'b1;
 
+    // Count cycles since alignment for the dark pixel's reset
+    logic [DARK_WAIT_WIDTH-1:0] dark_wait;
+
     always_ff @(posedge sclk or negedge reset_done) begin
         if (!reset_done) begin
             aligned       <= 1'b0;
@@ -89,6 +102,8 @@ module ladcol_decimator #(
             elapsed       <= '0;
             frame_settled <= 1'b0;
             pix_rst       <= 1'b1;
+            dark_wait     <= '0;
+            pix_rst_dark  <= 1'b1;
         end else begin
             column_sample <= col;
 
@@ -105,6 +120,8 @@ module ladcol_decimator #(
 
                 if (cycle_start) begin
                     elapsed <= elapsed_next;
+                    if (pix_rst_dark)
+                        dark_wait <= dark_wait + 1'b1;
                     if (cycle == last_cycle) begin
                         cycle         <= 13'd0;
                         frame_code    <= frame_sel;
@@ -120,6 +137,10 @@ module ladcol_decimator #(
                 // row 99's last sample point in cycle F + 1.
                 if (slot_next == 7'(LAST_SLOT))
                     pix_rst <= (cycle == frame_cycles + 13'd1) || (cycle == frame_cycles + 13'd2);
+
+                // Release the dark pixel at the end of its last reset cycle
+                if (slot_next == 7'(LAST_SLOT) && dark_wait == DARK_WAIT_WIDTH'(DARK_SETTLE_CYCLES - 1))
+                    pix_rst_dark <= 1'b0;
             end
         end
     end
@@ -140,6 +161,31 @@ module ladcol_decimator #(
     always_ff @(posedge sclk)
         counts <= {head_next, counts[LAST_SLOT:1]};
 
+    // Count the dark row's ones and its cycles
+    // Counting starts one edge after pix_rst_dark falls, to leave out the
+    // slot-99 sample taken at that edge while the dark pixel was still in
+    // reset. Both counters step at the same edge, and a copy of the pair
+    // covers the same cycles.
+    logic        dark_running;
+    logic [23:0] dark_ones;
+    logic [31:0] dark_cycles;
+
+    assign dark_settled = !pix_rst_dark;
+
+    always_ff @(posedge sclk or negedge reset_done) begin
+        if (!reset_done) begin
+            dark_running <= 1'b0;
+            dark_ones    <= 24'd0;
+            dark_cycles  <= 32'd0;
+        end else begin
+            dark_running <= !pix_rst_dark;
+            if (dark_running && slot == 7'(DARK_ROW)) begin
+                dark_ones   <= dark_ones + 24'(column_sample);
+                dark_cycles <= dark_cycles + 32'd1;
+            end
+        end
+    end
+
     // Copy the finished frame to the result store
     // Row 99's last count enters the register at the first edge of cycle F + 1,
     // after which word i is row i. The copy is made at the next edge.
@@ -157,17 +203,23 @@ module ladcol_decimator #(
             settled     <= 1'b0;
             reset_fault <= 1'b0;
             rd_count    <= 13'd0;
+            rd_dark     <= 24'd0;
+            rd_cycles   <= 32'd0;
         end else begin
             if (store_frame) begin
-                results <= counts;
-                settled <= frame_settled;
+                results   <= counts;
+                settled   <= frame_settled;
+                rd_dark   <= dark_ones;
+                rd_cycles <= dark_cycles;
             end
 
             // Raise frame_done when rd_count already shows the new frame
             stored     <= store_frame;
             frame_done <= stored;
 
-            if (in_guard && column_sample)
+            // Leave the dark row out of the guard check, because it is never
+            // reset and its guard-cycle bit is a real decision.
+            if (in_guard && column_sample && slot != 7'(DARK_ROW))
                 reset_fault <= 1'b1;
 
             rd_count <= (rd_row < 7'(ROWS)) ? results[rd_row] : 13'd0;
