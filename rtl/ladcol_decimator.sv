@@ -192,6 +192,8 @@ module ladcol_decimator #(
     logic        store_frame;
     logic        stored;
     logic [ROWS-1:0][12:0] results;
+    logic [23:0] stored_ones;
+    logic [31:0] stored_cycles;
 
     assign store_frame = aligned && (cycle == frame_cycles + 13'd1) && (slot == 7'd0);
 
@@ -203,14 +205,16 @@ module ladcol_decimator #(
             settled     <= 1'b0;
             reset_fault <= 1'b0;
             rd_count    <= 13'd0;
-            rd_dark     <= 24'd0;
-            rd_cycles   <= 32'd0;
+            stored_ones   <= 24'd0;
+            stored_cycles <= 32'd0;
+            rd_dark       <= 24'd0;
+            rd_cycles     <= 32'd0;
         end else begin
             if (store_frame) begin
-                results   <= counts;
-                settled   <= frame_settled;
-                rd_dark   <= dark_ones;
-                rd_cycles <= dark_cycles;
+                results       <= counts;
+                settled       <= frame_settled;
+                stored_ones   <= dark_ones;
+                stored_cycles <= dark_cycles;
             end
 
             // Raise frame_done when rd_count already shows the new frame
@@ -222,7 +226,9 @@ module ladcol_decimator #(
             if (in_guard && column_sample && slot != 7'(DARK_ROW))
                 reset_fault <= 1'b1;
 
-            rd_count <= (rd_row < 7'(ROWS)) ? results[rd_row] : 13'd0;
+            rd_count  <= (rd_row < 7'(ROWS)) ? results[rd_row] : 13'd0;
+            rd_dark   <= stored_ones;
+            rd_cycles <= stored_cycles;
         end
     end
 
