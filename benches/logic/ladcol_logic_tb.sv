@@ -8,14 +8,32 @@ module ladcol_logic_tb;
     // is the first settled frame and sits on the boundary.
     parameter int SETTLE_CYCLES = 398;
 
+    // The dark pixel is released 200 cycles after alignment, inside frame 2's
+    // counted cycles, so frame 1 reads no dark cycles and frame 2 a part frame.
+    parameter int DARK_SETTLE_CYCLES = 200;
+
     localparam int ROWS = 100;
     localparam real SLOT_NS = 10.0;
     localparam real CYCLE_NS = 1000.0;
     localparam int HELD_ROW = 3;
+    localparam int DARK_ROW = 1;
+    localparam int SIGNAL_ROW = 6;
+    localparam real FULL_SCALE = 80e-9;
+    localparam real DARK_CURRENT = 0.016 * FULL_SCALE;
+    localparam real SIGNAL_CURRENT = 30e-9;
+    // One count of quantization in the row's frame and one in the dark
+    // window, and half a count to spare
+    localparam real CORRECTION_TOLERANCE = 2.5;
     localparam int FRAMES = 6;
     localparam real RESET_RELEASE_NS = 2503.3;
     localparam real SYNC_ENABLE_NS = 5437.0;
     localparam real WATCHDOG_NS = 6.0e6;
+    localparam real DARK_FALL_NS = DARK_SETTLE_CYCLES * CYCLE_NS - 2.5;
+
+    // Preload the dark counters after frame 3's read so that both wrap in
+    // frame 5's window, because reaching 2^24 ones takes about 10^9 cycles.
+    localparam longint PRELOAD_ONES = (longint'(1) << 24) - 5;
+    localparam longint PRELOAD_CYCLES = (longint'(1) << 32) - 300;
 
     logic            sclk = 1'b0;
     logic            rst_n = 1'b0;
@@ -26,44 +44,59 @@ module ladcol_logic_tb;
     logic [ROWS-1:0] row_clk = '0;
     wire  [ROWS-1:0] bits;
     wire             sync, col;
-    wire             pix_rst, frame_done, settled, reset_fault;
+    wire             pix_rst, pix_rst_dark, frame_done, settled, dark_settled, reset_fault;
     wire  [12:0]     rd_count;
+    wire  [23:0]     rd_dark;
+    wire  [31:0]     rd_cycles;
 
     // Wire-OR the rows onto the column
     // The tri-state drivers share the line, so a 1 from any row wins.
     assign col = (|bits) | plant;
     assign sync = row_clk[0] & sync_enable;
 
-    ladcol_decimator #(.SETTLE_CYCLES(SETTLE_CYCLES)) dut (
-        .sclk        (sclk),
-        .rst_n       (rst_n),
-        .sync        (sync),
-        .col         (col),
-        .frame_sel   (frame_sel),
-        .pix_rst     (pix_rst),
-        .rd_row      (rd_row),
-        .rd_count    (rd_count),
-        .frame_done  (frame_done),
-        .settled     (settled),
-        .reset_fault (reset_fault)
+    ladcol_decimator #(
+        .SETTLE_CYCLES      (SETTLE_CYCLES),
+        .DARK_ROW           (DARK_ROW),
+        .DARK_SETTLE_CYCLES (DARK_SETTLE_CYCLES)
+    ) dut (
+        .sclk         (sclk),
+        .rst_n        (rst_n),
+        .sync         (sync),
+        .col          (col),
+        .frame_sel    (frame_sel),
+        .pix_rst      (pix_rst),
+        .pix_rst_dark (pix_rst_dark),
+        .rd_row       (rd_row),
+        .rd_count     (rd_count),
+        .rd_dark      (rd_dark),
+        .rd_cycles    (rd_cycles),
+        .frame_done   (frame_done),
+        .settled      (settled),
+        .dark_settled (dark_settled),
+        .reset_fault  (reset_fault)
     );
 
     // Give each row its photocurrent
+    // The dark row leaks as at 70 C, and the signal row carries the same
+    // leakage on top of its light.
     function automatic real row_current(input int row);
         case (row)
-            0:       return 0.0;
-            1:       return 80e-9;
-            2:       return 95e-9;
-            3:       return 60e-9;
-            4:       return 4e-9;
-            98:      return 4e-9;
-            99:      return 10e-9;
-            default: return ((row * 37) % 81) * 1e-9 + (row % 3) * 0.31e-9;
+            0:          return 0.0;
+            DARK_ROW:   return DARK_CURRENT;
+            2:          return 95e-9;
+            3:          return 60e-9;
+            4:          return 4e-9;
+            5:          return 80e-9;
+            SIGNAL_ROW: return SIGNAL_CURRENT + DARK_CURRENT;
+            98:         return 4e-9;
+            99:         return 10e-9;
+            default:    return ((row * 37) % 81) * 1e-9 + (row % 3) * 0.31e-9;
         endcase
     endfunction
 
-    // Place a channel model in every row
+    // Place a channel model in every row, the dark row on its own reset
     for (genvar row = 0; row < ROWS; row++) begin : channel
+        localparam bit DARK = row == DARK_ROW;
         real iph;
         real vint;
 
@@ -71,7 +104,7 @@ module ladcol_logic_tb;
 
         ladcol_channel model (
             .clk     (row_clk[row]),
-            .rst     (pix_rst),
+            .rst     (DARK ? pix_rst_dark : pix_rst),
             .iph     (iph),
             .bit_out (bits[row]),
             .vint    (vint)
@@ -111,6 +144,29 @@ module ladcol_logic_tb;
     logic    shown_settled = 1'b0;
     bit      sweeping = 1'b0;
     realtime fault_plant = -1.0;
+    realtime dark_plant = -1.0;
+
+    // Track the dark row from the fall of pix_rst_dark
+    int      current_slot = 0;
+    realtime dark_fall = -1.0;
+    longint  dark_ones = 0;
+    longint  dark_cycles = 0;
+    longint  stored_ones = 0;
+    longint  stored_cycles = 0;
+    longint  read_ones = 0;
+    longint  read_cycles = 0;
+    logic [23:0] port_dark = 24'd0;
+    logic [31:0] port_cycles = 32'd0;
+    longint  shown_ones = 0;
+    longint  shown_cycles = 0;
+    longint  released_ones = 0;
+    longint  released_cycles = 0;
+    int      dark_guard_ones = 0;
+    bit      window_disturbed = 1'b0;
+    int      windows_judged = 0;
+    bit      ones_wrapped = 1'b0;
+    bit      cycles_wrapped = 1'b0;
+    real     worst_error = 0.0;
 
     function automatic bit frame_settled(input realtime guard);
         return (guard - first_sync) / CYCLE_NS >= SETTLE_CYCLES - 0.5;
@@ -127,15 +183,30 @@ module ladcol_logic_tb;
                 pulse = '0;
                 pulse[slot] = 1'b1;
                 row_clk = pulse;
+                current_slot = slot;
                 start = $realtime;
+                cycle = $rtoi((start - guard_start + 0.5) / CYCLE_NS);
+
+                // Take the dark counts that this frame's copy holds, every dark slot before cycle F + 1
+                if (slot == 0 && frame_index > 0 && cycle == frame_cycles + 1) begin
+                    stored_ones = dark_ones;
+                    stored_cycles = dark_cycles;
+                end
                 #(SLOT_NS / 2);
 
                 if ((bits & ~pulse) != '0)
                     fail($sformatf("rows other than %0d drive the column", slot));
-                if (frame_index > 0) begin
-                    cycle = $rtoi((start - guard_start + 0.5) / CYCLE_NS);
-                    if (cycle >= 1 && cycle <= frame_cycles && bits[slot] === 1'b1)
-                        counted[slot]++;
+                if (frame_index > 0 && cycle >= 1 && cycle <= frame_cycles && bits[slot] === 1'b1)
+                    counted[slot]++;
+
+                // Count the column in the dark slot, planted ones included
+                if (slot == DARK_ROW && dark_fall >= 0.0 && start > dark_fall) begin
+                    dark_cycles++;
+                    dark_ones += (col === 1'b1);
+                    released_cycles++;
+                    released_ones += (col === 1'b1);
+                    if (frame_index > 0 && cycle == 0 && bits[slot] === 1'b1)
+                        dark_guard_ones++;
                 end
                 #(SLOT_NS / 2);
             end
@@ -208,10 +279,38 @@ module ladcol_logic_tb;
         end
     end
 
+    // Check that pix_rst_dark falls once, at the slot-99 edge that ends its last reset cycle
+    always @(pix_rst_dark) begin
+        realtime now;
+
+        now = $realtime;
+        if (pix_rst_dark === 1'b0) begin
+            expect_true(first_sync >= 0.0 && now == first_sync + DARK_FALL_NS,
+                $sformatf("pix_rst_dark falls at %0.1f ns, sync first seen at %0.1f ns", now, first_sync));
+            dark_fall = now;
+            $display("logic_tb: pix_rst_dark falls at %0.1f ns, %0.4f cycles after sync",
+                     now, (now - first_sync) / CYCLE_NS);
+        end else if (pix_rst_dark === 1'b1) begin
+            if (dark_fall >= 0.0)
+                fail("pix_rst_dark rises again");
+        end else if (now > 20.0) begin
+            fail("pix_rst_dark unknown");
+        end
+    end
+
     // Plant a 1 before a guard cycle, then in one
+    // Frame 4's plant is a 1 in the dark row's guard slot, which must not
+    // raise reset_fault. Frame 5's is in row 0, which must.
     initial begin
         wait (frame_index == 1);
         #(guard_start + (frame_cycles + 4) * CYCLE_NS - SLOT_NS - $realtime);
+        plant = 1'b1;
+        #(SLOT_NS) plant = 1'b0;
+
+        wait (frame_index == 4);
+        #(guard_start + DARK_ROW * SLOT_NS - $realtime);
+        dark_plant = $realtime;
+        window_disturbed = 1'b1;
         plant = 1'b1;
         #(SLOT_NS) plant = 1'b0;
 
@@ -231,8 +330,17 @@ module ladcol_logic_tb;
 
         now = $realtime;
         if (rst_n === 1'b1 && now > RESET_RELEASE_NS + 30.0) begin
+            if (first_sync < 0.0 || now < first_sync + DARK_FALL_NS)
+                expect_true(pix_rst_dark === 1'b1 && dark_settled === 1'b0,
+                    $sformatf("pix_rst_dark %b, dark_settled %b before the dark pixel's release",
+                              pix_rst_dark, dark_settled));
+            else
+                expect_true(pix_rst_dark === 1'b0 && dark_settled === 1'b1,
+                    $sformatf("pix_rst_dark %b, dark_settled %b after the dark pixel's release",
+                              pix_rst_dark, dark_settled));
+
             if (fault_plant < 0.0 || now < fault_plant)
-                expect_true(reset_fault === 1'b0, "reset_fault raised with no 1 in a guard cycle");
+                expect_true(reset_fault === 1'b0, "reset_fault raised with no 1 in a non-dark row's guard cycle");
             else if (now > fault_plant + 4 * SLOT_NS)
                 expect_true(reset_fault === 1'b1, "reset_fault not raised by a 1 in the guard cycle");
 
@@ -246,12 +354,18 @@ module ladcol_logic_tb;
                 for (int row = 0; row < ROWS; row++)
                     finished[row] = counted[row];
                 shown_count = 13'(finished[HELD_ROW]);
+                shown_ones = stored_ones;
+                shown_cycles = stored_cycles;
                 shown_settled = frame_settled(guard_start);
                 expect_true(rd_count === shown_count,
                     $sformatf("row %0d reads %0d when frame_done is seen, expected %0d",
                               HELD_ROW, rd_count, shown_count));
+                expect_true(rd_dark === 24'(stored_ones) && rd_cycles === 32'(stored_cycles),
+                    $sformatf("frame %0d reads %0d dark ones in %0d cycles, the dark row drove %0d in %0d",
+                              frame_index, rd_dark, rd_cycles, stored_ones, stored_cycles));
                 $display("logic_tb: frame %0d done, row %0d counts %0d, settled %0d",
                          frame_index, HELD_ROW, finished[HELD_ROW], settled);
+                $display("logic_tb: frame %0d dark copy reads %0d ones in %0d cycles", frame_index, rd_dark, rd_cycles);
             end else begin
                 expect_true(frame_done === 1'b0, "frame_done unknown");
             end
@@ -260,6 +374,10 @@ module ladcol_logic_tb;
             if (frame_done !== 1'b1 && !sweeping)
                 expect_true(rd_count === shown_count,
                     $sformatf("row %0d reads %0d, expected %0d", HELD_ROW, rd_count, shown_count));
+            if (frame_done !== 1'b1)
+                expect_true(rd_dark === 24'(shown_ones) && rd_cycles === 32'(shown_cycles),
+                    $sformatf("dark copy reads %0d ones in %0d cycles between frames, expected %0d in %0d",
+                              rd_dark, rd_cycles, shown_ones, shown_cycles));
             // Accept settled one sclk cycle ahead of frame_done, because it is
             // loaded with the result store and rd_count follows one edge later.
             if (settled_early && frame_done !== 1'b1)
@@ -271,8 +389,32 @@ module ladcol_logic_tb;
         end
     end
 
+    // Correct a count for the dark current over the window since the last read
+    function automatic real corrected(input int count, input longint window_ones, input longint window_cycles);
+        return count - real'(frame_cycles) * real'(window_ones) / real'(window_cycles);
+    endfunction
+
     // Read every row after frame_done, then move to the next frame length
     always @(posedge frame_done) begin
+        logic [23:0] window_ones;
+        logic [31:0] window_cycles;
+        longint      own_ones;
+        longint      own_cycles;
+        bit          judged;
+
+        // Take the dark window from the read port, modulo the counter widths
+        window_ones = rd_dark - port_dark;
+        window_cycles = rd_cycles - port_cycles;
+        own_ones = stored_ones - read_ones;
+        own_cycles = stored_cycles - read_cycles;
+        expect_true(window_ones == 24'(own_ones) && longint'(window_ones) == own_ones
+                    && window_cycles == 32'(own_cycles) && longint'(window_cycles) == own_cycles,
+            $sformatf("frame %0d dark window reads %0d ones in %0d cycles, the dark row drove %0d in %0d",
+                      frame_index, window_ones, window_cycles, own_ones, own_cycles));
+        ones_wrapped |= rd_dark < port_dark;
+        cycles_wrapped |= rd_cycles < port_cycles;
+        judged = read_cycles > 0 && !window_disturbed;
+
         @(negedge sclk);
         sweeping = 1'b1;
         for (int row = 0; row < ROWS; row++) begin
@@ -281,10 +423,60 @@ module ladcol_logic_tb;
             expect_true(rd_count === 13'(finished[row]),
                 $sformatf("frame %0d (F = %0d): row %0d reads %0d, the models drove %0d ones",
                           frame_index, frame_cycles, row, rd_count, finished[row]));
+
+            // Correct the signal and dark rows, from the port and from the bench's own bits
+            if (window_cycles != 0 && (row == SIGNAL_ROW || row == DARK_ROW)) begin
+                real   from_port, from_bits, light, error;
+                string verdict;
+
+                from_port = corrected(int'(rd_count), longint'(window_ones), longint'(window_cycles));
+                from_bits = corrected(finished[row], own_ones, own_cycles);
+                light = row == SIGNAL_ROW ? frame_cycles * SIGNAL_CURRENT / FULL_SCALE : 0.0;
+                error = from_port - light;
+                expect_true(from_port == from_bits,
+                    $sformatf("frame %0d row %0d corrected to %0.4f from the port, %0.4f from its bits",
+                              frame_index, row, from_port, from_bits));
+                if (judged) begin
+                    expect_true(error <= CORRECTION_TOLERANCE && error >= -CORRECTION_TOLERANCE,
+                        $sformatf("frame %0d row %0d corrected to %0.4f, %0.4f from its light",
+                                  frame_index, row, from_port, error));
+                    if (error > worst_error || -error > worst_error)
+                        worst_error = error > 0.0 ? error : -error;
+                end
+                verdict = ", not judged";
+                if (judged)
+                    verdict = $sformatf(", light %0.4f", light);
+                $display("logic_tb: frame %0d row %0d counts %0d, %0d dark ones in %0d cycles, corrected %0.4f%s",
+                         frame_index, row, rd_count, window_ones, window_cycles, from_port, verdict);
+            end
         end
         rd_row = 7'(HELD_ROW);
         @(negedge sclk);
         sweeping = 1'b0;
+
+        port_dark = rd_dark;
+        port_cycles = rd_cycles;
+        read_ones = stored_ones;
+        read_cycles = stored_cycles;
+        windows_judged += judged;
+        window_disturbed = 1'b0;
+
+        // Preload the dark counters away from the dark slot and its count edge
+        // The force is released after a quarter slot, and the counters keep
+        // the forced values until their next count.
+        if (frames_done == 3) begin
+            wait (current_slot == ROWS / 2);
+            @(negedge sclk);
+            force dut.dark_ones = 24'(PRELOAD_ONES);
+            force dut.dark_cycles = 32'(PRELOAD_CYCLES);
+            dark_ones = PRELOAD_ONES;
+            dark_cycles = PRELOAD_CYCLES;
+            window_disturbed = 1'b1;
+            #(SLOT_NS / 4);
+            release dut.dark_ones;
+            release dut.dark_cycles;
+            $display("logic_tb: dark counters preloaded at %0.1f ns", $realtime);
+        end
 
         if (frames_done == 4)
             frame_sel = 2'd1;
@@ -298,6 +490,13 @@ module ladcol_logic_tb;
     task automatic finish_run();
         expect_true(frames_done == FRAMES, $sformatf("%0d frames done, expected %0d", frames_done, FRAMES));
         expect_true(fault_plant >= 0.0 && reset_fault === 1'b1, "the guard cycle 1 was not planted or not flagged");
+        expect_true(dark_plant >= 0.0, "no 1 was planted in the dark row's guard slot");
+        expect_true(windows_judged == 3, $sformatf("%0d dark windows judged, expected 3", windows_judged));
+        expect_true(ones_wrapped && cycles_wrapped,
+            $sformatf("dark counters wrapped: ones %0d, cycles %0d", ones_wrapped, cycles_wrapped));
+        $display("logic_tb: dark row %0d ones in %0d cycles since its release, %0d of them in guard cycles",
+                 released_ones, released_cycles, dark_guard_ones);
+        $display("logic_tb: worst corrected count %0.4f from its light", worst_error);
         $display("logic_tb: %0d frames, %0d checks", frames_done, checks);
         $display("failures = %0d", failures);
         $finish;
