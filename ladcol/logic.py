@@ -16,7 +16,7 @@ RESET_BENCH = ROOT / "benches" / "logic" / "ladcol_reset_tb.sv"
 DEFAULT_OUT = ROOT / "build" / "sim" / "logic" / "standalone"
 
 FRAMES = 6
-OUTPUT_BITS = 17
+OUTPUT_BITS = 75
 
 SUMMARY = re.compile(r"^logic_tb: (\d+) frames, (\d+) checks$")
 SAMPLES = re.compile(r"^reset_tb: (\d+) samples of (\d+) output bits, (\d+) frames done$")

@@ -12,6 +12,7 @@ from ladcol.logic import LogicError, parse_logic, parse_reset
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic"
 RESET_LINE = "results     <= '0;"
+DARK_RESET_LINE = "stored_ones   <= 24'd0;"
 
 
 def case(name):
@@ -24,7 +25,7 @@ def test_clean_logic_bench_reads_zero():
 
 
 def test_slot_late_failures_are_read():
-    assert parse_logic(case("logic_slot_late.log")) == 540920
+    assert parse_logic(case("logic_slot_late.log")) == 1029044
 
 
 def test_clean_reset_test_reads_zero():
@@ -68,12 +69,12 @@ def test_short_run_with_failures_is_read():
 @pytest.mark.parametrize("text", [
     "",
     "unknown_outputs = 0\n",
-    "reset_tb: 13759 samples of 17 output bits, 1 frames done\n",
-    "reset_tb: 13759 samples of 17 output bits, 1 frames done\nunknown_outputs = none\n",
-    "reset_tb: 13759 samples of 16 output bits, 1 frames done\nunknown_outputs = 0\n",
-    "reset_tb: 0 samples of 17 output bits, 1 frames done\nunknown_outputs = 0\n",
-    "reset_tb: 13759 samples of 17 output bits, 0 frames done\nunknown_outputs = 0\n",
-    "reset_tb: 13759 samples of 17 output bits, 1 frames done\nunknown_outputs = 18\n",
+    "reset_tb: 13759 samples of 75 output bits, 1 frames done\n",
+    "reset_tb: 13759 samples of 75 output bits, 1 frames done\nunknown_outputs = none\n",
+    "reset_tb: 13759 samples of 74 output bits, 1 frames done\nunknown_outputs = 0\n",
+    "reset_tb: 0 samples of 75 output bits, 1 frames done\nunknown_outputs = 0\n",
+    "reset_tb: 13759 samples of 75 output bits, 0 frames done\nunknown_outputs = 0\n",
+    "reset_tb: 13759 samples of 75 output bits, 1 frames done\nunknown_outputs = 76\n",
 ])
 def test_bad_reset_output_fails(text):
     with pytest.raises(LogicError):
@@ -120,3 +121,15 @@ def test_reset_test_finds_unreset_store(tmp_path):
     output = logic.simulate("reset_tb", [logic.RESET_BENCH, unreset], tmp_path)
     print(output)
     assert parse_reset(output) == 13
+
+
+def test_reset_test_finds_unreset_dark_copy(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is needed for the reset test")
+    text = (ROOT / "rtl" / "ladcol_decimator.sv").read_text()
+    assert DARK_RESET_LINE in text, "dark copy reset changed; update the mutation"
+    unreset = tmp_path / "ladcol_decimator.sv"
+    unreset.write_text(text.replace(DARK_RESET_LINE, ""))
+    output = logic.simulate("reset_tb", [logic.RESET_BENCH, unreset], tmp_path)
+    print(output)
+    assert parse_reset(output) == 24

@@ -4,8 +4,12 @@
 
 module ladcol_reset_tb;
 
+    // Release the dark pixel well before the first frame's copy, so that the
+    // dark counters run in the test.
+    parameter int DARK_SETTLE_CYCLES = 50;
+
     localparam int ROWS = 100;
-    localparam int OUTPUT_BITS = 17;
+    localparam int OUTPUT_BITS = 75;
     localparam real SLOT_NS = 10.0;
     localparam real RESET_ASSERT_NS = 2.0;
     localparam real RESET_RELEASE_NS = 3251.7;
@@ -17,25 +21,31 @@ module ladcol_reset_tb;
     logic [6:0]      rd_row = 7'd0;
     logic [ROWS-1:0] row_clk = '0;
     wire             sync, col;
-    wire             pix_rst, frame_done, settled, reset_fault;
+    wire             pix_rst, pix_rst_dark, frame_done, settled, dark_settled, reset_fault;
     wire  [12:0]     rd_count;
+    wire  [23:0]     rd_dark;
+    wire  [31:0]     rd_cycles;
 
-    // Take sync from row 0 and a 1 in every pulse of row 7
+    // Take sync from row 0 and a 1 in every pulse of rows 1 (dark) and 7
     assign sync = row_clk[0];
-    assign col = row_clk[7];
+    assign col = row_clk[1] | row_clk[7];
 
-    ladcol_decimator dut (
-        .sclk        (sclk),
-        .rst_n       (rst_n),
-        .sync        (sync),
-        .col         (col),
-        .frame_sel   (frame_sel),
-        .pix_rst     (pix_rst),
-        .rd_row      (rd_row),
-        .rd_count    (rd_count),
-        .frame_done  (frame_done),
-        .settled     (settled),
-        .reset_fault (reset_fault)
+    ladcol_decimator #(.DARK_SETTLE_CYCLES(DARK_SETTLE_CYCLES)) dut (
+        .sclk         (sclk),
+        .rst_n        (rst_n),
+        .sync         (sync),
+        .col          (col),
+        .frame_sel    (frame_sel),
+        .pix_rst      (pix_rst),
+        .pix_rst_dark (pix_rst_dark),
+        .rd_row       (rd_row),
+        .rd_count     (rd_count),
+        .rd_dark      (rd_dark),
+        .rd_cycles    (rd_cycles),
+        .frame_done   (frame_done),
+        .settled      (settled),
+        .dark_settled (dark_settled),
+        .reset_fault  (reset_fault)
     );
 
     // Drive the row pulses and sclk
@@ -75,7 +85,8 @@ module ladcol_reset_tb;
     int samples = 0;
     int frames_done = 0;
 
-    assign outputs = {pix_rst, frame_done, settled, reset_fault, rd_count};
+    assign outputs = {pix_rst, pix_rst_dark, frame_done, settled, dark_settled, reset_fault, rd_cycles, rd_dark,
+                      rd_count};
 
     always @(negedge sclk)
         if ($realtime > RESET_ASSERT_NS) begin
@@ -89,7 +100,7 @@ module ladcol_reset_tb;
 
             if (frame_done === 1'b1) begin
                 frames_done++;
-                $display("reset_tb: frame_done at %0.1f ns", $realtime);
+                $display("reset_tb: frame_done at %0.1f ns, %0d dark ones in %0d cycles", $realtime, rd_dark, rd_cycles);
             end
         end
 
