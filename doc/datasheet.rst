@@ -103,12 +103,21 @@ Ports
    * - pix_rst
      - output
      - PIX_RST to ``ladcol_rstdrv``
+   * - pix_rst_dark
+     - output
+     - PIX_RST_DARK, the reset of the dark row's pixel
    * - rd_row[6:0], rd_count[12:0]
      - input, output
      - read port, one count per row
+   * - rd_dark[23:0], rd_cycles[31:0]
+     - output
+     - dark row's ones and cycles since its release, copied with each frame
    * - frame_done, settled, reset_fault
      - output
      - frame status
+   * - dark_settled
+     - output
+     - dark pixel released
 
 The decimator (``rtl/ladcol_decimator.sv``) aligns its slot counter to ``sync``, drives the PIX_RST sequence with
 its guard cycle, keeps a count per row behind a read port, and asserts ``settled``. It goes through the stock
@@ -156,6 +165,43 @@ carry a settling error. If you convert below 4 nA, raise ``SETTLE_CYCLES`` in pr
 
 After a change of light, the next frame is affected by the photodiode's settling. You should discard the first
 frame after a step down in light (``doc/crossings.rst``).
+
+Dark reference
+--------------
+
+A covered pixel in row ``DARK_ROW`` (default 1) measures the photodiode's dark current, which you subtract from
+every row. Its RST comes from its own line, PIX_RST_DARK, driven by ``pix_rst_dark``. The line is asserted while
+the logic is in reset and for ``DARK_SETTLE_CYCLES`` cycles after the slot counter aligns, then never again, and
+``dark_settled`` is asserted when it falls. Like ``pix_rst``, it switches at the slot-99 edge, 2.5 ns before a
+cycle boundary. After power-up the covered photodiode approaches its level from below in weak inversion, and its
+mirror carries about 0.57 pC / t in excess of the dark current, 148 pA at 4.7 ms. The default of 150,000 cycles
+(150 ms) leaves under 4 pA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Dark current
+     - Ones density
+   * - 27 C
+     - 20 pA
+     - 0.00025
+   * - 70 C
+     - 1.28 nA
+     - 0.016
+
+From the fall of PIX_RST_DARK the decimator counts the dark row's ones in every cycle, guard, spare and reset cycles
+included, in a 24-bit accumulator, and the cycles in a 32-bit counter. Both wrap. They are copied at the same edge
+as the frame's counts, and ``rd_dark`` and ``rd_cycles`` show the copies when ``frame_done`` rises, beside
+``rd_count``. The two copies always cover the same whole cycles. The dark row keeps its own word in the count store.
+It is left out of the guard-cycle check, because its guard-cycle bit is a real decision (at 70 C it is 1 in about
+one frame in sixty).
+
+To correct a frame of F counted cycles, take the differences dA of ``rd_dark`` and dC of ``rd_cycles`` since an
+earlier read, modulo 2^24 and 2^32, and subtract n_d = F dA / dC from every row's count. Both differences are exact
+to one count, so a longer window gives a finer n_d. Leave out a window that starts before the dark pixel's release,
+because its integrator starts from VRST, 75 mV below VREF, and gives no ones for about 31 cycles at 70 C and about
+2 ms at 27 C.
 
 Results
 -------

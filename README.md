@@ -56,7 +56,7 @@ VSSS and DGND carry sources only, and every NMOS body and substrate tap is on VS
 | ladcol_bias | `cells/ladcol_bias.spice` | VBN, VBD, VCAS, VREF and VRST from the 1 uA reference, IREF straight into the VBD diode, 10.8 pF on each line |
 | ladcol_colrx | `cells/ladcol_colrx.spice` | column receiver into the logic |
 | ladcol_rstdrv | `cells/ladcol_rstdrv.spice` | PIX_RST driver for the column |
-| ladcol_decimator | `rtl/ladcol_decimator.sv` | slot counter aligned by `sync`, PIX_RST sequence with guard cycle, a count per row, read port, `settled` after 4700 cycles |
+| ladcol_decimator | `rtl/ladcol_decimator.sv` | slot counter aligned by `sync`, PIX_RST sequence with guard cycle, a count per row, read port, `settled` after 4700 cycles, PIX_RST_DARK for the dark row, its ones and cycles copied with each frame |
 
 ## Layout
 
@@ -147,8 +147,9 @@ driver, and the drift bench then prints no figure, because V_int leaves its band
 sign-off does not count a row that gives no figure as a catch, so the fault stands in `signoff/pending` as a tool
 item, and `tests/test_drift_fault.py` requires the bench's refusal on a patched copy instead. The lvt cascode
 switch planted before raised the drift at ff to only 0.0107 nA and could not fail the row (`doc/failures.rst`). The
-model's planted fault, the mirror's output device drawn as one segment, fails the model's ratio rows, and the
-decimator's, its slot counter one slot late, fails the logic bench.
+model's planted fault, the mirror's output device drawn as one segment, fails the model's ratio rows. The
+decimator's two, its slot counter one slot late and its dark accumulator on the row after the dark row, fail the
+logic bench.
 
 The model meets the agreement row at every corner, but with less room than before: 1.04% at tt, 1.42% at ss and
 0.99% at ff against 1.5%. The CI run before the layout was redrawn from its own data and before the matching
@@ -261,7 +262,7 @@ These make targets run outside CI:
 | powerup | `benches/blocks/powerup.sp` | M2's settling time to 0.5% after power-up and after a long dark spell |
 | model | `benches/model/*.sp`, `benches/model/channel_tb.sv`, `python3 -m ladcol.model` | mirror gain, Early voltage and V_0 over 4 to 60 nA, C_int and the packet, the comparator's offset, VREF and VRST from block decks at the corner, then the channel model `model/ladcol_channel.sv` in Icarus: 512-cycle ratio errors and 4096-cycle endpoint INL |
 | agreement | `benches/model/agreement_pixel.sp`, `python3 -m ladcol.agreement` | one drawn pixel, extracted, at 30 nA over a 128-cycle frame against the channel model with the same corner's parameters |
-| logic | `benches/logic/*.sv`, `python3 -m ladcol.logic` | the decimator around 100 channel models on a model column line, with frames of 128, 512 and 4096 cycles, a late `sync`, a planted guard-cycle 1 and the settling flag, then the reset test for unknown outputs |
+| logic | `benches/logic/*.sv`, `python3 -m ladcol.logic` | the decimator around 100 channel models on a model column line, with frames of 128, 512 and 4096 cycles, a late `sync`, a planted guard-cycle 1 and the settling flag, a dark row at 70 C leakage on its own reset line with its copies, their wrap and the corrected counts, then the reset test for unknown outputs |
 | flow | `flow/config.mk`, `flow/constraint.sdc`, `flow/corner_slack.tcl`, `flow/run.py` | the stock OpenROAD flow on sky130hd at a 10 ns clock with the slow and fast Liberty corners and 5% derates, figures read from the flow's own reports |
 
 `python3 -m ladcol.column` reads the column bench's waveforms and prints N, dV_int, dV_pkt and N* for each row, the
