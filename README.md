@@ -225,7 +225,7 @@ ngspice runs at a time, and the flow's from earlier runs.
 | column | drift, and the cascode_gate fault | ff, twice | 30 min | 1.7 min | 3.4 min |
 | column | model, and the mirror_stack fault | tt, ss, ff, twice | 30 min | 2.1 min | 12.8 min |
 | column | agreement | tt, ss, ff | 30 min | 3.1 min | 9.3 min |
-| column | logic, and the slot_late fault | 2 | 30 min | 13 s | 0.5 min |
+| column | logic, and the slot_late and dark_row faults | 3 | 30 min | 15 s | 0.8 min |
 | column | flow | 1 | 40 min | about 36 min, 18 min of wall time on 2 cores | about 36 min |
 | pixel | pixel | tt, ss, ff | 20 min | 2.5 to 3.0 min | 8.4 min |
 | pixel | DRC, LVS, extraction, mirror_finger and mirror_swap faults | 1 | | 10 s | 0.2 min |
