@@ -70,6 +70,12 @@ Rrst_b pix_rst_mid pix_rst_far 600
 Crst_mid pix_rst_mid 0 0.5p
 Crst_far pix_rst_far 0 0.5p
 
+* dark-row reset line beside it, 0.6 um of metal 3
+Rrst_dark_a pix_rst_dark pix_rst_dark_mid 390
+Rrst_dark_b pix_rst_dark_mid pix_rst_dark_far 390
+Crst_dark_mid pix_rst_dark_mid 0 0.5p
+Crst_dark_far pix_rst_dark_far 0 0.5p
+
 * row clocks
 * Each row's clock comes from its own driver with 200 ps edges and 500 Ohm.
 Vclk_0 clks_0 0 pulse(0 {vdd} {0*tslot-tedge/2} {tedge} {tedge} {tslot-tedge} {tcycle})
@@ -91,28 +97,35 @@ Cpd_99 pd_99 vss_99 {cpd}
 Vivdd_0 vdd_0 vddp_0 0
 Vipkt_0 dgndp_0 dgnd_0 0
 Vivdds_0 vdds_0 vddsp_0 0
-X0 pd_0 clk_0 pix_rst col vref vrst vbn vbd vcas vddp_0 vss_0 dgndp_0 vddsp_0 vsss_0 ladcol_pixel
+X0 pd_0 clk_0 pix_rst pix_rst_dark col vref vrst vbn vbd vcas vddp_0 vss_0 dgndp_0 vddsp_0 vsss_0 ladcol_pixel
 Vivdd_98 vdd_98 vddp_98 0
 Vipkt_98 dgndp_98 dgnd_98 0
 Vivdds_98 vdds_98 vddsp_98 0
-X98 pd_98 clk_98 pix_rst_far col_far vref_far vrst_far vbn_far vbd_far vcas_far vddp_98 vss_98 dgndp_98 vddsp_98 vsss_98 ladcol_pixel
+X98 pd_98 clk_98 pix_rst_far pix_rst_dark_far col_far vref_far vrst_far vbn_far vbd_far vcas_far vddp_98 vss_98 dgndp_98 vddsp_98 vsss_98 ladcol_pixel
 Vivdd_99 vdd_99 vddp_99 0
 Vipkt_99 dgndp_99 dgnd_99 0
 Vivdds_99 vdds_99 vddsp_99 0
-X99 pd_99 clk_99 pix_rst_far col_far vref_far vrst_far vbn_far vbd_far vcas_far vddp_99 vss_99 dgndp_99 vddsp_99 vsss_99 ladcol_pixel
+X99 pd_99 clk_99 pix_rst_far pix_rst_dark_far col_far vref_far vrst_far vbn_far vbd_far vcas_far vddp_99 vss_99 dgndp_99 vddsp_99 vsss_99 ladcol_pixel
 
 * lumped loads of the other 97 rows at row 49
+* One of them is the dark row, which takes its reset from PIX_RST_DARK and never
+* dumps its integrator, so the reset loads count 96 rows.
 * off column drivers: junctions on COL
 XLcolp col_mid vdds_49 vdds_49 vdds_49 sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58 m=194
 XLcoln col_mid vsss_49 vss_49 vss_49 sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.203 as=0.406 pd=1.69 ps=3.38 m=194
 * integrators at the top of the band, dumped into VRST at reset
-XLrst vrst_mid_int pix_rst_mid vrst_far vss_49 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=97
-XLcint vrst_mid_int vss_49 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=97
+XLrst vrst_mid_int pix_rst_mid vrst_far vss_49 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=96
+XLcint vrst_mid_int vss_49 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=96
 * reset complement inverters and steering gates on PIX_RST
-XLrstbp lrstb pix_rst_mid vdd_49 vdd_49 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=97
-XLrstbn lrstb pix_rst_mid vss_49 vss_49 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=97
-XLsteer vss_49 pix_rst_mid vss_49 vdd_49 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=97
-XLbitrst vss_49 pix_rst_mid vss_49 vss_49 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=97
+XLrstbp lrstb pix_rst_mid vdd_49 vdd_49 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=96
+XLrstbn lrstb pix_rst_mid vss_49 vss_49 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=96
+XLsteer vss_49 pix_rst_mid vss_49 vdd_49 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=96
+XLbitrst vss_49 pix_rst_mid vss_49 vss_49 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=96
+* the dark row's reset gates on its own line, held low once settled
+XLdark_rstbp ldark_rstb pix_rst_dark_mid vdd_49 vdd_49 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLdark_rstbn ldark_rstb pix_rst_dark_mid vss_49 vss_49 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLdark_steer vss_49 pix_rst_dark_mid vss_49 vdd_49 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLdark_bitrst vss_49 pix_rst_dark_mid vss_49 vss_49 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * comparator preamps: tails on VBN, one input of each pair on VREF
 XLtail ltail vbn_far vss_49 vss_49 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=97
 XLinref lpre vref_far ltail vss_49 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=97
@@ -139,6 +152,7 @@ Rlcgate lcgate vss_49 1g
 Vifoot_rx vdd_foot vdd_rx 0
 Xrx col col_out vdd_rx 0 ladcol_colrx
 Xrstdrv pix_rst_logic pix_rst vdd_rx 0 ladcol_rstdrv
+Xrstdrv_dark pix_rst_dark_logic pix_rst_dark vdd_rx 0 ladcol_rstdrv
 
 * logic reset
 Vrstn rstn 0 pwl(0 0 200n 0 {200n+tedge} {vdd})
@@ -181,8 +195,8 @@ Rtpoint_b tpoint_b 0 1meg
 Ain [rstn clk_0 col_out fsel fsel rr0 rr1 rr2 rr3 rr4 rr5 rr6] [d_rstn d_sync d_col d_fs0 d_fs1 d_rr0 d_rr1 d_rr2 d_rr3 d_rr4 d_rr5 d_rr6] to_logic
 * d_cosim puts the first node of a bracket on the highest bit of its vector
 Adec [d_rr6 d_rr5 d_rr4 d_rr3 d_rr2 d_rr1 d_rr0 d_fs1 d_fs0 d_col d_sync d_rstn]
-+ [d_rc12 d_rc11 d_rc10 d_rc9 d_rc8 d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_mark d_sample d_fault d_settled d_done d_pixrst] decimator
-Aout [d_pixrst d_done d_mark d_sample d_rc0 d_rc1 d_rc2 d_rc3 d_rc4 d_rc5 d_rc6 d_rc7 d_rc8 d_rc9 d_rc10 d_rc11 d_rc12] [pix_rst_logic frame_done slot_mark sample rc0 rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 rc10 rc11 rc12] to_analog
++ [d_pixrstdark d_rc12 d_rc11 d_rc10 d_rc9 d_rc8 d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_mark d_sample d_fault d_settled d_done d_pixrst] decimator
+Aout [d_pixrst d_pixrstdark d_done d_mark d_sample d_rc0 d_rc1 d_rc2 d_rc3 d_rc4 d_rc5 d_rc6 d_rc7 d_rc8 d_rc9 d_rc10 d_rc11 d_rc12] [pix_rst_logic pix_rst_dark_logic frame_done slot_mark sample rc0 rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 rc10 rc11 rc12] to_analog
 
 * start the integrators in the band
 * The logic's outputs are low at the operating point, so the pixels start out of

@@ -4,14 +4,14 @@
 
 module ladcol_decimator_sclk_cosim (
     input  logic [11:0] inputs,
-    output logic [18:0] outputs
+    output logic [19:0] outputs
 );
 
     localparam realtime SLOT = 10.0;
     localparam realtime SCLK_RISE = 7.5;
 
     logic        sclk = 1'b0;
-    logic        pix_rst, frame_done, settled, reset_fault;
+    logic        pix_rst, pix_rst_dark, frame_done, settled, reset_fault;
     logic        slot_mark;
     logic [12:0] rd_count;
 
@@ -36,6 +36,7 @@ module ladcol_decimator_sclk_cosim (
         .col         (inputs[2]),
         .frame_sel   (inputs[4:3]),
         .pix_rst     (pix_rst),
+        .pix_rst_dark(pix_rst_dark),
         .rd_row      (inputs[11:5]),
         .rd_count    (rd_count),
         .frame_done  (frame_done),
@@ -67,6 +68,6 @@ module ladcol_decimator_sclk_cosim (
     // are the edges of the clock that the decimator really ran on.
     assign slot_mark = decimator.aligned && (decimator.slot == 7'd0);
 
-    assign outputs = {rd_count, slot_mark, sample_view, reset_fault, settled, frame_done, pix_rst};
+    assign outputs = {pix_rst_dark, rd_count, slot_mark, sample_view, reset_fault, settled, frame_done, pix_rst};
 
 endmodule

@@ -5,7 +5,7 @@
 module sclk_wrapper_tb;
 
     logic [11:0] inputs = '0;
-    logic [18:0] outputs;
+    logic [19:0] outputs;
 
     ladcol_decimator_sclk_cosim dut (.inputs(inputs), .outputs(outputs));
 
