@@ -12,7 +12,8 @@ Vvrst vrst 0 0.675
 * 0 C (2 pA) and under 0.1% at 70 C (1.28 nA).
 Ipd pd 0 4n
 Vidark pd pd_diode 0
-Ddark 0 pd_diode sky130_fd_pr__diode_pw2nd_05v5 area=1e4 pj=400
+* The kit's diode is a subcircuit with area in um2 and perimeter in um.
+Xdark 0 pd_diode sky130_fd_pr__diode_pw2nd_05v5 area=1e4 perim=400
 
 * hold V_int mid-band
 Vhold vint 0 0.75
