@@ -11,9 +11,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 PARAMS_FILE = "model_params.json"
-KEYS = ("mirror_gain", "early_v", "v_zero", "c_int", "q_pkt", "v_os", "vref", "vrst")
+KEYS = ("c_int", "q_pkt", "v_os", "vref", "vrst", "dark_current")
+BAND = "mirror_band"
+BAND_KEYS = ("current", "gain", "early_v", "v_zero")
 
-MIRROR_CURRENTS_NA = (4, 10, 20, 30, 40, 50, 60)
+# The band reaches down to 1 nA for the dark row, which draws 1.28 nA at 70 C.
+MIRROR_CURRENTS_NA = (1, 4, 10, 20, 30, 40, 50, 60, 80)
 MIRROR_LEVELS_V = (0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05)
 PACKET_COPY_A = 60e-9
 CYCLE_S = 1e-6
@@ -80,7 +83,7 @@ def fit_line(xs, ys):
 # Parsers
 
 def parse_mirror(text, source="mirror"):
-    """Mirror gain, Early voltage and V_0 over the band.
+    """Mirror gain, Early voltage and V_0 at each current of the band.
 
     V_0 is the diode's own voltage V(PD), where M2's drain sits at M1's and a
     matched pair has no error current. The copy is fitted as a line in V_int
@@ -106,25 +109,58 @@ def parse_mirror(text, source="mirror"):
             raise ParameterError(f"{source}: copy at {current_na} nA is {copy:.3e} A")
         band.append({"current": current, "gain": copy / current, "early_v": -copy / slope,
                      "v_zero": v_zero})
-
-    return {
-        "mirror_gain": sum(point["gain"] for point in band) / len(band),
-        "early_v": sum(point["early_v"] for point in band) / len(band),
-        "v_zero": sum(point["v_zero"] for point in band) / len(band),
-        "band": band,
-    }
+    return {BAND: band}
 
 
-def mirror_copy(mirror, current, level):
-    copy = mirror["mirror_gain"] * current
-    return copy * (1 + (mirror["v_zero"] - level) / mirror["early_v"])
+def check_band(band, source="mirror band"):
+    """The band as the model takes it: rising currents and a positive gain and Early voltage at each."""
+    if not isinstance(band, (list, tuple)) or len(band) < 2:
+        raise ParameterError(f"{source}: {band!r} is not a band of two or more points")
+    checked = []
+    for point in band:
+        if not isinstance(point, dict) or any(key not in point for key in BAND_KEYS):
+            raise ParameterError(f"{source}: point {point!r} lacks one of {', '.join(BAND_KEYS)}")
+        values = {key: finite(point[key], f"{source}: {key}") for key in BAND_KEYS}
+        if values["current"] <= 0 or values["gain"] <= 0 or values["early_v"] <= 0:
+            raise ParameterError(f"{source}: point {values} has a current, gain or Early voltage not above zero")
+        checked.append(values)
+    currents = [point["current"] for point in checked]
+    if any(later <= earlier for earlier, later in zip(currents, currents[1:])):
+        raise ParameterError(f"{source}: currents {currents} do not rise")
+    return checked
 
 
-def packet_current(mirror):
-    return PACKET_COPY_A / mirror["mirror_gain"]
+def mirror_point(band, current):
+    """Gain, Early voltage and V_0 at CURRENT, linear in log I and held at the band's ends."""
+    if current <= band[0]["current"]:
+        point = band[0]
+    elif current >= band[-1]["current"]:
+        point = band[-1]
+    else:
+        upper = next(index for index, point in enumerate(band) if point["current"] > current)
+        below, above = band[upper - 1], band[upper]
+        weight = math.log(current / below["current"]) / math.log(above["current"] / below["current"])
+        return tuple(below[key] + weight * (above[key] - below[key]) for key in ("gain", "early_v", "v_zero"))
+    return point["gain"], point["early_v"], point["v_zero"]
 
 
-def parse_packet(text, mirror, source="packet"):
+def mirror_copy(band, current, level):
+    gain, early_v, v_zero = mirror_point(band, current)
+    return gain * current * (1 + (v_zero - level) / early_v)
+
+
+def packet_current(band):
+    """Photocurrent whose copy at V_0 is PACKET_COPY_A, with the gain taken at that photocurrent."""
+    current = PACKET_COPY_A / mirror_point(band, PACKET_COPY_A)[0]
+    for _ in range(50):
+        following = PACKET_COPY_A / mirror_point(band, current)[0]
+        if abs(following - current) <= 1e-9 * current:
+            return following
+        current = following
+    raise ParameterError(f"packet current does not settle against the mirror gain (last {current:.4e} A)")
+
+
+def parse_packet(text, band, source="packet"):
     """C_int, Q_pkt, VREF and VRST from five pulses with bits 0 1 0 1 0.
 
     The packet step is scored as the column scores dV_pkt, the mean step
@@ -149,7 +185,7 @@ def parse_packet(text, mirror, source="packet"):
         raise ParameterError(f"{source}: steps {steps} do not show a rising ramp and a falling packet")
 
     level = (vint[1] + vint[2] + vint[3] + vint[4]) / 4
-    c_int = mirror_copy(mirror, packet_current(mirror), level) * CYCLE_S / without_packet
+    c_int = mirror_copy(band, packet_current(band), level) * CYCLE_S / without_packet
     result = {"c_int": c_int, "q_pkt": c_int * step, "vref": figures["vref_v"], "vrst": figures["vrst_v"]}
     limits = {"c_int": (100e-15, 2e-12), "q_pkt": (10e-15, 500e-15), "vref": (0.3, 1.5), "vrst": (0.3, 1.5)}
     for key, (low, high) in limits.items():
@@ -178,6 +214,21 @@ def parse_offset(text, source="offset"):
         raise ParameterError(f"{source}: decisions cross over the ramp ({max(zeros):.2e} V read as 0, "
                              f"{min(ones):.2e} V read as 1)")
     return {"v_os": (max(zeros) + min(ones)) / 2}
+
+
+def parse_dark(text, source="dark"):
+    """Dark current of the kit photodiode at a 4 nA pixel's PD voltage."""
+    check_text(text, "dark_done", source)
+    figures = read_figures(text)
+    missing = [name for name in ("dark_current", "pd_voltage") if name not in figures]
+    if missing:
+        raise ParameterError(f"{source}: no value for {', '.join(missing)}")
+    if not 0 < figures["dark_current"] < PACKET_COPY_A:
+        raise ParameterError(f"{source}: dark current {figures['dark_current']:.4g} A is not a reverse leak "
+                             f"below {PACKET_COPY_A:g} A")
+    if not 0.2 <= figures["pd_voltage"] <= 1.5:
+        raise ParameterError(f"{source}: PD sits at {figures['pd_voltage']:.4g} V, outside 0.2 to 1.5 V")
+    return {"dark_current": figures["dark_current"]}
 
 
 # Runs
@@ -221,14 +272,11 @@ def extract(run_dir, corner):
     if corner_now is not None and corner_now != corner:
         raise ParameterError(f"asked for corner {corner}, but the header is for {corner_now}")
 
-    mirror = parse_mirror(run_deck("mirror", run_dir), "mirror")
-    packet_text = run_deck("packet", run_dir, values={"ipd": packet_current(mirror)})
-    packet = parse_packet(packet_text, mirror, "packet")
-    offset = parse_offset(run_deck("offset", run_dir), "offset")
-
-    params = {key: mirror[key] for key in ("mirror_gain", "early_v", "v_zero")}
-    params.update(packet)
-    params.update(offset)
+    params = parse_mirror(run_deck("mirror", run_dir), "mirror")
+    packet_text = run_deck("packet", run_dir, values={"ipd": packet_current(params[BAND])})
+    params.update(parse_packet(packet_text, params[BAND], "packet"))
+    params.update(parse_offset(run_deck("offset", run_dir), "offset"))
+    params.update(parse_dark(run_deck("dark", run_dir), "dark"))
     write(params, run_dir, corner)
     return params
 
@@ -236,15 +284,31 @@ def extract(run_dir, corner):
 def write(params, run_dir, corner):
     record = {"corner": corner}
     record.update({key: params[key] for key in KEYS})
+    record[BAND] = check_band(params[BAND])
     (Path(run_dir) / PARAMS_FILE).write_text(json.dumps(record, indent=2) + "\n")
 
 
 def read(run_dir):
-    record = json.loads((Path(run_dir) / PARAMS_FILE).read_text())
-    missing = [key for key in KEYS if key not in record]
+    source = f"{run_dir}/{PARAMS_FILE}"
+    try:
+        record = json.loads((Path(run_dir) / PARAMS_FILE).read_text())
+    except ValueError as error:
+        raise ParameterError(f"{source}: not readable, {error}") from error
+    missing = [key for key in KEYS + (BAND,) if key not in record]
     if missing:
-        raise ParameterError(f"{run_dir}/{PARAMS_FILE}: no {', '.join(missing)}")
-    return {key: finite(record[key], key) for key in KEYS}
+        raise ParameterError(f"{source}: no {', '.join(missing)}")
+    params = {key: finite(record[key], key) for key in KEYS}
+    params[BAND] = check_band(record[BAND], source)
+    return params
+
+
+def describe(params):
+    """The parameters as figure lines, one a value and the band's points by current."""
+    lines = [f"param_{key} = {params[key]:.6e}" for key in KEYS]
+    for point in params[BAND]:
+        label = f"{point['current'] * 1e9:.0f}na"
+        lines += [f"param_{key}_{label} = {point[key]:.6e}" for key in ("gain", "early_v", "v_zero")]
+    return lines
 
 
 def main():
@@ -255,8 +319,8 @@ def main():
     except (ParameterError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for key in KEYS:
-        print(f"param_{key} = {params[key]:.6e}")
+    for line in describe(params):
+        print(line)
     return 0
 
 

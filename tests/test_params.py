@@ -1,5 +1,6 @@
 """Model parameter parsers on synthetic deck outputs."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -15,17 +16,80 @@ from ladcol.params import ParameterError  # noqa: E402
 
 # Mirror
 
+def band_values(result, key):
+    return [point[key] for point in result[params.BAND]]
+
+
 def test_mirror_known_answer():
     result = params.parse_mirror(model_decks.mirror_text(gain=1.0004, early_v=1200.0, v_zero=0.62))
-    print("mirror", {key: result[key] for key in ("mirror_gain", "early_v", "v_zero")})
-    assert result["mirror_gain"] == pytest.approx(1.0004, rel=1e-9)
-    assert result["early_v"] == pytest.approx(1200.0, rel=1e-6)
-    assert result["v_zero"] == pytest.approx(0.62, abs=1e-9)
+    print("mirror band", result[params.BAND])
+    assert band_values(result, "current") == pytest.approx([current * 1e-9 for current in params.MIRROR_CURRENTS_NA])
+    assert band_values(result, "gain") == pytest.approx([1.0004] * len(params.MIRROR_CURRENTS_NA), rel=1e-9)
+    assert band_values(result, "early_v") == pytest.approx([1200.0] * len(params.MIRROR_CURRENTS_NA), rel=1e-6)
+    assert band_values(result, "v_zero") == pytest.approx([0.62] * len(params.MIRROR_CURRENTS_NA), abs=1e-9)
+
+
+def test_mirror_band_covers_the_range():
+    for current in (4, 10, 20, 30, 40, 50, 60, 80):
+        assert current in params.MIRROR_CURRENTS_NA
 
 
 def test_mirror_half_early_voltage():
     result = params.parse_mirror(model_decks.mirror_text(early_v=600.0))
-    assert result["early_v"] == pytest.approx(600.0, rel=1e-6)
+    assert band_values(result, "early_v") == pytest.approx([600.0] * len(params.MIRROR_CURRENTS_NA), rel=1e-6)
+
+
+def test_mirror_each_current_its_own():
+    result = params.parse_mirror(model_decks.mirror_text(gain=lambda na: 1 + na * 1e-4,
+                                                         early_v=lambda na: 500 + 10 * na,
+                                                         v_zero=lambda na: 0.8 - na * 4e-3))
+    for point, current in zip(result[params.BAND], params.MIRROR_CURRENTS_NA):
+        assert point["gain"] == pytest.approx(1 + current * 1e-4, rel=1e-9)
+        assert point["early_v"] == pytest.approx(500 + 10 * current, rel=1e-6)
+        assert point["v_zero"] == pytest.approx(0.8 - current * 4e-3, abs=1e-9)
+
+
+def test_rising_gain_deck():
+    text = model_decks.RISING_GAIN.read_text()
+    assert text == model_decks.rising_gain_text(), "regenerate with python3 tests/cases/model_decks.py"
+    band = params.parse_mirror(text)[params.BAND]
+    gains = {round(point["current"] * 1e9): point["gain"] for point in band}
+    print("rising gain", gains)
+    assert gains[4] == pytest.approx(0.95, rel=1e-9)
+    assert gains[60] == pytest.approx(1.05, rel=1e-9)
+    assert sum(gains[current] for current in (4, 10, 20, 30, 40, 50, 60)) / 7 == pytest.approx(1.0, abs=0.02)
+
+
+# Interpolation on log I
+
+def test_mirror_point_on_log_current():
+    band = params.parse_mirror(model_decks.mirror_text(gain=model_decks.rising_gain))[params.BAND]
+    for current_na in (4, 7.3, 15, 33, 60):
+        gain = params.mirror_point(band, current_na * 1e-9)[0]
+        assert gain == pytest.approx(model_decks.rising_gain(current_na), rel=1e-9)
+
+
+def test_mirror_point_held_at_ends():
+    band = params.parse_mirror(model_decks.mirror_text(gain=model_decks.rising_gain))[params.BAND]
+    assert params.mirror_point(band, 20e-12) == params.mirror_point(band, 1e-9)
+    assert params.mirror_point(band, 200e-9) == params.mirror_point(band, 80e-9)
+
+
+@pytest.mark.parametrize("band", [
+    [],
+    model_decks.flat_band()[:1],
+    [{"current": 4e-9, "gain": 1.0, "early_v": 900.0}, {"current": 8e-9, "gain": 1.0, "early_v": 900.0}],
+    [{"current": 8e-9, "gain": 1.0, "early_v": 900.0, "v_zero": 0.6},
+     {"current": 4e-9, "gain": 1.0, "early_v": 900.0, "v_zero": 0.6}],
+    [{"current": 4e-9, "gain": -1.0, "early_v": 900.0, "v_zero": 0.6},
+     {"current": 8e-9, "gain": 1.0, "early_v": 900.0, "v_zero": 0.6}],
+    [{"current": 4e-9, "gain": 1.0, "early_v": float("nan"), "v_zero": 0.6},
+     {"current": 8e-9, "gain": 1.0, "early_v": 900.0, "v_zero": 0.6}],
+    None,
+])
+def test_bad_band_fails(band):
+    with pytest.raises(ParameterError):
+        params.check_band(band)
 
 
 def test_mirror_rising_copy_fails():
@@ -61,8 +125,8 @@ def test_mirror_simulator_error_fails():
 # Packet
 
 def test_packet_known_answer():
-    text, mirror = model_decks.packet_text(c_int=560e-15, q_pkt=82e-15, vref=0.757, vrst=0.682)
-    result = params.parse_packet(text, mirror)
+    text, band = model_decks.packet_text(c_int=560e-15, q_pkt=82e-15, vref=0.757, vrst=0.682)
+    result = params.parse_packet(text, band)
     print("packet", result)
     assert result["c_int"] == pytest.approx(560e-15, rel=1e-6)
     assert result["q_pkt"] == pytest.approx(82e-15, rel=1e-6)
@@ -72,28 +136,28 @@ def test_packet_known_answer():
 
 
 def test_packet_double_charge():
-    text, mirror = model_decks.packet_text(q_pkt=164e-15)
-    assert params.parse_packet(text, mirror)["q_pkt"] == pytest.approx(164e-15, rel=1e-6)
+    text, band = model_decks.packet_text(q_pkt=164e-15)
+    assert params.parse_packet(text, band)["q_pkt"] == pytest.approx(164e-15, rel=1e-6)
 
 
 def test_packet_swapped_sign_fails():
-    text, mirror = model_decks.packet_text(q_pkt=-82e-15)
+    text, band = model_decks.packet_text(q_pkt=-82e-15)
     with pytest.raises(ParameterError, match="packet"):
-        params.parse_packet(text, mirror)
+        params.parse_packet(text, band)
 
 
 def test_packet_missing_value_fails():
-    text, mirror = model_decks.packet_text()
+    text, band = model_decks.packet_text()
     text = "\n".join(line for line in text.splitlines() if not line.startswith("vint_3"))
     with pytest.raises(ParameterError, match="vint_3"):
-        params.parse_packet(text, mirror)
+        params.parse_packet(text, band)
 
 
 def test_packet_garbled_value_fails():
-    text, mirror = model_decks.packet_text()
+    text, band = model_decks.packet_text()
     text = text.replace("vref_v              =  7.57", "vref_v              =  nan7.57")
     with pytest.raises(ParameterError):
-        params.parse_packet(text, mirror)
+        params.parse_packet(text, band)
 
 
 # Offset
@@ -150,11 +214,67 @@ def test_extract_wrong_corner_fails(tmp_path, monkeypatch):
 
 def test_parameter_file_round_trip(tmp_path):
     values = {key: float(index + 1) for index, key in enumerate(params.KEYS)}
+    values[params.BAND] = params.parse_mirror(model_decks.mirror_text(gain=model_decks.rising_gain))[params.BAND]
     params.write(values, tmp_path, "tt")
     assert params.read(tmp_path) == values
 
 
+@pytest.mark.parametrize("key", list(params.KEYS) + [params.BAND])
+def test_parameter_file_missing_key_fails(tmp_path, key):
+    values = {key: float(index + 1) for index, key in enumerate(params.KEYS)}
+    values[params.BAND] = model_decks.flat_band()
+    params.write(values, tmp_path, "tt")
+    path = tmp_path / params.PARAMS_FILE
+    record = json.loads(path.read_text())
+    del record[key]
+    path.write_text(json.dumps(record))
+    with pytest.raises(ParameterError, match=key):
+        params.read(tmp_path)
+
+
+def test_parameter_file_garbled_fails(tmp_path):
+    (tmp_path / params.PARAMS_FILE).write_text('{"c_int": 5.6e-13, ')
+    with pytest.raises(ParameterError):
+        params.read(tmp_path)
+
+
 def test_packet_gain_sets_deck_current():
-    text, mirror = model_decks.packet_text(mirror={"mirror_gain": 8.0, "early_v": 1e12, "v_zero": 0.75})
-    assert params.packet_current(mirror) == pytest.approx(7.5e-9)
-    assert params.parse_packet(text, mirror)["c_int"] == pytest.approx(560e-15, rel=1e-6)
+    text, band = model_decks.packet_text(band=model_decks.flat_band(gain=8.0))
+    assert params.packet_current(band) == pytest.approx(7.5e-9)
+    assert params.parse_packet(text, band)["c_int"] == pytest.approx(560e-15, rel=1e-6)
+
+
+def test_packet_takes_the_gain_at_its_own_current():
+    band = params.parse_mirror(model_decks.mirror_text(gain=model_decks.rising_gain))[params.BAND]
+    current = params.packet_current(band)
+    gain = params.mirror_point(band, current)[0]
+    print(f"packet deck current {current * 1e9:.4f} nA, gain there {gain:.5f}")
+    assert current * gain == pytest.approx(params.PACKET_COPY_A, rel=1e-8)
+    assert gain > 1.04
+
+    # check that C_int comes back from a deck run at that current
+    text, _ = model_decks.packet_text(c_int=560e-15, band=band)
+    assert params.parse_packet(text, band)["c_int"] == pytest.approx(560e-15, rel=1e-6)
+
+
+# Dark current
+
+def test_dark_known_answer():
+    result = params.parse_dark(model_decks.dark_text(current=1.28e-9, pd_voltage=0.78))
+    print("dark", result)
+    assert result == {"dark_current": pytest.approx(1.28e-9)}
+
+
+@pytest.mark.parametrize("text", [
+    model_decks.dark_text(current=-2e-11),
+    model_decks.dark_text(current=0.0),
+    model_decks.dark_text(current=2e-7),
+    model_decks.dark_text(pd_voltage=0.05),
+    model_decks.dark_text().replace("dark_done = 1", ""),
+    model_decks.dark_text().replace("dark_current = ", "dark_current = x"),
+    "\n".join(line for line in model_decks.dark_text().splitlines() if not line.startswith("pd_voltage")),
+    "Error on line 17 or its substitute:\n" + model_decks.dark_text(),
+])
+def test_dark_garbled_fails(text):
+    with pytest.raises(ParameterError):
+        params.parse_dark(text)

@@ -4,14 +4,13 @@
 
 module ladcol_channel_tb;
 
-    parameter real MIRROR_GAIN = 1.0;
-    parameter real EARLY_V     = 1000.0;
-    parameter real V_ZERO      = 0.75;
+    parameter MIRROR_TABLE = "";
     parameter real C_INT       = 530e-15;
     parameter real Q_PKT       = 80e-15;
     parameter real V_OS        = 0.0;
     parameter real VREF        = 0.75;
     parameter real VRST        = 0.675;
+    parameter real I_DARK      = 0.0;
     parameter integer FRAME        = 128;
     parameter integer ROW          = 0;
     parameter integer RESET_CYCLES = 2;
@@ -30,8 +29,8 @@ module ladcol_channel_tb;
     real v_guard, v_last;
 
     ladcol_channel #(
-        .MIRROR_GAIN(MIRROR_GAIN), .EARLY_V(EARLY_V), .V_ZERO(V_ZERO), .C_INT(C_INT),
-        .Q_PKT(Q_PKT), .V_OS(V_OS), .VREF(VREF), .VRST(VRST)
+        .MIRROR_TABLE(MIRROR_TABLE), .C_INT(C_INT), .Q_PKT(Q_PKT), .V_OS(V_OS),
+        .VREF(VREF), .VRST(VRST), .I_DARK(I_DARK)
     ) dut (
         .clk(clk), .rst(rst), .iph(iph), .bit_out(bit_out), .vint(vint)
     );

@@ -20,7 +20,7 @@ Xint pd vint rst rstb vrst vdd 0 ladcol_integrator
 option abstol=1e-15 reltol=1e-6 gmin=1e-15
 
 * read the copy over the swing at each current of the band
-foreach current 4 10 20 30 40 50 60
+foreach current 1 4 10 20 30 40 50 60 80
   echo "running mirror at $current nA"
   let ipd = $current * 1e-9
   alter Ipd dc = ipd
