@@ -8,8 +8,9 @@ Vvrst vrst 0 0.675
 
 * a 4 nA pixel: light current and the kit's n+/p-well diode of 100 x 100 um
 * The diode's current is read at this pixel's own PD voltage. The dark pixel's PD
-* sits higher, where the current grows about 1% a 100 mV at 27 C (21 pA), 5% at
-* 0 C (2 pA) and under 0.1% at 70 C (1.28 nA).
+* sits higher, but from 0.55 V to 1.2 V the current moves under 0.1% at 0, 27
+* and 70 C (0.773 pA, 20.0 pA and 1.282 nA), with gmin at 1e-15 S. The default
+* gmin of 1e-12 S adds 1 pA a volt, more than the whole current at 0 C.
 Ipd pd 0 4n
 Vidark pd pd_diode 0
 * The kit's diode is a subcircuit with area in um2 and perimeter in um.
