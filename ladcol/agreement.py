@@ -140,7 +140,12 @@ def run_model(run_dir, corner):
     except Exception as error:
         raise AgreementError(f"parameter extraction failed: {error}") from error
     for name, value in sorted(values.items()):
-        print(f"agreement: parameter {name} {value:.6g}", flush=True)
+        if name == params.BAND:
+            for point in value:
+                print(f"agreement: mirror at {point['current'] * 1e9:.4g} nA, gain {point['gain']:.6g}, "
+                      f"Early voltage {point['early_v']:.6g} V, V_0 {point['v_zero']:.6g} V", flush=True)
+        else:
+            print(f"agreement: parameter {name} {value:.6g}", flush=True)
 
     # Run one frame of the model
     model_dir = run_dir / "model"

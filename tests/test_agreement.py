@@ -270,3 +270,26 @@ def test_model_half_failures_exit_nonzero(monkeypatch, tmp_path, capsys, extract
     assert "nstar_30_transistor = 48" in captured.out
     assert "nstar_30_error_pct" not in captured.out
     assert "agreement: error:" in captured.err
+
+
+def test_model_half_takes_the_mirror_band(monkeypatch, tmp_path, capsys):
+    from ladcol import model, params
+
+    band = [{"current": current * 1e-9, "gain": 1.0, "early_v": 900.0, "v_zero": 0.7} for current in (4, 60)]
+    values = {"c_int": 598e-15, "q_pkt": 81e-15, "v_os": 7e-5, "vref": 0.757, "vrst": 0.682,
+              "dark_current": 2e-11, params.BAND: band}
+    seen = {}
+
+    def fake_frames(given, currents, frame, run_dir, row=0, dark_current=0.0):
+        seen["dark_current"] = dark_current
+        return [(48, 48.1)]
+
+    monkeypatch.setattr(params, "extract", lambda run_dir, corner: values)
+    monkeypatch.setattr(model, "run_frames", fake_frames)
+    assert agreement.run_model(tmp_path, "tt") == pytest.approx(48.1)
+    output = capsys.readouterr().out
+    print(output)
+    assert "mirror at 4 nA, gain 1, Early voltage 900 V" in output
+    assert "parameter dark_current 2e-11" in output
+    # the drawn pixel in the agreement deck has no dark current, so neither has the model
+    assert seen["dark_current"] == 0.0
