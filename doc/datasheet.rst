@@ -157,6 +157,52 @@ carry a settling error. If you convert below 4 nA, raise ``SETTLE_CYCLES`` in pr
 After a change of light, the next frame is affected by the photodiode's settling. You should discard the first
 frame after a step down in light (``doc/crossings.rst``).
 
+Dark-current correction
+-----------------------
+
+Every photodiode leaks, and the leak adds to the light in every count. The pixel's photodiode, the kit's n+/p-well
+diode of 1e4 um2 with 400 um of perimeter, passes 0.772 pA at ss and 0 C, 20.0 pA at tt and 27 C and 1.282 nA at ff
+and 70 C (``benches/model/dark.sp`` in the model runs below). From 0.55 V to 1.2 V on PD the leak moves by less than
+0.1%, so the dark pixel and the lit pixels leak alike. Uncorrected, the leak at 70 C reads 4 nA about 30% high
+against 60 nA.
+
+A covered reference pixel in the row set by the decimator's ``DARK_ROW`` (row 1 by default) measures the leak. It
+is never reset between frames and converts in every cycle, the guard, spare and reset cycles included. From the
+fall of PIX_RST_DARK the decimator keeps the two registers below and copies them with each frame's counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Width
+     - Content
+   * - ``rd_dark``
+     - 24 bits
+     - A, the dark row's ones, modulo 2^24
+   * - ``rd_cycles``
+     - 32 bits
+     - C, the cycles, modulo 2^32
+
+To correct a frame of F counted cycles, take any two reads (A1, C1) and (A2, C2) and subtract
+
+.. math::
+
+   n_d = F \frac{\Delta A}{\Delta C}, \quad \Delta A = (A_2 - A_1) \bmod 2^{24}, \quad
+   \Delta C = (C_2 - C_1) \bmod 2^{32}
+
+from the count N of every row of that frame. Because the window is measured in cycles, it can hold frames of
+different lengths, and F can change from one frame to the next. One dark one in the window moves n_d by F/dC, so a
+longer window gives a finer n_d. A window of 2^24 cycles (16.8 s) or more can hide a whole turn of ``rd_dark``, so
+read the registers at least that often.
+
+``ladcol/dark.py`` is the host's code for this. ``dark_count(first, second, F)`` returns n_d and
+``corrected(N, first, second, F)`` returns N - n_d, with each read given as ``{"rd_dark": A, "rd_cycles": C}``. They
+raise ``DarkReadError`` and give no number when a field is missing, when a value is not a whole number or lies
+outside its register's width, when dC is zero, when dA exceeds dC, or when the window reaches 2^24 cycles.
+
+Note that the present ``rtl/ladcol_decimator.sv`` does not yet hold the dark row or its two registers. The model's
+dark row bench (``benches/model/dark_row_tb.sv``) keeps them as described here.
+
 Results
 -------
 
@@ -234,8 +280,40 @@ test``, in which the converting pixels are the drawn pixel extracted by Magic.
      - 3.06%
      - 2.63%
 
-The channel model (``model/ladcol_channel.sv``) takes its parameters from block decks at the same corner and runs
-512-cycle frames from 4 to 60 nA and 4096-cycle records for the INL. Its figures below come from ``make test``.
+The channel model (``model/ladcol_channel.sv``) takes the parameters below from block decks at the same corner. It
+runs 512-cycle frames from 4 to 60 nA and 4096-cycle records for the INL on channels with no dark current, as the
+limits are stated. For the dark rows every photodiode draws the corner's dark current on top of its light, and each
+512-cycle count is corrected with the n_d that a free-running dark row gives over 64 frames, through
+``ladcol/dark.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck in ``benches/model``
+     - Use in the model
+   * - Mirror gain, Early voltage V_A and V_0 at 1, 4, 10, 20, 30, 40, 50, 60 and 80 nA
+     - ``mirror.sp``
+     - taken at the photodiode's current (light and dark), linear in log I between points and held beyond the ends,
+       with r_o = V_A / I_m
+   * - C_int
+     - ``packet.sp``
+     - from the ramp without a packet, with the mirror taken at the deck's own photocurrent (a 60 nA copy)
+   * - Q_pkt, VREF, VRST
+     - ``packet.sp``
+     - packet step and levels
+   * - V_os
+     - ``offset.sp``
+     - comparator threshold offset
+   * - I_dark
+     - ``dark.sp``
+     - added to every photodiode's current, light or dark
+
+Across the band the mirror's gain stays within 0.005% of unity at every corner, while V_A rises from 417 V at 1 nA to
+1416 V at 80 nA and V_0 falls from 0.879 V to 0.452 V (tt). The model figures below come from one run of ``signoff
+sim signoff/ladcol.toml model --corner C`` at each corner, on the blocks' schematics with their estimated wire loads.
+The agreement figure at tt comes from ``signoff sim signoff/ladcol.toml agreement --corner tt`` with the extracted
+pixel, and those at ss and ff from ``make test`` before the mirror was carried per current.
 
 .. list-table::
    :header-rows: 1
@@ -261,15 +339,55 @@ The channel model (``model/ladcol_channel.sv``) takes its parameters from block 
    * - Endpoint INL, 4 to 60 nA, 4096 cycles
      - 0.5% of full scale (stretch)
      - model
-     - 0.023%
+     - 0.011%
      - 0.013%
      - 0.015%
+   * - Ratio error with dark current, corrected with n_d, 10 to 60 nA against 60 nA
+     - 4%
+     - model
+     - 0.16%
+     - 0.26%
+     - 0.53%
+   * - Ratio error with dark current, corrected with n_d, 4 nA against 60 nA
+     - 10%
+     - model
+     - 1.25%
+     - 1.06%
+     - 0.27%
+   * - Ratio error with dark current, uncorrected, 10 to 60 nA against 60 nA
+     - none
+     - model
+     - 0%
+     - 0.26%
+     - 9.95%
+   * - Ratio error with dark current, uncorrected, 4 nA against 60 nA
+     - none
+     - model
+     - 0.79%
+     - 1.06%
+     - 29.58%
+   * - Dark current I_dark
+     -
+     - model's dark deck
+     - 20.0 pA
+     - 0.772 pA
+     - 1.282 nA
+   * - n_d over 512 cycles, from 64 frames of the dark row
+     -
+     - model
+     - 0.124 (8 ones)
+     - 0 (no one)
+     - 8.000 (516 ones)
    * - N*(30 nA), model against the drawn pixel
      - 1.5%
      - model and extracted
-     - 1.04%
+     - 1.03%
      - 1.42%
      - 0.99%
+
+At tt and ss the leak is too small to move a 512-cycle count, so the corrected figures differ from the plain ones
+only by the fraction of n_d that is subtracted. At ff n_d is 8.000 and every dark count lies exactly 8 above its
+count without dark current, so the correction restores the plain figures.
 
 The model meets the agreement limit at every corner, with 0.08% to spare at ss. The model converts as if each
 packet carried about 1% more charge than the drawn pixel's, and the cause has not been traced. Its block decks
@@ -281,7 +399,8 @@ nets the model's packet read 2.6% large (``doc/attempts.rst``).
 
 The INL curve reruns the model's 16 records from 4 to 60 nA with each corner's parameters from ``make test``
 (``python3 doc/curves/plot.py --record-inl build/signoff/ladcol/spec`` after ``make test``). Every point lies within one count of the 4096-cycle record, so the INL that the model shows is
-the record's own quantization.
+the record's own quantization. The recorded curves come from the model with one mean mirror gain, Early voltage and
+V_0, before the mirror was carried per current, and have not been redrawn since.
 
 .. image:: curves/ratio_error.png
    :alt: ratio error against current at each corner
