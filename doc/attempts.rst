@@ -722,6 +722,78 @@ latch-node reset (``doc/failures.rst``), which move the pixel and the model's of
 those changes, on a clean clone, gives 0.15% at tt, 0.11% at ss and 0.26% at ff, and the README's figures come
 from it.
 
+Mirror per current and dark current in the model
+------------------------------------------------
+
+The channel model first scaled every photocurrent by one mean mirror gain and used one mean Early voltage and V_0
+for the whole band, so a mirror whose gain moves with current could pass every model row (``doc/failures.rst``).
+The model now takes the gain, V_A and V_0 at the photodiode's own current from the mirror deck's band of 1 to 80 nA,
+C_int is calibrated with the gain at the packet deck's photocurrent, and every photodiode can draw the kit diode's
+dark current. A free-running dark row gives n_d over 64 frames of 512 cycles, and the bench prints the ratio errors
+with dark current, corrected with n_d and uncorrected. Each run below is ``signoff sim signoff/ladcol.toml model
+--corner C -j 1`` on the blocks' schematics, alone on the machine apart from one other ngspice run, and the time is
+its wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 12 12 12 12 12
+
+   * - Corner
+     - Model
+     - 10-60 / 4-60
+     - INL
+     - dark 10-60 / 4-60, corrected
+     - dark 10-60 / 4-60, uncorrected
+     - time
+   * - tt
+     - one mean gain, V_A and V_0 (before the change)
+     - 0% / 0.794%
+     - 0.0228%
+     -
+     -
+     - 2:18
+   * - tt
+     - per current, dark current 20.0 pA
+     - 0% / 0.794%
+     - 0.0114%
+     - 0.164% / 1.253%
+     - 0% / 0.794%
+     - 2:18
+   * - ss
+     - per current, dark current 0.772 pA
+     - 0.264% / 1.055%
+     - 0.0130%
+     - 0.264% / 1.055%
+     - 0.264% / 1.055%
+     - 2:38
+   * - ff
+     - per current, dark current 1.282 nA
+     - 0.535% / 0.267%
+     - 0.0146%
+     - 0.535% / 0.267%
+     - 9.948% / 29.581%
+     - 2:19
+
+Over 64 frames the dark row gave 8 ones in 33,024 cycles at tt (n_d 0.124), none at ss, and 516 at ff (n_d 8.000).
+At ff every 512-cycle count with dark current lay exactly 8 above the count without it, from 25 and 33 at 4 nA to 374
+and 382 at 60 nA, so the correction restores the plain figures. At tt n_d is below one count and moves no count, so
+the subtraction alone raises the 4 nA figure from 0.794% to 1.253%. The packet and offset transients take about
+75 s and 60 s of each run, and the Icarus runs of the dark row and the dark frames under a second.
+
+The mirror_stack fault, applied to a copy of the sources with ``tests/planting.py`` and run at tt only, gave a gain of
+6.72 at 4 nA rising to 8.58 at 60 nA, a 10 to 60 nA ratio error of 467.19% and a 4 nA one of 398.05% (2:24), so the
+model_ratio_10_60 row still catches it.
+
+The made-up mirror deck ``tests/cases/mirror_rising_gain.log``, with a gain rising from 0.95 at 4 nA to 1.05 at 60 nA,
+gives ratio errors of 6.20% and 10.67% in the per-current model (``tests/test_model.py``), and 0.26% and 0.26% with an
+INL of 0.016% in the model before the change, whose mean gain was 1.0137. The gain alone puts 4 nA 9.5% low; the
+plain count at 4 nA (24 against 24.3) adds the rest of the 10.67%.
+
+``signoff sim signoff/ladcol.toml agreement --corner tt -j 1`` with the per-current model first stopped after 3:24,
+because the bench printed each parameter as a number and the band is a list (``doc/failures.rst``). After the fix it
+gave N*(30 nA) of 47.842 for the extracted pixel and 47.348 for the model, 1.03% against 1.5% (3:09). The CI run
+before the change gave 1.04% at tt. The agreement was not rerun at ss or ff.
+
 Coupling onto the quiet nets of the drawn pixel
 -----------------------------------------------
 

@@ -273,3 +273,30 @@ of the agreement bench the model's block decks read the same copies, so its para
 ``make test`` (a packet of 77.0 fC against 80.9 fC at ss), and that run says nothing about the model's agreement.
 The runs in ``make test`` are not affected: the extraction replaces the pixel, and every block comes once, from its
 block file.
+
+One mirror gain for the whole band
+----------------------------------
+The channel model scaled every photocurrent by the mean of the mirror deck's gains over 4 to 60 nA and took one mean
+Early voltage and V_0. A mirror whose gain moves with current then passed every model row: a made-up deck with the
+gain rising from 0.95 at 4 nA to 1.05 at 60 nA gave ratio errors of 0.26% and 0.26%. C_int was also calibrated with
+the mean gain rather than the gain at the packet deck's own current. The model now reads the gain, Early voltage
+and V_0 at every current of the band (1 to 80 nA) and takes them at the photodiode's current, linear in log I, and
+C_int is calibrated with the gain at the packet deck's photocurrent. The same deck now gives 6.20% and 10.67%, and
+``tests/test_model.py`` requires both ratio rows to fail on it.
+
+Dark deck stopped on its diode line
+-----------------------------------
+``benches/model/dark.sp`` placed the kit photodiode as a ``D`` device with ``pj``, but the kit defines
+``sky130_fd_pr__diode_pw2nd_05v5`` as a subcircuit with ``area`` and ``perim``, and ngspice stopped with an error on
+that line. The diode is now an ``X`` instance with ``area=1e4 perim=400``, and the deck reads 20.0 pA at tt. The
+deck's note on bias sensitivity (1% a 100 mV at 27 C, 2 pA and 5% at 0 C) matched a sweep with the default gmin of
+1e-12 S, which adds 1 pA a volt. With the deck's gmin of 1e-15 S the current moves under 0.1% from 0.55 V to 1.2 V at
+0, 27 and 70 C (0.773 pA, 20.0 pA and 1.282 nA), and the note now says so.
+
+Agreement bench stopped on the mirror band
+------------------------------------------
+With the mirror carried per current, the agreement bench printed each model parameter with a number format and
+stopped on the band, which is a list, after the 3-minute transistor run at tt. The bench now prints each point of
+the band on its own line. ``tests/test_agreement.py`` runs the model half with a whole parameter set, band included,
+and requires that the model run without dark current, as the agreement deck's pixel has none.
+
