@@ -93,6 +93,8 @@ the drawn pixel extracted by Magic, and the bias block, receiver, reset driver a
 schematics. The sign-off report labels those column rows "on the schematic", because the blocks at the column foot
 have no layout. "Model" figures come from the real-number channel model in Icarus, whose parameters are taken at the
 same corner from the block decks in `benches/model`, on the blocks' schematics with their estimated wire loads.
+Model rows marked `signoff sim` come from one run of `signoff sim signoff/ladcol.toml model --corner C` at each
+corner after the mirror was carried per current and the dark current was added (`doc/attempts.rst`).
 
 | Row | Limit | Run | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -110,10 +112,13 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 | two-channel gain difference, worst of the 20 seeds | 3%, tt | `make test` at tt, `make match-spread` at ss and ff, match bench on the core | 2.380% | 2.339% (not judged) | 2.283% (not judged) |
 | two-channel gain difference, worst of 100 samples | | as above | 2.578% | 2.633% | 2.436% |
 | two-channel gain difference, three standard deviations of 100 samples, C_int added | 2.5% aimed at | as above | 2.84% | 3.06% | 2.63% |
-| 512-cycle ratio error, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0% | 0.26% | 0.53% |
-| 512-cycle ratio error, 4 nA against 60 nA | 10% | model, `make test` | 0.79% | 1.06% | 0.27% |
-| endpoint INL, 4 to 60 nA, 4096 cycles (stretch) | 0.5% of full scale | model, `make test` | 0.023% | 0.013% | 0.015% |
-| N*(30 nA), model against the drawn pixel | 1.5% | model and extracted, `make test` | 1.04% | 1.42% | 0.99% |
+| 512-cycle ratio error, 10 to 60 nA against 60 nA | 4% | model, `signoff sim` | 0% | 0.26% | 0.53% |
+| 512-cycle ratio error, 4 nA against 60 nA | 10% | model, `signoff sim` | 0.79% | 1.06% | 0.27% |
+| endpoint INL, 4 to 60 nA, 4096 cycles (stretch) | 0.5% of full scale | model, `signoff sim` | 0.011% | 0.013% | 0.015% |
+| 512-cycle ratio error with dark current, corrected with n_d, 10 to 60 nA against 60 nA | 4% | model, `signoff sim` | 0.16% | 0.26% | 0.53% |
+| 512-cycle ratio error with dark current, corrected with n_d, 4 nA against 60 nA | 10% | model, `signoff sim` | 1.25% | 1.06% | 0.27% |
+| the same, uncorrected, 4 nA against 60 nA | | model, `signoff sim` | 0.79% | 1.06% | 29.58% |
+| N*(30 nA), model against the drawn pixel | 1.5% | model and extracted, `signoff sim` at tt, `make test` at ss and ff | 1.03% | 1.42% | 0.99% |
 | N*(4 nA)/N*(60 nA), two drawn pixels alone (drawn pixel's configuration) | 0.0640 to 0.0693 | extracted, `make test` | 0.066784 | 0.066720 | 0.066800 |
 
 | Logic and flow | Limit | Run | Figure |
@@ -151,7 +156,7 @@ model's planted fault, the mirror's output device drawn as one segment, fails th
 decimator's, its slot counter one slot late, fails the logic bench.
 
 The model meets the agreement row at every corner, but with less room than before: 1.04% at tt, 1.42% at ss and
-0.99% at ff against 1.5%. The CI run before the layout was redrawn from its own data and before the matching
+0.99% at ff against 1.5% in the CI run, and 1.03% at tt with the mirror carried per current (`signoff sim`). The CI run before the layout was redrawn from its own data and before the matching
 growth gave 0.15%, 0.11% and 0.26%. The model converts as if each packet carried about 1% more charge than the
 drawn pixel's (81.1 fC against 80.3 fC at tt, from the two N* at 30 nA). The model's packet deck drives the DAC's
 inputs from ideal sources, while in the pixel the comparator drives the grown NAND, which is one candidate. The
@@ -193,7 +198,8 @@ empty HOME took 22.5 minutes of wall time and 98 CPU minutes on an 8-core AMD EP
 ended in SIGNOFF OPEN for the column, with all 20 rows met and two of the three planted faults caught, and in
 SIGNOFF PASS for the drawn pixel, with both layout faults caught. The one fault not counted, the cascode switch
 gated from VCAS, makes the drift bench refuse to print a figure, which the sign-off does not count as a catch; it
-stands in `signoff/pending` as a tool item. The extracted, model and flow figures above come from that run, and two
+stands in `signoff/pending` as a tool item. The extracted and flow figures above come from that run, as did the model
+figures before the mirror was carried per current, and two
 earlier clean-clone runs, before the last tests and bench checks were added, gave the same figures.
 
 ### Time in CI
@@ -222,7 +228,7 @@ ngspice runs at a time, and the flow's from earlier runs.
 | column | match | 20 samples at tt, ss, ff | 30 min | 9 to 11 s | 10 min |
 | column | supply | tt, ss, ff | 30 min | 9 s | 0.5 min |
 | column | drift, and the cascode_gate fault | ff, twice | 30 min | 1.7 min | 3.4 min |
-| column | model, and the mirror_stack fault | tt, ss, ff, twice | 30 min | 2.1 min | 12.8 min |
+| column | model, and the mirror_stack fault | tt, ss, ff, twice | 30 min | 2.3 to 2.6 min | about 14 min, estimated from the single runs |
 | column | agreement | tt, ss, ff | 30 min | 3.1 min | 9.3 min |
 | column | logic, and the slot_late fault | 2 | 30 min | 13 s | 0.5 min |
 | column | flow | 1 | 40 min | about 36 min, 18 min of wall time on 2 cores | about 36 min |
@@ -259,7 +265,7 @@ These make targets run outside CI:
 | supply | `benches/supply.sp` | conversion gain of one core pixel at 30 nA at 1.62 V and 1.98 V in one run |
 | row_position | `benches/row_position.sp` | the column bench with 30 nA in rows 0 and 99 |
 | powerup | `benches/blocks/powerup.sp` | M2's settling time to 0.5% after power-up and after a long dark spell |
-| model | `benches/model/*.sp`, `benches/model/channel_tb.sv`, `python3 -m ladcol.model` | mirror gain, Early voltage and V_0 over 4 to 60 nA, C_int and the packet, the comparator's offset, VREF and VRST from block decks at the corner, then the channel model `model/ladcol_channel.sv` in Icarus: 512-cycle ratio errors and 4096-cycle endpoint INL |
+| model | `benches/model/*.sp`, `benches/model/channel_tb.sv`, `benches/model/dark_row_tb.sv`, `python3 -m ladcol.model` | mirror gain, Early voltage and V_0 at each current from 1 to 80 nA, C_int and the packet, the comparator's offset, VREF, VRST and the photodiode's dark current from block decks at the corner, then the channel model `model/ladcol_channel.sv` in Icarus: 512-cycle ratio errors and 4096-cycle endpoint INL without dark current, and 512-cycle ratio errors with dark current, uncorrected and corrected with the n_d of a free-running dark row over 64 frames |
 | agreement | `benches/model/agreement_pixel.sp`, `python3 -m ladcol.agreement` | one drawn pixel, extracted, at 30 nA over a 128-cycle frame against the channel model with the same corner's parameters |
 | logic | `benches/logic/*.sv`, `python3 -m ladcol.logic` | the decimator around 100 channel models on a model column line, with frames of 128, 512 and 4096 cycles, a late `sync`, a planted guard-cycle 1 and the settling flag, then the reset test for unknown outputs |
 | flow | `flow/config.mk`, `flow/constraint.sdc`, `flow/corner_slack.tcl`, `flow/run.py` | the stock OpenROAD flow on sky130hd at a 10 ns clock with the slow and fast Liberty corners and 5% derates, figures read from the flow's own reports |
