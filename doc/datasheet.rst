@@ -166,16 +166,14 @@ carry a settling error. If you convert below 4 nA, raise ``SETTLE_CYCLES`` in pr
 After a change of light, the next frame is affected by the photodiode's settling. You should discard the first
 frame after a step down in light (``doc/crossings.rst``).
 
-Dark reference
---------------
+Dark current and the dark reference
+-----------------------------------
 
-A covered pixel in row ``DARK_ROW`` (default 1) measures the photodiode's dark current, which you subtract from
-every row. Its RST comes from its own line, PIX_RST_DARK, driven by ``pix_rst_dark``. The line is asserted while
-the logic is in reset and for ``DARK_SETTLE_CYCLES`` cycles after the slot counter aligns, then never again, and
-``dark_settled`` is asserted when it falls. Like ``pix_rst``, it switches at the slot-99 edge, 2.5 ns before a
-cycle boundary. After power-up the covered photodiode approaches its level from below in weak inversion, and its
-mirror carries about 0.57 pC / t in excess of the dark current, 148 pA at 4.7 ms. The default of 150,000 cycles
-(150 ms) leaves under 4 pA.
+Every photodiode leaks, and the leak adds to the light in every count. The kit's n+/p-well diode of 100 um x
+100 um (``sky130_fd_pr__diode_pw2nd_05v5``, 1e4 um2, 400 um of perimeter) passes the currents below at 1 V of
+reverse bias, at tt in ngspice with gmin at 1e-15 S. From 0.55 V to 1.2 V on PD they move by less than 0.1%, so the
+covered pixel and the lit pixels leak alike. The current roughly doubles every 7 to 8 C. Uncorrected, the leak at
+70 C reads a 4 nA channel about 30% high against 60 nA.
 
 .. list-table::
    :header-rows: 1
@@ -183,25 +181,78 @@ mirror carries about 0.57 pC / t in excess of the dark current, 148 pA at 4.7 ms
    * - Temperature
      - Dark current
      - Ones density
+   * - 0 C
+     - 0.77 pA
+     - 0.00001
    * - 27 C
-     - 20 pA
+     - 20.0 pA
      - 0.00025
+   * - 40 C
+     - 79 pA
+     - 0.0010
+   * - 50 C
+     - 211 pA
+     - 0.0026
+   * - 60 C
+     - 534 pA
+     - 0.0067
    * - 70 C
      - 1.28 nA
      - 0.016
 
-From the fall of PIX_RST_DARK the decimator counts the dark row's ones in every cycle, guard, spare and reset cycles
-included, in a 24-bit accumulator, and the cycles in a 32-bit counter. Both wrap. They are copied at the same edge
-as the frame's counts, and ``rd_dark`` and ``rd_cycles`` show the copies when ``frame_done`` rises, beside
-``rd_count``. The two copies always cover the same whole cycles. The dark row keeps its own word in the count store.
-It is left out of the guard-cycle check, because its guard-cycle bit is a real decision (at 70 C it is 1 in about
-one frame in sixty).
+A covered pixel in row ``DARK_ROW`` (row 1 by default) converts the dark current alone, and you subtract its count
+from every row. It is an ordinary pixel drawn as the cell ``ladcol_pixel_dark``, which takes its RST from a second
+vertical line, PIX_RST_DARK, instead of PIX_RST. Every cell carries both lines. The dark row is never reset between
+frames, so its integrator keeps its residue, and its count over any K frames holds K frames of dark charge to within
+one packet. A reset every frame would lose up to one packet a frame (80 fC, 4% of a 4 nA frame of 512 cycles).
 
-To correct a frame of F counted cycles, take the differences dA of ``rd_dark`` and dC of ``rd_cycles`` since an
-earlier read, modulo 2^24 and 2^32, and subtract n_d = F dA / dC from every row's count. Both differences are exact
-to one count, so a longer window gives a finer n_d. Leave out a window that starts before the dark pixel's release,
-because its integrator starts from VRST, 75 mV below VREF, and gives no ones for about 31 cycles at 70 C and about
-2 ms at 27 C.
+The decimator drives ``pix_rst_dark`` through a second reset driver at the column foot. It is asserted while the
+logic is in reset and for ``DARK_SETTLE_CYCLES`` cycles after the slot counter aligns, then never again, and
+``dark_settled`` is asserted when it falls. Like ``pix_rst``, it switches at the slot-99 edge, 2.5 ns before a cycle
+boundary. After power-up the covered photodiode approaches its level from below in weak inversion, and its mirror
+carries about 0.57 pC / t in excess of the dark current, 148 pA at 4.7 ms against 20 pA of dark current at 27 C.
+The default of 150,000 cycles (150 ms) leaves under 4 pA, 0.1% of a 4 nA row. Do not use the dark registers before
+``dark_settled`` is asserted.
+
+From the fall of PIX_RST_DARK the decimator counts the dark row's ones in every cycle, the guard, spare and reset
+cycles included, and counts the cycles. Both registers wrap, and both are copied at the same edge as the frame's
+counts, so they always cover the same whole cycles. The dark row keeps its own word in the count store, and it is
+left out of the guard-cycle check, because its guard-cycle bit is a real decision (at 70 C it is 1 in about one
+frame in sixty).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Width
+     - Content
+   * - ``rd_dark``
+     - 24 bits
+     - A, the dark row's ones, modulo 2^24
+   * - ``rd_cycles``
+     - 32 bits
+     - C, the cycles, modulo 2^32
+
+To correct a frame of F counted cycles, take any two reads (A1, C1) and (A2, C2) after ``dark_settled`` and
+subtract
+
+.. math::
+
+   n_d = F \frac{\Delta A}{\Delta C}, \quad \Delta A = (A_2 - A_1) \bmod 2^{24}, \quad
+   \Delta C = (C_2 - C_1) \bmod 2^{32}
+
+from the count N of every row of that frame before you form ratios. Cycles rather than frames are counted because
+the dark row converts in the reset, guard and spare cycles too, and because F can change from one frame to the
+next. One dark one in the window moves n_d by F/dC, so a longer window gives a finer n_d. Keep the window inside one
+temperature, because the dark current doubles every 7 to 8 C. A window of 2^24 cycles (16.8 s) or more can hide a
+whole turn of ``rd_dark``, so read the registers at least that often. A window that starts at the release reads
+low, because the dark integrator starts from VRST, 75 mV below VREF, and gives no ones for about 31 cycles at 70 C
+and about 2 ms at 27 C.
+
+``ladcol/dark.py`` is the host's code for this. ``dark_count(first, second, F)`` returns n_d and
+``corrected(N, first, second, F)`` returns N - n_d, with each read given as ``{"rd_dark": A, "rd_cycles": C}``. They
+raise ``DarkReadError`` and give no number when a field is missing, when a value is not a whole number or lies
+outside its register's width, when dC is zero, when dA exceeds dC, or when the window reaches 2^24 cycles.
 
 Results
 -------
@@ -280,8 +331,40 @@ test``, in which the converting pixels are the drawn pixel extracted by Magic.
      - 3.06%
      - 2.63%
 
-The channel model (``model/ladcol_channel.sv``) takes its parameters from block decks at the same corner and runs
-512-cycle frames from 4 to 60 nA and 4096-cycle records for the INL. Its figures below come from ``make test``.
+The channel model (``model/ladcol_channel.sv``) takes the parameters below from block decks at the same corner. It
+runs 512-cycle frames from 4 to 60 nA and 4096-cycle records for the INL on channels with no dark current, as the
+limits are stated. For the dark rows every photodiode draws the corner's dark current on top of its light, and each
+512-cycle count is corrected with the n_d that a free-running dark row gives over 64 frames, through
+``ladcol/dark.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck in ``benches/model``
+     - Use in the model
+   * - Mirror gain, Early voltage V_A and V_0 at 1, 4, 10, 20, 30, 40, 50, 60 and 80 nA
+     - ``mirror.sp``
+     - taken at the photodiode's current (light and dark), linear in log I between points and held beyond the ends,
+       with r_o = V_A / I_m
+   * - C_int
+     - ``packet.sp``
+     - from the ramp without a packet, with the mirror taken at the deck's own photocurrent (a 60 nA copy)
+   * - Q_pkt, VREF, VRST
+     - ``packet.sp``
+     - packet step and levels
+   * - V_os
+     - ``offset.sp``
+     - comparator threshold offset
+   * - I_dark
+     - ``dark.sp``
+     - added to every photodiode's current, light or dark
+
+Across the band the mirror's gain stays within 0.005% of unity at every corner, while V_A rises from 417 V at 1 nA to
+1416 V at 80 nA and V_0 falls from 0.879 V to 0.452 V (tt). The model figures below come from one run of ``signoff
+sim signoff/ladcol.toml model --corner C`` at each corner, on the blocks' schematics with their estimated wire loads.
+The agreement figure at tt comes from ``signoff sim signoff/ladcol.toml agreement --corner tt`` with the extracted
+pixel, and those at ss and ff from ``make test`` before the mirror was carried per current.
 
 .. list-table::
    :header-rows: 1
@@ -307,15 +390,55 @@ The channel model (``model/ladcol_channel.sv``) takes its parameters from block 
    * - Endpoint INL, 4 to 60 nA, 4096 cycles
      - 0.5% of full scale (stretch)
      - model
-     - 0.023%
+     - 0.011%
      - 0.013%
      - 0.015%
+   * - Ratio error with dark current, corrected with n_d, 10 to 60 nA against 60 nA
+     - 4%
+     - model
+     - 0.16%
+     - 0.26%
+     - 0.53%
+   * - Ratio error with dark current, corrected with n_d, 4 nA against 60 nA
+     - 10%
+     - model
+     - 1.25%
+     - 1.06%
+     - 0.27%
+   * - Ratio error with dark current, uncorrected, 10 to 60 nA against 60 nA
+     - none
+     - model
+     - 0%
+     - 0.26%
+     - 9.95%
+   * - Ratio error with dark current, uncorrected, 4 nA against 60 nA
+     - none
+     - model
+     - 0.79%
+     - 1.06%
+     - 29.58%
+   * - Dark current I_dark
+     -
+     - model's dark deck
+     - 20.0 pA
+     - 0.772 pA
+     - 1.282 nA
+   * - n_d over 512 cycles, from 64 frames of the dark row
+     -
+     - model
+     - 0.124 (8 ones)
+     - 0 (no one)
+     - 8.000 (516 ones)
    * - N*(30 nA), model against the drawn pixel
      - 1.5%
      - model and extracted
-     - 1.04%
+     - 1.03%
      - 1.42%
      - 0.99%
+
+At tt and ss the leak is too small to move a 512-cycle count, so the corrected figures differ from the plain ones
+only by the fraction of n_d that is subtracted. At ff n_d is 8.000 and every dark count lies exactly 8 above its
+count without dark current, so the correction restores the plain figures.
 
 The model meets the agreement limit at every corner, with 0.08% to spare at ss. The model converts as if each
 packet carried about 1% more charge than the drawn pixel's, and the cause has not been traced. Its block decks
@@ -327,7 +450,8 @@ nets the model's packet read 2.6% large (``doc/attempts.rst``).
 
 The INL curve reruns the model's 16 records from 4 to 60 nA with each corner's parameters from ``make test``
 (``python3 doc/curves/plot.py --record-inl build/signoff/ladcol/spec`` after ``make test``). Every point lies within one count of the 4096-cycle record, so the INL that the model shows is
-the record's own quantization.
+the record's own quantization. The recorded curves come from the model with one mean mirror gain, Early voltage and
+V_0, before the mirror was carried per current, and have not been redrawn since.
 
 .. image:: curves/ratio_error.png
    :alt: ratio error against current at each corner
