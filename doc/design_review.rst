@@ -283,6 +283,17 @@ ff with one sink's drain moved onto V_int. The findings that concern the benches
      - moderate
      - The packet bench prints the switch's Vds margin at the bottom of the band.
      - ``dac_packet`` block bench at ss, recorded in ``doc/attempts.rst``.
+   * - R29
+     - The model scaled every current by one mean mirror gain, and calibrated C_int with it. Fed a gain rising
+       from 0.95 at 4 nA to 1.05 at 60 nA (a mirror with 8.5% of ratio error at 10 nA), it reported 0.26% and
+       passed every model row.
+     - serious
+     - The parameter reader keeps the mirror's gain, Early voltage and V_0 at each current of the mirror deck
+       (1 to 80 nA), and the channel model interpolates them on log I at the photodiode's current. C_int is
+       calibrated with the gain at the packet deck's own current.
+     - ``tests/test_model.py::test_rising_gain_fails_the_ratio_rows`` feeds ``tests/cases/mirror_rising_gain.log``
+       to the reader and requires both model ratio rows to fail (6.20% and 10.67%); the ``model`` rows at every
+       corner.
    * - R30
      - The layout script parsed ``cells/*.spice`` and routed every net from it, so LVS compared the schematic with
        a copy of itself, and a swapped A and B in one mirror step passed DRC, LVS and extraction.
@@ -307,3 +318,26 @@ ff with one sink's drain moved onto V_int. The findings that concern the benches
      - ``ladcol_pixel`` is a thin cell around ``ladcol_pixel_core``, which holds every device and wire load and
        has no layout. The three benches name the core.
      - ``tests/test_drift_fault.py``, on the core as the drift bench names it.
+   * - R32
+     - The dark row's guard-cycle bit is a real decision, so ``reset_fault`` would rise about once in 63 frames at
+       70 C. An accumulator read per frame counts F + 4 cycles of the dark row while the rows count F, so
+       n_d = dA / dframes over-subtracts 4d counts (1% of a 4 nA row at F = 128), and across a change of frame
+       length the error is gross.
+     - serious
+     - The dark row is left out of the guard-cycle check. A 32-bit cycle counter, copied with the 24-bit dark
+       accumulator at every frame, replaces the frame count, and the host takes n_d = F dA / dC
+       (``ladcol/dark.py``).
+     - The ``logic`` bench: a dark row at a ones density of 0.016, a 1 in its guard slot that must leave
+       ``reset_fault`` low, frame lengths of 128, 512 and 4096 cycles, and the correction from the read port;
+       the ``dark_row`` fault, which counts the row after ``DARK_ROW``, fails it. ``tests/test_dark.py`` covers
+       both wraps and a change of F.
+   * - R34
+     - After power-up the dark pixel's photodiode approaches its level from below in weak inversion, and M2
+       carries about 0.57 pC / t in excess whatever the dark current (148 pA at 4.7 ms against 20 pA of dark
+       current at 27 C).
+     - serious
+     - PIX_RST_DARK stays high for ``DARK_SETTLE_CYCLES`` (150,000 cycles, 150 ms) after reset, and
+       ``dark_settled`` rises when it falls. The accumulator and the cycle counter start at that fall.
+     - The ``logic`` bench checks the timing of ``pix_rst_dark`` and ``dark_settled``, and the reset test their
+       values after reset. ``make dark-settling`` records the excess on the integrator with the kit's diode at tt
+       and ff (``doc/powerup.rst``).
