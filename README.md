@@ -31,12 +31,15 @@ on the same pixel, so a short frame carries no quantization error.
    |                                    ladcol_coldrv --> COL     |
    |  decoupling: VCAS, VBD (MIM), VDD (MOS)      (VDDS/VSSS)     |
    +--------------------------------------------------------------+
-        x 100 rows on COL, PIX_RST, VREF, VRST, VBN, VBD, VCAS,
-                      VDD, VSS, VDDS, VSSS, DGND
+        x 100 rows on COL, PIX_RST, PIX_RST_DARK, VREF, VRST, VBN, VBD,
+                      VCAS, VDD, VSS, VDDS, VSSS, DGND
+        row DARK_ROW (1): ladcol_pixel_dark, covered, RST from PIX_RST_DARK
 
    column foot:  ladcol_bias (IREF 1 uA --> VBN VBD VCAS VREF VRST)
-                 ladcol_colrx (COL --> logic)   ladcol_rstdrv (logic --> PIX_RST)
-                 ladcol_decimator (slot counter, counts per row, PIX_RST sequence)
+                 ladcol_colrx (COL --> logic)
+                 ladcol_rstdrv x 2 (logic --> PIX_RST, PIX_RST_DARK)
+                 ladcol_decimator (slot counter, counts per row, PIX_RST and
+                                   PIX_RST_DARK sequences, dark ones and cycles)
 ```
 
 The mirror, C_int, the comparator's preamp and the reset switch sit on the quiet rails VDD and VSS. The clock
@@ -52,18 +55,21 @@ VSSS and DGND carry sources only, and every NMOS body and substrate tap is on VS
 | ladcol_clkbuf | `cells/ladcol_clkbuf.spice` | EN from CLK, STB delayed about 1 ns by poly and MIM |
 | ladcol_coldrv | `cells/ladcol_coldrv.spice` | tri-state driver of COL while EN and STB are high |
 | ladcol_pixel_core | `cells/ladcol_pixel_core.spice` | the blocks above, the reset complement, 400 fF of MIM on VCAS and on VBD, 420 fF of MOS decoupling on VDD, the wire loads between blocks, and V_int on a test port |
-| ladcol_pixel | `cells/ladcol_pixel.spice` | the drawn cell: the core with its test port left inside |
+| ladcol_pixel | `cells/ladcol_pixel.spice` | the drawn cell: the core with its test port left inside, reset from RST, RST_DARK running through |
+| ladcol_pixel_dark | `cells/ladcol_pixel_dark.spice` | the drawn cell of the covered dark row: the same core reset from RST_DARK, RST running through |
 | ladcol_bias | `cells/ladcol_bias.spice` | VBN, VBD, VCAS, VREF and VRST from the 1 uA reference, IREF straight into the VBD diode, 10.8 pF on each line |
 | ladcol_colrx | `cells/ladcol_colrx.spice` | column receiver into the logic |
-| ladcol_rstdrv | `cells/ladcol_rstdrv.spice` | PIX_RST driver for the column |
+| ladcol_rstdrv | `cells/ladcol_rstdrv.spice` | PIX_RST and PIX_RST_DARK driver for the column, one instance each |
 | ladcol_decimator | `rtl/ladcol_decimator.sv` | slot counter aligned by `sync`, PIX_RST sequence with guard cycle, a count per row, read port, `settled` after 4700 cycles, PIX_RST_DARK for the dark row, its ones and cycles copied with each frame |
 
 ## Layout
 
 ![Pixel layout](layout/ladcol_pixel.png)
 
-`layout/ladcol_pixel.py` draws the pixel converter with klayout.db and writes `build/gds/ladcol_pixel.gds`. The cell is
-160 um x 100 um, one row of the column, and carries its share of every vertical line so that 100 cells abut. The
+`layout/ladcol_pixel.py` draws the pixel converter with klayout.db and writes `build/gds/ladcol_pixel.gds`, and the
+dark row's cell `build/gds/ladcol_pixel_dark.gds`. The cell is 160 um x 100 um, one row of the column, and carries
+its share of every vertical line so that 100 cells abut. PIX_RST and PIX_RST_DARK run side by side on metal 3, and
+the pixel's reset tracks cross both; the two cells differ only in the via that taps one of them. The
 script holds its devices, their order and every connection as literal data, and reads no SPICE file, so LVS compares
 two independent descriptions. Only `layout/lvs_netlist.py` reads the block files, to write the LVS schematic without
 the estimated wire loads, which stay in the block files. `make layout` runs both, and `make layout-png` redraws the
@@ -79,9 +85,10 @@ VSS at six points about 40 um from C_int, separates the quiet part from the swit
 clock buffer, hold stage and column driver. `layout/couplings.py` lists the extracted coupling onto V_int, the
 mirror output and PD from every net that swings rail to rail.
 
-`signoff run signoff/ladcol_pixel.toml` checks the drawn pixel: KLayout's and Magic's DRC, LVS with netgen,
-extraction with Magic, the `pixel` bench on the extracted netlist at each corner, and two planted layout faults.
-One mirror finger on the wrong net must fail LVS. A and B swapped in one mirror step keeps LVS and DRC clean, so the
+`signoff run signoff/ladcol_pixel.toml` checks both drawn cells with KLayout's and Magic's DRC, LVS with netgen and
+extraction with Magic, runs the `pixel` bench on the extracted `ladcol_pixel` at each corner, and plants three layout
+faults. One mirror finger on the wrong net must fail LVS, and so must a dark cell that taps PIX_RST instead of
+PIX_RST_DARK. A and B swapped in one mirror step keeps LVS and DRC clean, so the
 centroid check must stop the build (`tests/test_layout.py` applies the same patch to a copy).
 
 ## Results
@@ -146,7 +153,7 @@ three standard deviations of 3.65% at tt, 4.75% at ss and 3.17% at ff, and singl
 
 With the same 30 nA in rows 0 and 99, `make row-position` gives N* of row 99 0.10% below row 0's at tt on the
 schematic. The drawn pixel is 160 um x 100 um (16,000 um2), with zero DRC errors in KLayout and Magic and an LVS
-match of 144 devices and 14 ports in the pixel's sign-off. The planted layout faults fail LVS and stop the build
+match of 144 devices and 15 ports for each of the two cells in the pixel's sign-off. The planted layout faults fail LVS and stop the build
 at the centroid check. The planted drift fault gates the DAC's cascode switch from the VCAS line instead of its
 driver, and the drift bench then prints no figure, because V_int leaves its band (down to 0.620 V at ff). The
 sign-off does not count a row that gives no figure as a catch, so the fault stands in `signoff/pending` as a tool
