@@ -38,6 +38,9 @@ Operating conditions
 Ports
 -----
 
+The dark row's cell ``ladcol_pixel_dark`` (``cells/ladcol_pixel_dark.spice``) has the same ports in the same
+order. Its integrator is reset from RST_DARK, and RST runs through.
+
 .. list-table:: ``ladcol_pixel`` (``cells/ladcol_pixel.spice``)
    :header-rows: 1
 
@@ -53,6 +56,9 @@ Ports
    * - RST
      - input
      - integrator reset, driven from PIX_RST and shared by the column
+   * - RST_DARK
+     - feed-through
+     - PIX_RST_DARK on its way to the dark row, not connected inside the cell
    * - COL
      - output
      - tri-state column line, driven in the row's slot
