@@ -38,9 +38,6 @@ Operating conditions
 Ports
 -----
 
-The dark row's cell ``ladcol_pixel_dark`` (``cells/ladcol_pixel_dark.spice``) has the same ports in the same
-order. Its integrator is reset from RST_DARK, and RST runs through.
-
 .. list-table:: ``ladcol_pixel`` (``cells/ladcol_pixel.spice``)
    :header-rows: 1
 
@@ -71,6 +68,9 @@ order. Its integrator is reset from RST_DARK, and RST runs through.
    * - VDDS, VSSS, DGND
      - supply
      - switching rails of the clock buffer, latch, hold stage and driver
+
+The dark row's cell ``ladcol_pixel_dark`` (``cells/ladcol_pixel_dark.spice``) has the same ports in the same
+order. Its integrator is reset from RST_DARK, and RST runs through.
 
 .. list-table:: ``ladcol_bias`` (``cells/ladcol_bias.spice``)
    :header-rows: 1
