@@ -121,12 +121,20 @@ def packet_threshold(charges):
     return 0.5 * float(np.median(clear))
 
 
-def score_row(result, frame, threshold):
-    """N, dV_int, dV_pkt and N* of a row."""
+def score_row(result, frame, threshold, dvpkt=None):
+    """N, dV_int, dV_pkt and N* of a row.
+
+    A row with too few packets of its own to measure dV_pkt takes it from
+    other rows through dvpkt.
+    """
     result.packets = result.charges > threshold
     counted = result.packets[1:]
     result.n = int(np.count_nonzero(counted))
     result.dvint = float(result.vint[frame] - result.vint[0])
+    if dvpkt is not None:
+        result.dvpkt = float(dvpkt)
+        result.nstar = result.n + result.dvint / result.dvpkt
+        return
 
     # Step k runs from sample point k to k + 1 and holds pulse k + 1's packet
     steps = np.diff(result.vint)
@@ -140,16 +148,18 @@ def score_row(result, frame, threshold):
     result.nstar = result.n + result.dvint / result.dvpkt
 
 
-def check_frame(waves, result, frame):
+def check_frame(waves, result, frame, packet=None, guard=True):
     """Refuse a row whose loop did not run where the frame claims.
 
     The guard pulse must carry no packet, and between the two sample points
     no 20 ns outside the pulses may carry a quarter packet. V_int at every
     sample point must lie in the integrator band at full scale, VREF - dV_pkt
-    to VREF + 2 dV_pkt, with a margin. Returns the largest charge found
-    outside the pulses.
+    to VREF + 2 dV_pkt, with a margin. A row with no packets of its own is
+    judged against the packet charge given, and a row that is never reset
+    may carry a packet in its guard pulse (guard False). Returns the largest
+    charge found outside the pulses.
     """
-    if result.packets[0]:
+    if guard and result.packets[0]:
         raise WaveformError(f"{waves.source}: row {result.row} has a packet in its guard pulse "
                             f"({result.charges[0] * 1e15:.2f} fC), the frame is not where pix_rst puts it")
 
@@ -164,7 +174,10 @@ def check_frame(waves, result, frame):
     between = np.abs(np.where(in_pulse, 0.0, charges))
     largest = int(np.argmax(between))
     stray = float(between[largest])
-    packet = float(np.median(result.charges[1:][result.packets[1:]]))
+    if packet is None:
+        if not np.any(result.packets[1:]):
+            raise WaveformError(f"{waves.source}: row {result.row} has no packet to judge its stray charge by")
+        packet = float(np.median(result.charges[1:][result.packets[1:]]))
     if stray > STRAY_CHARGE_MAX * packet:
         raise WaveformError(f"{waves.source}: row {result.row}'s packet ammeter carries {stray * 1e15:.2f} fC "
                             f"in 20 ns at {starts[largest] * 1e6:.4f} us, outside its pulses, against a "
