@@ -67,6 +67,11 @@ powerup: setup
 mirror-corners: setup
 	signoff sim benches/blocks/blocks.toml integrator --corner ss,ff -j 1 --out $(RUNS)/mirror
 
+# the dark pixel's integrator from power-up to the dark settling time, about a minute a corner
+.PHONY: dark-settling
+dark-settling: setup
+	signoff sim benches/blocks/blocks.toml dark_settling --corner tt,ss,ff -j 1 --out $(BUILD)/sim/dark_settling
+
 CROSSING_RUNS := $(BUILD)/sim/crossings
 CROSSING_REFERENCE := integrator dac_packet column_line
 
