@@ -23,11 +23,12 @@ def plant(folder, patch):
 
 
 def bench_log(copy, bench, corner, out, options=()):
-    """Run one bench of the column configuration in copy, and return the text of its run logs."""
+    """Run one bench of the column configuration in copy, and return the text of its run and post logs."""
     print(f"planting: running {bench} at {corner} on the patched copy")
     run = subprocess.run(["signoff", "sim", "signoff/ladcol.toml", bench, "--corner", corner, "-j", "1", *options,
                           "--out", str(out)], cwd=copy, capture_output=True, text=True, timeout=900)
     print(run.stdout, run.stderr)
-    logs = list(Path(out).rglob("run.log"))
+    logs = sorted(Path(out).rglob("run.log"))
     assert logs, f"the {bench} bench left no log"
+    logs += sorted(Path(out).rglob("post.log"))
     return "\n".join(path.read_text() for path in logs)
