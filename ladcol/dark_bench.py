@@ -19,6 +19,7 @@ DIODE_CURRENT_MIN = 0.1e-12
 PD_CAPACITANCE = 17e-12
 VSG_SHIFT_MAX = 0.25e-3
 PD_CHARGE_SHARE = 0.25
+LIT_CHARGE_SHARE = 0.5
 COLUMNS = ["time", "vdd", "pix_rst", "pix_rst_dark", "vref", "vrst", "vbd", "vcas",
            f"idiode_{DARK_ROW}", f"idiode_{DIODE_ROW}"]
 
@@ -36,14 +37,14 @@ def check_dark_reset(waves):
                             f"reset")
 
 
-def check_pd(waves, result, frame, tolerance_charge, report):
+def check_pd(waves, result, frame, allowed_charge, report):
     """Refuse a pixel whose mirror did not carry the current of its operating point.
 
     The operating point at the start puts PD where M1 carries the diode's
     current and the light. Averaged over the window, M1's Vsg must stay
     within VSG_SHIFT_MAX of that point, and the charge that PD's move from the
-    first to the last cycle took from the mirror must be a small share of
-    the row's tolerance.
+    first to the last cycle took from the mirror must stay within the
+    charge allowed.
     """
     start, stop = result.samples[0], result.samples[frame]
     vsg = f"vsg_{result.row}"
@@ -57,10 +58,10 @@ def check_pd(waves, result, frame, tolerance_charge, report):
         raise WaveformError(f"{waves.source}: row {result.row}'s Vsg sits {shift * 1e3:+.3f} mV from its operating "
                             f"point over the window, more than {VSG_SHIFT_MAX * 1e3:g} mV, so its mirror does not "
                             f"carry the diode's current")
-    if charge > PD_CHARGE_SHARE * tolerance_charge:
+    if charge > allowed_charge:
         raise WaveformError(f"{waves.source}: row {result.row}'s PD moves {drift * 1e6:+.2f} uV over the window, "
                             f"{charge * 1e15:.3f} fC on {PD_CAPACITANCE * 1e12:g} pF against "
-                            f"{PD_CHARGE_SHARE * tolerance_charge * 1e15:.3f} fC allowed")
+                            f"{allowed_charge * 1e15:.3f} fC allowed")
 
 
 def measure(waves, frame, light, report=print):
@@ -112,12 +113,14 @@ def measure(waves, frame, light, report=print):
                             f"current to estimate")
 
     # Check that every mirror sat at its operating point
+    # Both lit pixels settle alike from the start of the run, and that share
+    # cancels in the corrected figure, so they are allowed more than the dark one.
     dark_window = dark.samples[frame] - dark.samples[0]
     tolerance = ESTIMATE_SHARE * diode + ESTIMATE_FLOOR
-    check_pd(waves, dark, frame, tolerance * dark_window, report)
+    check_pd(waves, dark, frame, PD_CHARGE_SHARE * tolerance * dark_window, report)
     for result in lit:
         window = result.samples[frame] - result.samples[0]
-        check_pd(waves, result, frame, CORRECTED_LIMIT * light * window, report)
+        check_pd(waves, result, frame, LIT_CHARGE_SHARE * CORRECTED_LIMIT * light * window, report)
 
     # Charge of a packet from the dark-free pixel's known current
     clean, lit_diode = results[CLEAN_ROW], results[DIODE_ROW]

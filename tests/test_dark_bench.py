@@ -18,7 +18,8 @@ PD_LEVEL = 0.78
 VSG_LEVEL = 1.02
 
 
-def make(path, dark_na, frame, dark_reset=False, pd_ramp=0.0, vsg_step=0.0, diode_na=None, vint_offset=None):
+def make(path, dark_na, frame, dark_reset=False, pd_ramp=0.0, ramp_row=DARK, vsg_step=0.0, diode_na=None,
+         vint_offset=None):
     """Write a dark bench run from ideal loops; returns the known answers."""
     rows = {DARK: dark_na, DIODE: LIGHT_NA + dark_na, CLEAN: LIGHT_NA}
     bench = column_waves.ColumnBench(rows=rows, frame=frame, alone=True, vint_offset=vint_offset or {})
@@ -33,7 +34,7 @@ def make(path, dark_na, frame, dark_reset=False, pd_ramp=0.0, vsg_step=0.0, diod
     extra[f"idiode_{DARK}"] = np.full_like(time, diode * 1e-9)
     extra[f"idiode_{DIODE}"] = np.full_like(time, dark_na * 1e-9)
     for row in rows:
-        ramp = pd_ramp * time / time[-1] if row == DARK else np.zeros_like(time)
+        ramp = pd_ramp * time / time[-1] if row == ramp_row else np.zeros_like(time)
         step = np.where(time > 0, vsg_step, 0.0) if row == DARK else np.zeros_like(time)
         extra[f"pd_{row}"] = PD_LEVEL + ramp
         extra[f"vsg_{row}"] = VSG_LEVEL - ramp + step
@@ -85,6 +86,7 @@ def test_estimate_error_in_units_of_its_tolerance(tmp_path, capsys):
     ({"dark_reset": True}, "the dark pixel was reset"),
     ({"diode_na": 0.0}, "no dark current to estimate"),
     ({"pd_ramp": 100e-6}, "row 97's PD moves"),
+    ({"pd_ramp": 300e-6, "ramp_row": CLEAN}, "row 99's PD moves"),
     ({"vsg_step": 0.5e-3}, "row 97's Vsg sits"),
     ({"vint_offset": {DARK: -0.3}}, "row 97's V_int"),
 ])
