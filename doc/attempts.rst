@@ -990,3 +990,129 @@ corner with ``signoff sim signoff/ladcol_pixel.toml pixel``. Its time-out is 20 
 At ss both pixels converted through the whole frame (95 and 6 packets, the packet charge matching the input charge),
 V_int of both lay inside its band at every sample point and between 0.667 V and 0.967 V through the frame, and
 PIX_RST fell at 2.998 us and rose again after the spare cycle.
+
+Dark bench
+----------
+
+The dark bench (``benches/dark.sp``, ``python3 -m ladcol.dark_bench``) runs three schematic core pixels on the
+column's bias, bias lines and other rows' loads over one 128-cycle frame: the covered dark pixel, never reset, a
+4 nA pixel with the kit's photodiode, and a 4 nA pixel with the column bench's photodiode of no dark current. Its
+rows are the dark pixel's current from its N* against its diode's, in units of 2% + 2 pA (at most 1), and the 4 nA
+pixel's N* less the dark pixel's against the dark-free pixel's (at most 1%). The cost aimed at is a third of a
+column run, under 3 CPU minutes a corner. Each entry is one run of ``signoff sim signoff/ladcol.toml dark --corner
+C`` on the schematic, two at a time on the 8-core AMD EPYC beside unrelated runs, so the CPU times carry the
+machine's load. Figures in parentheses were taken from the waveforms with the measurement's checks turned off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 39 8 10 12 12 14
+
+   * - Run
+     - Change before the run
+     - Corner
+     - CPU
+     - Dark estimate error
+     - Corrected error
+     - Result
+   * - 1
+     - First deck: dark pixel in row 0 on the foot's bias lines, V_int from 0.70 V, 5 ns step limit, gmin 1e-15
+     - tt
+     - 3.6 min
+     - (0.055)
+     - (0.09%)
+     - over the cost, diode read from its ammeter's mean
+   * - 2
+     - Dark pixel in row 97 beside the others, on the far bias lines, V_int from 0.74 V, 20 ns step limit. PD
+       within 0.1 mV of its operating point, and PD's move on 20 pF within a tenth of the tolerance's charge
+     - tt, ff
+     - 2.6 min, 2.6 min
+     - (0.042, 0.32)
+     - (0.091%, 0.16%)
+     - refused, PD moved 2.5 uV at tt and 22 uV at ff
+   * - 3
+     - Mirror judged on Vsg, within 0.25 mV of its operating point, and PD's move on 17 pF within a quarter of the
+       tolerance's charge
+     - tt, ss
+     - 3.2 min, 3.2 min
+     - 0.043 at tt
+     - 0.092% at tt
+     - ss refused, dark V_int 0.619 V at the first sample
+   * - 4
+     - Dark V_int from 0.85 V, above VREF
+     - ss, ff
+     - 3.0 min, 3.0 min
+     - 0.063 at ff
+     - 0.0001% at ff
+     - ss refused, dark V_int 0.610 V
+   * - 5
+     - Dark V_int from 0.68 V, its latch and hold stage started on a 0
+     - ss, tt
+     - 3.3 min, 3.4 min
+     - 0.064, 0.043
+     - 0.176%, 0.092%
+     - met
+   * - 6
+     - 50 ns step limit
+     - tt, ss, ff
+     - 2.6 min, 2.5 min, 2.6 min
+     - 0.053, 0.064, 0.028
+     - 0.096%, 0.257%, 0.033%
+     - met, kept
+
+Run 1 took its dark current from the mean of the diode's ammeter over the frame, 3.6 pA against the 20.0 pA of the
+operating point, because the ammeter carries the junction's displacement spikes at every rail bounce. The diode's
+current is now read at the operating point, and the mirror is checked for staying there (``doc/failures.rst``).
+Run 1 also lost a packet from the dark pixel in its first pulse, before the frame, which runs 3 to 5 traced to the
+bit that the operating point leaves in a pixel that is never reset.
+
+In run 2 every PD moved about -90 uV in the first microsecond, the same in all three pixels. The operating point
+carries the pixels' static supply currents, and the switching currents of the running pixels shift the rails' mean
+within a cycle. The lit pixels then settle back with their own time constant (about 140 us at 4 nA, so 35 uV to
+70 uV over the frame), the dark pixel at ff with about 0.5 ms (22 uV) and at tt and ss hardly at all. The bench now
+judges the mirror on its Vsg, which carries the rail shift as well (at most 135 uV from its operating point, at ff),
+and judges PD's move on the 17 pF of PD with the gates. The two lit pixels settle alike, so that share cancels in the
+corrected figure, and they are allowed half of its 1% limit in PD's charge, where the dark pixel is allowed a
+quarter of its own tolerance. In run 6 the largest use of those allowances is 46% for the lit pixels (69 uV at ff) and
+41% for the dark pixel (1.9 uV at tt).
+
+The step limit was compared on the same deck at tt, with ngspice run directly, two at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - CPU
+     - Time points
+     - N*(4 nA, no dark current)
+     - Dark estimate error
+     - Corrected error
+   * - 5 ns
+     - 4.2 min
+     - 48,774
+     - 6.23855
+     - 0.064
+     - 0.095%
+   * - 20 ns
+     - 3.4 min (run 5)
+     - 29,589
+     - 6.24209
+     - 0.043
+     - 0.092%
+   * - 50 ns
+     - 2.9 min
+     - 26,040
+     - 6.24304
+     - 0.053
+     - 0.096%
+
+Between the pulses V_int only ramps, so the 50 ns limit moves N* by 0.07% against 5 ns and leaves both figures
+within 0.02 of their 5 ns values. In run 6 the 50 ns limit moved the ss corrected error from 0.176% to 0.257%,
+because the dark-free pixel's N* fell by 0.08%. At ss the two lit pixels differ by 0.28% before the correction,
+of which the dark current accounts for only 0.02%. The rest has not been traced. The dark current of the kit's
+diode at the dark pixel's PD is 20.0 pA at tt, 0.773 pA at ss and 1282 pA at ff, and at ff the uncorrected 4 nA
+count reads 32.0% high.
+
+``tests/test_dark_refusal.py`` applies ``tests/faults/dark_reset_pulsed.patch``, which drives the dark pixel's reset
+line with the frame's PIX_RST, and requires the bench at tt to stop with "the dark pixel was reset" and print no
+figure (2.7 minutes on one core). ``tests/test_dark_bench.py`` checks the measurement on synthetic runs, with a dark
+pixel of no packets and of two, and its refusals.

@@ -273,3 +273,40 @@ of the agreement bench the model's block decks read the same copies, so its para
 ``make test`` (a packet of 77.0 fC against 80.9 fC at ss), and that run says nothing about the model's agreement.
 The runs in ``make test`` are not affected: the extraction replaces the pixel, and every block comes once, from its
 block file.
+
+Kit photodiode as a diode element
+---------------------------------
+The dark bench first placed the kit's photodiode as ``D... sky130_fd_pr__diode_pw2nd_05v5 area=1e4 pj=400``, and
+ngspice stopped with "could not find a valid modelname". The kit's combined models, which the sign-off includes,
+define the diode as a subcircuit with ``area`` and ``perim`` parameters. The benches now place it as ``X...
+sky130_fd_pr__diode_pw2nd_05v5 area=1e4 perim=400``, which gives 20.0 pA at tt, 0.77 pA at ss and 1.28 nA at ff at
+the dark pixel's PD, with gmin lowered to 1e-15. With the default gmin of 1e-12 each junction adds about 1 pA.
+
+Dark diode's ammeter averaged over the frame
+--------------------------------------------
+The first dark bench read the diode's current as the mean of its ammeter over the frame, and got 3.6 pA where the
+operating point gives 20.0 pA. The ammeter also carries the junction's displacement current at every bounce of the
+row's VSS, spikes of up to 10 uA for a few nanoseconds. ngspice starts every breakpoint of the clocks with a
+first-order step, so the trapezoidal integral of the saved points does not cancel those spikes, and 10 us windows
+read anywhere from -22 pA to +20 pA. The bench now takes the diode's current at the operating point and refuses a
+run in which the mirror left that point (Vsg more than 0.25 mV away over the frame, or PD moving by more than a
+quarter of the tolerance's charge).
+
+Dark pixel's V_int below its band at the frame start
+----------------------------------------------------
+The dark pixel is never reset, so nothing clears the bit that the operating point leaves in its hold stage. At ss
+the operating point left the comparator's latch undecided (both nodes at 0.788 V) and at ff high, and either way BIT
+was high, so the first pulse took a packet before any decision. With V_int started at 0.74 V this left it at
+0.619 V at ss, below its band (0.651 V to 1.057 V), and the bench refused the run. Starting V_int above VREF took
+a second packet from the first decision and left 0.610 V. The bench now starts the dark pixel's latch and hold
+stage on a 0 with ``.ic`` and its V_int at 0.68 V, below VREF at every corner (0.709 V at ff) and inside the band.
+
+Dark settling read from M2's ammeter
+------------------------------------
+The settling bench first read M2's excess from the ammeter that holds V_int. At ss (0 C, 0.78 pA of dark current)
+that reading moved with the step limit by tens of picoamperes (66 pA and 89 pA at 20 ms, -60 pA and -26 pA at
+50 ms, with 2 us and 0.25 us limits), while PD's path agreed to 1 uV. A negative excess while PD is still below its
+level is not physical. The bench now reads the excess as M2's static current at PD's level, from a copy of the
+integrator whose PD is driven from a source. The first operating point with gmin at 1e-15 failed at ss and ngspice
+went on from a wrong one (62.8 nA in M2 against -11 nA in the diode). The bench now uses 1e-14 and gives no figure
+unless the reference's M2 carries its diode's current within 5%.

@@ -103,6 +103,111 @@ change (``make rtl`` and ``python3 -m pytest -q``, 36 passed). Their testbench s
 Below 4 nA the settling time grows roughly as the inverse of the current, so a frame flagged as settled is
 correct only for photocurrents of 4 nA and above.
 
+Dark pixel after power-up
+-------------------------
+
+The column's dark reference pixel is never reset, and its PD carries only the dark current of the kit's photodiode
+(``sky130_fd_pr__diode_pw2nd_05v5``, 100 um by 100 um): 20.0 pA at tt, 0.78 pA at ss and 0 C, and 1.28 nA at ff and
+70 C. After power-up M1 pulls PD up toward the level at which it carries that current, and PD approaches the level
+from below in weak inversion. Until it arrives, M2 carries more than the dark current. While that excess is much
+larger than the dark current it falls as C n U_T / t, about 0.57 pC / t with 17 pF on PD, whatever the dark current.
+Once it nears the dark current it falls exponentially, with the time constant C n U_T / I_dark (about 25 ms at tt).
+The dark count is meant to be used 150 ms after power-up (``DARK_SETTLE_CYCLES`` = 150,000 cycles), which the
+decimator does not carry yet.
+
+``benches/blocks/dark_settling.sp`` runs ``ladcol_integrator`` with the kit's photodiode on PD and no light, V_int
+held at 0.75 V and the frame running. The supply ramps from 0 V in 20 us with every node at 0 V, and the run lasts
+150 ms with a 2 us step limit. The excess is M2's static current at PD's level at each time, read from a copy of the
+integrator whose PD is driven from a source, less M2's current at the operating point. M2's own current in the run
+moved with the step limit at ss while PD's path did not (``doc/failures.rst``), so it is not used. The figure leaves
+out the current that PD's slope couples through M2's gate. Run the bench with:
+
+::
+
+   make dark-settling
+
+which calls ``signoff sim benches/blocks/blocks.toml dark_settling`` at tt, ss and ff, about one CPU minute a
+corner.
+
+Results
+~~~~~~~
+
+M2's excess over its settled current, and PD's distance below its settled level, from ``make dark-settling`` on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after power-up
+     - Excess, tt
+     - PD below level, tt
+     - Excess, ss
+     - PD below level, ss
+     - Excess, ff
+     - PD below level, ff
+   * - 1 ms
+     - 938 pA
+     - 208.7 mV
+     - 1029 pA
+     - 331.0 mV
+     - 405 pA
+     - 19.45 mV
+   * - 4.7 ms
+     - 145 pA
+     - 104.1 mV
+     - 175 pA
+     - 230.3 mV
+     - 0.41 pA
+     - 0.022 mV
+   * - 20 ms
+     - 20.6 pA
+     - 32.3 mV
+     - 33.9 pA
+     - 148.0 mV
+     - 0.05 pA
+     - 0 mV
+   * - 50 ms
+     - 3.60 pA
+     - 7.32 mV
+     - 11.7 pA
+     - 102.7 mV
+     - 0.05 pA
+     - 0 mV
+   * - 100 ms
+     - 0.385 pA
+     - 0.845 mV
+     - 5.10 pA
+     - 72.5 mV
+     - 0.05 pA
+     - 0 mV
+   * - 150 ms
+     - 0.049 pA
+     - 0.106 mV
+     - 3.09 pA
+     - 56.6 mV
+     - 0.05 pA
+     - 0 mV
+   * - Settled current (M2, diode)
+     - 20.06 pA, 20.01 pA
+     -
+     - 0.805 pA, 0.782 pA
+     -
+     - 1283.2 pA, 1282.2 pA
+     -
+
+At ff the dark current is large enough that the excess is gone within 5 ms, and the 0.05 pA that remains is the
+simulator's floor (PD ends 2 uV above its operating point). At tt the excess is 145 pA at 4.7 ms, seven times the
+dark current, and the product of excess and time falls from 0.68 pC at 4.7 ms to 0.41 pC at 20 ms as the decay turns
+exponential. At 150 ms it is 0.049 pA, 0.24% of the dark current.
+
+At ss, 0 C, the dark current is 0.78 pA and the excess is still in its 1/t part at 150 ms: 3.09 pA, four times the
+dark current, with the product of excess and time at 0.46 pC. The run stops there. Extrapolated as 0.46 pC / t, the
+excess falls to 2 pA at about 230 ms, and the exponential part that follows has a time constant of about 0.6 s
+(0.46 pC over 0.78 pA). That is an extrapolation, not a run. In counts, 3.09 pA is 0.08% of a 4 nA reading, so a
+4 nA row corrected with a dark count taken 150 ms after power-up at 0 C still reads within 0.1% from this cause.
+The dark pixel's own reading of its current is 3.09 pA high at that time, which is 1.5 times the dark bench's
+tolerance of 2% + 2 pA.
+
 Mirror at the process corners
 -----------------------------
 
