@@ -157,6 +157,57 @@ carry a settling error. If you convert below 4 nA, raise ``SETTLE_CYCLES`` in pr
 After a change of light, the next frame is affected by the photodiode's settling. You should discard the first
 frame after a step down in light (``doc/crossings.rst``).
 
+Dark-current correction
+-----------------------
+
+The photodiode's dark current converts like light. With the kit's n+/p-well diode of 100 um by 100 um it is
+20.0 pA at tt, 0.77 pA at ss (0 C) and 1.28 nA at ff (70 C), so at 70 C a 4 nA row reads 32% high. The column is
+to carry a covered dark reference pixel in one row, an ordinary pixel whose RST comes from its own line
+(PIX_RST_DARK) and stays low after power-up, so that it is never reset. Its count over any window holds the dark
+charge alone. You correct an F-cycle row's count N to N - n_d, with n_d = F dA / dC, where dA is the dark pixel's
+count over a window of dC cycles. The column's netlist and the decimator do not hold the dark row yet.
+
+The dark bench gives the correction on three schematic core pixels over one 128-cycle frame
+(``signoff sim signoff/ladcol.toml dark --corner C``, one run a corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Dark pixel's current from its N*
+     -
+     - 19.88 pA
+     - 0.90 pA
+     - 1281.4 pA
+   * - Its diode's current
+     -
+     - 20.00 pA
+     - 0.77 pA
+     - 1282.2 pA
+   * - Difference in units of 2% + 2 pA
+     - 1
+     - 0.053
+     - 0.064
+     - 0.028
+   * - N*(4 nA) less the dark pixel's N*, against N*(4 nA) with no dark current
+     - 1%
+     - 0.096%
+     - 0.257%
+     - 0.033%
+   * - The same without the correction
+     -
+     - 0.401%
+     - 0.279%
+     - 32.0%
+
+The dark pixel needs far longer than ``SETTLE_CYCLES`` to settle after power-up, because its PD approaches its
+level on the dark current alone. 150 ms after power-up its mirror still carries 0.049 pA too much at tt and 3.09 pA
+at ss (0 C), which is 0.08% of a 4 nA reading (``doc/powerup.rst``). Use its count only after that time.
+
 Results
 -------
 

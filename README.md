@@ -110,6 +110,9 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 | two-channel gain difference, worst of the 20 seeds | 3%, tt | `make test` at tt, `make match-spread` at ss and ff, match bench on the core | 2.380% | 2.339% (not judged) | 2.283% (not judged) |
 | two-channel gain difference, worst of 100 samples | | as above | 2.578% | 2.633% | 2.436% |
 | two-channel gain difference, three standard deviations of 100 samples, C_int added | 2.5% aimed at | as above | 2.84% | 3.06% | 2.63% |
+| dark pixel's current from its N* against its diode's, 128 cycles, in units of 2% + 2 pA | 1 | `signoff sim` of the dark bench on the core, not yet in a CI run | 0.053 | 0.064 | 0.028 |
+| N*(4 nA) with the kit photodiode less the dark pixel's N*, against N*(4 nA) with no dark current | 1% | as above | 0.096% | 0.257% | 0.033% |
+| the same without the correction | printed only | as above | 0.401% | 0.279% | 32.0% |
 | 512-cycle ratio error, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0% | 0.26% | 0.53% |
 | 512-cycle ratio error, 4 nA against 60 nA | 10% | model, `make test` | 0.79% | 1.06% | 0.27% |
 | endpoint INL, 4 to 60 nA, 4096 cycles (stretch) | 0.5% of full scale | model, `make test` | 0.023% | 0.013% | 0.015% |
@@ -138,6 +141,8 @@ three standard deviations of 3.65% at tt, 4.75% at ss and 3.17% at ff, and singl
 4.486% at ss. The design aims at three standard deviations under 2.5%, which is not met at any corner: the mirror
 (about 0.52%) and the sinks (about 0.69%) are what remains, and neither can grow in the present cell
 (`doc/attempts.rst`, section "Match spread"). Every other figure above comes from the design after that growth.
+
+The dark rows come from one run of `signoff sim signoff/ladcol.toml dark --corner C` a corner. The kit's n+/p-well photodiode of 100 um x 100 um passes 20.0 pA of dark current at tt, 0.77 pA at ss (0 C) and 1.28 nA at ff (70 C), so the uncorrected 4 nA count reads 32% high at ff, and the dark pixel's count takes that error out to 0.033%. The column's netlist and the decimator do not hold the dark row yet. After power-up the dark pixel's mirror carries an excess that falls to 0.049 pA at tt by 150 ms but is still 3.09 pA at ss (`doc/powerup.rst`).
 
 With the same 30 nA in rows 0 and 99, `make row-position` gives N* of row 99 0.10% below row 0's at tt on the
 schematic. The drawn pixel is 160 um x 100 um (16,000 um2), with zero DRC errors in KLayout and Magic and an LVS
@@ -213,6 +218,8 @@ cores by itself.
 | drawn pixel's rows (`spec`) | 5.6 min | |
 | one column run inside it (tt, ss, ff) | 10.9 to 11.1 min, against a 40-minute time-out | |
 
+The dark bench and its refusal test were added after that run. From their single runs they add about 8 CPU minutes to the column configuration's rows and 2.7 minutes to pytest, an estimate, not a CI run.
+
 The CPU times of the single benches below come from runs of `signoff sim` on the same machine with at most two
 ngspice runs at a time, and the flow's from earlier runs.
 
@@ -221,6 +228,7 @@ ngspice runs at a time, and the flow's from earlier runs.
 | column | column | tt, ss, ff | 40 min | 9.0 to 9.8 min | 27.8 min |
 | column | match | 20 samples at tt, ss, ff | 30 min | 9 to 11 s | 10 min |
 | column | supply | tt, ss, ff | 30 min | 9 s | 0.5 min |
+| column | dark | tt, ss, ff | 30 min | 2.5 to 2.6 min | 7.7 min |
 | column | drift, and the cascode_gate fault | ff, twice | 30 min | 1.7 min | 3.4 min |
 | column | model, and the mirror_stack fault | tt, ss, ff, twice | 30 min | 2.1 min | 12.8 min |
 | column | agreement | tt, ss, ff | 30 min | 3.1 min | 9.3 min |
@@ -239,6 +247,7 @@ These make targets run outside CI:
 | `make block BENCH=integrator CORNER=ss` | one block bench at one corner; the rows in `benches/blocks/blocks.toml` are the block budgets, printed without gating anything |
 | `make row-position` | 30 nA in rows 0 and 99 of the column at tt, N* of the two rows within 0.3% |
 | `make powerup` | photodiode settling from power-up and from a long dark spell, at tt, ss and ff (`doc/powerup.rst`) |
+| `make dark-settling` | the dark pixel's integrator from power-up to 150 ms with the kit photodiode, at tt, ss and ff (`doc/powerup.rst`) |
 | `make mirror-corners` | the mirror bench at ss and ff |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and RC ranges (`doc/crossings.rst`) |
 | `make crossings-column` | the column's full scale at ss and a 100 nA overrange in one row (`doc/crossings.rst`) |
@@ -257,6 +266,7 @@ These make targets run outside CI:
 | drift | `benches/drift.sp`, `benches/drift_harness.sp` | two core pixels at zero input, clocked, from the release of the column's reset driver; the slope of V_int over 20 us scaled by the capacitance that a known 50 pA into the second pixel measures; no figure if V_int leaves VRST - 20 mV to VREF + 20 mV, PD did not start at VDD or PIX_RST did not fall |
 | match | `benches/match.sp` | conversion gain of two core pixels at 30 nA on a shared bias with the other rows' loads, under mismatch, V_int held 0.1 V above VREF through the core's test port |
 | supply | `benches/supply.sp` | conversion gain of one core pixel at 30 nA at 1.62 V and 1.98 V in one run |
+| dark | `benches/dark.sp`, `python3 -m ladcol.dark_bench` | three core pixels on the column's bias and line loads over one 128-cycle frame: a covered dark pixel with the kit photodiode, never reset, a 4 nA pixel with the kit photodiode, and a 4 nA pixel with no dark current; the dark pixel's current from its N* against its diode's at the operating point, and the 4 nA pixel's N* less the dark pixel's against the dark-free one; no figure if a mirror left its operating point, V_int left its band or the dark pixel's reset line rose |
 | row_position | `benches/row_position.sp` | the column bench with 30 nA in rows 0 and 99 |
 | powerup | `benches/blocks/powerup.sp` | M2's settling time to 0.5% after power-up and after a long dark spell |
 | model | `benches/model/*.sp`, `benches/model/channel_tb.sv`, `python3 -m ladcol.model` | mirror gain, Early voltage and V_0 over 4 to 60 nA, C_int and the packet, the comparator's offset, VREF and VRST from block decks at the corner, then the channel model `model/ladcol_channel.sv` in Icarus: 512-cycle ratio errors and 4096-cycle endpoint INL |
