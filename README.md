@@ -287,7 +287,7 @@ decimator's own sample (`tests/test_cosim_wrapper.py` plants a stale bit in slot
 - `doc/design_review.rst`: the findings on the plan and what covers each one.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/attempts.rst`: each run made on the column rows, matching and row position, with its change and figures.
-- `doc/powerup.rst`: photodiode settling, `SETTLE_CYCLES`, and the mirror at the process corners.
+- `doc/powerup.rst`: photodiode settling, `SETTLE_CYCLES`, the dark pixel's settling after power-up, and the mirror at the process corners.
 - `doc/crossings.rst`: the block benches and the column at the crossings of the operating ranges.
 - `doc/datasheet.rst`: the user guide, with ports, operating conditions, results, curves and the noise estimate.
 - `signoff/pending`: every row not met yet and every part not built yet, with its reason.
