@@ -260,6 +260,50 @@ and about 2 ms at 27 C.
 raise ``DarkReadError`` and give no number when a field is missing, when a value is not a whole number or lies
 outside its register's width, when dC is zero, when dA exceeds dC, or when the window reaches 2^24 cycles.
 
+The ``dark`` bench shows the correction on transistors: three schematic core pixels on the column's bias and line
+loads over one 128-cycle frame, a covered pixel and a 4 nA pixel with the kit's diode and a 4 nA pixel with none
+(``signoff sim signoff/ladcol.toml dark --corner C``, one run a corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Dark pixel's current from its N*
+     -
+     - 19.88 pA
+     - 0.90 pA
+     - 1281.4 pA
+   * - Its diode's current
+     -
+     - 20.00 pA
+     - 0.77 pA
+     - 1282.2 pA
+   * - Difference in units of 2% + 2 pA
+     - 1
+     - 0.053
+     - 0.064
+     - 0.028
+   * - N*(4 nA) less the dark pixel's N*, against N*(4 nA) with no dark current
+     - 1%
+     - 0.096%
+     - 0.257%
+     - 0.033%
+   * - The same without the correction
+     -
+     - 0.401%
+     - 0.279%
+     - 32.0%
+
+After power-up the dark pixel needs far longer than ``SETTLE_CYCLES`` to settle, because its PD approaches its
+level on the dark current alone. ``make dark-settling`` runs the integrator with the kit's diode for 150 ms on the
+schematic (``doc/powerup.rst``). At 150 ms its mirror still carries 0.049 pA too much at tt and 3.09 pA at ss (0 C),
+which is 0.08% of a 4 nA reading but four times the dark current at 0 C. If you need the dark current itself within
+2 pA at 0 C, raise ``DARK_SETTLE_CYCLES`` to about 230,000 (an extrapolation of the 1/t decay, not a run).
+
 Results
 -------
 

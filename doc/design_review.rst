@@ -339,5 +339,5 @@ ff with one sink's drain moved onto V_int. The findings that concern the benches
      - PIX_RST_DARK stays high for ``DARK_SETTLE_CYCLES`` (150,000 cycles, 150 ms) after reset, and
        ``dark_settled`` rises when it falls. The accumulator and the cycle counter start at that fall.
      - The ``logic`` bench checks the timing of ``pix_rst_dark`` and ``dark_settled``, and the reset test their
-       values after reset. ``make dark-settling`` records the excess on the integrator with the kit's diode at tt
-       and ff (``doc/powerup.rst``).
+       values after reset. ``make dark-settling`` records the excess on the integrator with the kit's diode at tt,
+       ss and ff for 150 ms (``doc/powerup.rst``).
