@@ -112,8 +112,8 @@ The column's dark reference pixel is never reset, and its PD carries only the da
 from below in weak inversion. Until it arrives, M2 carries more than the dark current. While that excess is much
 larger than the dark current it falls as C n U_T / t, about 0.57 pC / t with 17 pF on PD, whatever the dark current.
 Once it nears the dark current it falls exponentially, with the time constant C n U_T / I_dark (about 25 ms at tt).
-The dark count is meant to be used 150 ms after power-up (``DARK_SETTLE_CYCLES`` = 150,000 cycles), which the
-decimator does not carry yet.
+The decimator holds the dark row in reset for ``DARK_SETTLE_CYCLES`` (150,000 cycles, 150 ms) after power-up and
+starts its dark registers only then.
 
 ``benches/blocks/dark_settling.sp`` runs ``ladcol_integrator`` with the kit's photodiode on PD and no light, V_int
 held at 0.75 V and the frame running. The supply ramps from 0 V in 20 us with every node at 0 V, and the run lasts

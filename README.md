@@ -154,7 +154,7 @@ three standard deviations of 3.65% at tt, 4.75% at ss and 3.17% at ff, and singl
 (about 0.52%) and the sinks (about 0.69%) are what remains, and neither can grow in the present cell
 (`doc/attempts.rst`, section "Match spread"). Every other figure above comes from the design after that growth.
 
-The dark rows come from one run of `signoff sim signoff/ladcol.toml dark --corner C` a corner. The kit's n+/p-well photodiode of 100 um x 100 um passes 20.0 pA of dark current at tt, 0.77 pA at ss (0 C) and 1.28 nA at ff (70 C), so the uncorrected 4 nA count reads 32% high at ff, and the dark pixel's count takes that error out to 0.033%. The column's netlist and the decimator do not hold the dark row yet. After power-up the dark pixel's mirror carries an excess that falls to 0.049 pA at tt by 150 ms but is still 3.09 pA at ss (`doc/powerup.rst`).
+The dark rows come from one run of `signoff sim signoff/ladcol.toml dark --corner C` a corner. The kit's n+/p-well photodiode of 100 um x 100 um passes 20.0 pA of dark current at tt, 0.77 pA at ss (0 C) and 1.28 nA at ff (70 C), so the uncorrected 4 nA count reads 32% high at ff, and the dark pixel's count takes that error out to 0.033%. After power-up the dark pixel's mirror carries an excess that falls to 0.049 pA at tt by 150 ms but is still 3.09 pA at ss (`doc/powerup.rst`).
 
 With the same 30 nA in rows 0 and 99, `make row-position` gives N* of row 99 0.10% below row 0's at tt on the
 schematic. The drawn pixel is 160 um x 100 um (16,000 um2), with zero DRC errors in KLayout and Magic and an LVS
