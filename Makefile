@@ -1,5 +1,7 @@
 # LADCOL build and test
 
+comma := ,
+
 PYTHON ?= python3
 CONFIG := signoff/ladcol.toml
 PIXEL_CONFIG := signoff/ladcol_pixel.toml
@@ -138,8 +140,25 @@ row-position: setup rtl
 # tests: measurement code, then the whole sign-off
 test: pytest signoff
 
+# The tests that run a whole bench on a planted copy take 4 of pytest's 5 minutes
+# on one core, so they run as two more pytest processes beside the others.
+LONG_TESTS := tests/test_dark_refusal.py tests/test_drift_fault.py,tests/test_bench_refusal.py
+PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
+
 pytest: setup rtl
-	$(PYTHON) -m pytest -q
+	@mkdir -p $(BUILD)/logs
+	@echo "pytest: $(words $(subst $(comma), ,$(LONG_TESTS))) files of whole-bench tests beside the rest"
+	@status=0; pids=""; index=0; \
+	for group in $(LONG_TESTS); do \
+		index=$$((index + 1)); \
+		$(PYTEST) $$(echo $$group | tr ',' ' ') > $(BUILD)/logs/pytest_$$index.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(PYTEST) $(foreach file,$(subst $(comma), ,$(LONG_TESTS)),--ignore=$(file)) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	index=0; for group in $(LONG_TESTS); do \
+		index=$$((index + 1)); echo "pytest: $$group"; cat $(BUILD)/logs/pytest_$$index.log; \
+	done; \
+	exit $$status
 
 # split the cores between the two configurations
 # The pixel's configuration, about 9 CPU minutes against the column's 100,
