@@ -125,11 +125,11 @@ order. Its integrator is reset from RST_DARK, and RST runs through.
      - output
      - dark pixel released
 
-The decimator (``rtl/ladcol_decimator.sv``) aligns its slot counter to ``sync``, drives the PIX_RST sequence with
-its guard cycle, keeps a count per row behind a read port, and asserts ``settled``. It goes through the stock
-OpenROAD flow on sky130hd at a 10 ns clock with 5% derates (the ``flow`` bench of ``make test``): about 2,650
-flip-flops, no routing violation, and a worst slack of 0.57 ns for setup at the slow corner and 0.09 ns for hold at
-the fast corner.
+The decimator (``rtl/ladcol_decimator.sv``) aligns its slot counter to ``sync``, drives the PIX_RST and
+PIX_RST_DARK sequences, keeps a count per row behind a read port with the dark row's registers beside it, and
+asserts ``settled`` and ``dark_settled``. It goes through the stock OpenROAD flow on sky130hd at a 10 ns clock with
+5% derates (the ``flow`` bench of ``make test``): 2,846 flip-flops, no routing violation, and a worst slack of
+0.44 ns for setup at the slow corner, in the dark accumulator, and 0.09 ns for hold at the fast corner.
 
 Timing and frame use
 --------------------
@@ -262,7 +262,7 @@ outside its register's width, when dC is zero, when dA exceeds dC, or when the w
 
 The ``dark`` bench shows the correction on transistors: three schematic core pixels on the column's bias and line
 loads over one 128-cycle frame, a covered pixel and a 4 nA pixel with the kit's diode and a 4 nA pixel with none
-(``signoff sim signoff/ladcol.toml dark --corner C``, one run a corner).
+(the ``dark`` bench of ``make test``, one run a corner).
 
 .. list-table::
    :header-rows: 1
@@ -329,9 +329,9 @@ test``, in which the converting pixels are the drawn pixel extracted by Magic.
    * - N*(60 nA)/N*(10 nA)
      - 5.88 to 6.12
      - extracted
-     - 6.0081
-     - 6.0061
-     - 6.0072
+     - 6.0082
+     - 6.0064
+     - 6.0071
    * - N*(4 nA)/N*(60 nA)
      - 0.0640 to 0.0693
      - schematic
@@ -341,14 +341,14 @@ test``, in which the converting pixels are the drawn pixel extracted by Magic.
    * - N*(4 nA)/N*(60 nA)
      - 0.0640 to 0.0693
      - extracted
-     - 0.066675
-     - 0.066541
-     - 0.066687
+     - 0.066684
+     - 0.066545
+     - 0.066694
    * - Full scale
      - 76 to 84 nA at tt
      - extracted
      - 80.21 nA
-     - 79.99 nA
+     - 80.00 nA
      - 81.12 nA
    * - Supply current per channel
      - 10 uA at tt
@@ -411,10 +411,9 @@ limits are stated. For the dark rows every photodiode draws the corner's dark cu
      - added to every photodiode's current, light or dark
 
 Across the band the mirror's gain stays within 0.005% of unity at every corner, while V_A rises from 417 V at 1 nA to
-1416 V at 80 nA and V_0 falls from 0.879 V to 0.452 V (tt). The model figures below come from one run of ``signoff
-sim signoff/ladcol.toml model --corner C`` at each corner, on the blocks' schematics with their estimated wire loads.
-The agreement figure at tt comes from ``signoff sim signoff/ladcol.toml agreement --corner tt`` with the extracted
-pixel, and those at ss and ff from ``make test`` before the mirror was carried per current.
+1416 V at 80 nA and V_0 falls from 0.879 V to 0.452 V (tt). The model figures below come from the ``model`` bench of
+``make test`` at each corner, on the blocks' schematics with their estimated wire loads, and the agreement figures
+from its ``agreement`` bench with the extracted pixel.
 
 .. list-table::
    :header-rows: 1
@@ -484,7 +483,7 @@ pixel, and those at ss and ff from ``make test`` before the mirror was carried p
      - model and extracted
      - 1.03%
      - 1.42%
-     - 0.99%
+     - 1.02%
 
 At tt and ss the leak is too small to move a 512-cycle count, so the corrected figures differ from the plain ones
 only by the fraction of n_d that is subtracted. At ff n_d is 8.000 and every dark count lies exactly 8 above its

@@ -100,18 +100,16 @@ the drawn pixel extracted by Magic, and the bias block, receiver, reset driver a
 schematics. The sign-off report labels those column rows "on the schematic", because the blocks at the column foot
 have no layout. "Model" figures come from the real-number channel model in Icarus, whose parameters are taken at the
 same corner from the block decks in `benches/model`, on the blocks' schematics with their estimated wire loads.
-Model rows marked `signoff sim` come from one run of `signoff sim signoff/ladcol.toml model --corner C` at each
-corner after the mirror was carried per current and the dark current was added (`doc/attempts.rst`).
 
 | Row | Limit | Run | tt | ss | ff |
 |---|---|---|---|---|---|
 | N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | schematic | 6.0024 | 6.0089 | 6.0008 |
-| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | extracted | 6.0081 | 6.0061 | 6.0072 |
+| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | extracted | 6.0082 | 6.0064 | 6.0071 |
 | N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | schematic | 0.066715 | 0.066600 | 0.066719 |
-| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | extracted | 0.066675 | 0.066541 | 0.066687 |
+| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | extracted | 0.066684 | 0.066545 | 0.066694 |
 | count errors, three rows | 0 | both | 0 | 0 | 0 |
 | full scale | 76 to 84 nA, tt | schematic | 77.26 nA | 76.46 nA (not judged) | 78.69 nA (not judged) |
-| full scale | 76 to 84 nA, tt | extracted | 80.21 nA | 79.99 nA (not judged) | 81.12 nA (not judged) |
+| full scale | 76 to 84 nA, tt | extracted | 80.21 nA | 80.00 nA (not judged) | 81.12 nA (not judged) |
 | supply current per channel | 10 uA, tt | schematic | 4.74 uA | 4.29 uA (not judged) | 5.51 uA (not judged) |
 | supply current per channel | 10 uA, tt | extracted | 5.32 uA | 5.19 uA (not judged) | 6.32 uA (not judged) |
 | zero-input drift | 0.1 nA, ff | `make test`, drift bench on the core | | | 0.0027 nA |
@@ -119,17 +117,18 @@ corner after the mirror was carried per current and the dark current was added (
 | two-channel gain difference, worst of the 20 seeds | 3%, tt | `make test` at tt, `make match-spread` at ss and ff, match bench on the core | 2.380% | 2.339% (not judged) | 2.283% (not judged) |
 | two-channel gain difference, worst of 100 samples | | as above | 2.578% | 2.633% | 2.436% |
 | two-channel gain difference, three standard deviations of 100 samples, C_int added | 2.5% aimed at | as above | 2.84% | 3.06% | 2.63% |
-| 512-cycle ratio error, 10 to 60 nA against 60 nA | 4% | model, `signoff sim` | 0% | 0.26% | 0.53% |
-| 512-cycle ratio error, 4 nA against 60 nA | 10% | model, `signoff sim` | 0.79% | 1.06% | 0.27% |
-| endpoint INL, 4 to 60 nA, 4096 cycles (stretch) | 0.5% of full scale | model, `signoff sim` | 0.011% | 0.013% | 0.015% |
-| 512-cycle ratio error with dark current, corrected with n_d, 10 to 60 nA against 60 nA | 4% | model, `signoff sim` | 0.16% | 0.26% | 0.53% |
-| 512-cycle ratio error with dark current, corrected with n_d, 4 nA against 60 nA | 10% | model, `signoff sim` | 1.25% | 1.06% | 0.27% |
-| the same, uncorrected, 4 nA against 60 nA | | model, `signoff sim` | 0.79% | 1.06% | 29.58% |
-| N*(30 nA), model against the drawn pixel | 1.5% | model and extracted, `signoff sim` at tt, `make test` at ss and ff | 1.03% | 1.42% | 0.99% |
-| dark pixel's current from its N* against its diode's, 128 cycles, in units of 2% + 2 pA | 1 | `signoff sim` of the dark bench on the core, not yet in a CI run | 0.053 | 0.064 | 0.028 |
+| 512-cycle ratio error, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0% | 0.26% | 0.53% |
+| 512-cycle ratio error, 4 nA against 60 nA | 10% | model, `make test` | 0.79% | 1.06% | 0.27% |
+| endpoint INL, 4 to 60 nA, 4096 cycles (stretch) | 0.5% of full scale | model, `make test` | 0.011% | 0.013% | 0.015% |
+| 512-cycle ratio error with dark current, corrected with n_d, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0.16% | 0.26% | 0.53% |
+| 512-cycle ratio error with dark current, corrected with n_d, 4 nA against 60 nA | 10% | model, `make test` | 1.25% | 1.06% | 0.27% |
+| the same, uncorrected, 10 to 60 nA against 60 nA | printed only | model, `make test` | 0% | 0.26% | 9.95% |
+| the same, uncorrected, 4 nA against 60 nA | printed only | model, `make test` | 0.79% | 1.06% | 29.58% |
+| N*(30 nA), model against the drawn pixel | 1.5% | model and extracted, `make test` | 1.03% | 1.42% | 1.02% |
+| dark pixel's current from its N* against its diode's, 128 cycles, in units of 2% + 2 pA | 1 | `make test`, dark bench on the core | 0.053 | 0.064 | 0.028 |
 | N*(4 nA) with the kit photodiode less the dark pixel's N*, against N*(4 nA) with no dark current | 1% | as above | 0.096% | 0.257% | 0.033% |
 | the same without the correction | printed only | as above | 0.401% | 0.279% | 32.0% |
-| N*(4 nA)/N*(60 nA), two drawn pixels alone (drawn pixel's configuration) | 0.0640 to 0.0693 | extracted, `make test` | 0.066784 | 0.066720 | 0.066800 |
+| N*(4 nA)/N*(60 nA), two drawn pixels alone (drawn pixel's configuration) | 0.0640 to 0.0693 | extracted, `make test` | 0.066790 | 0.066697 | 0.066771 |
 
 | Logic and flow | Limit | Run | Figure |
 |---|---|---|---|
@@ -138,8 +137,8 @@ corner after the mirror was carried per current and the dark current was added (
 | routing violations | 0 | OpenROAD flow, `make test` | 0 |
 | clock period | 10 ns | as above | 10 ns |
 | derate, early and late | 5% | as above | 5% |
-| setup and hold slack, slow corner (ss, 100 C, 1.60 V) | 0 ns | as above | 0.57 ns, 0.52 ns |
-| setup and hold slack, fast corner (ff, -40 C, 1.95 V) | 0 ns | as above | 6.58 ns, 0.09 ns |
+| setup and hold slack, slow corner (ss, 100 C, 1.60 V) | 0 ns | as above | 0.44 ns, 0.52 ns |
+| setup and hold slack, fast corner (ff, -40 C, 1.95 V) | 0 ns | as above | 6.42 ns, 0.09 ns |
 
 The flow bench runs the stock flow on 4 cores inside the sign-off, and `flow/run.py` reads its figures from the
 flow's own reports. `make flow` runs the same script outside the sign-off.
@@ -154,7 +153,7 @@ three standard deviations of 3.65% at tt, 4.75% at ss and 3.17% at ff, and singl
 (about 0.52%) and the sinks (about 0.69%) are what remains, and neither can grow in the present cell
 (`doc/attempts.rst`, section "Match spread"). Every other figure above comes from the design after that growth.
 
-The dark rows come from one run of `signoff sim signoff/ladcol.toml dark --corner C` a corner. The kit's n+/p-well photodiode of 100 um x 100 um passes 20.0 pA of dark current at tt, 0.77 pA at ss (0 C) and 1.28 nA at ff (70 C), so the uncorrected 4 nA count reads 32% high at ff, and the dark pixel's count takes that error out to 0.033%. After power-up the dark pixel's mirror carries an excess that falls to 0.049 pA at tt by 150 ms but is still 3.09 pA at ss (`doc/powerup.rst`).
+The dark bench's rows come from its run in `make test` at each corner. The kit's n+/p-well photodiode of 100 um x 100 um passes 20.0 pA of dark current at tt, 0.77 pA at ss (0 C) and 1.28 nA at ff (70 C), so the uncorrected 4 nA count reads 32% high at ff, and the dark pixel's count takes that error out to 0.033%. After power-up the dark pixel's mirror carries an excess that falls to 0.049 pA at tt by 150 ms but is still 3.09 pA at ss (`doc/powerup.rst`).
 
 With the same 30 nA in rows 0 and 99, `make row-position` gives N* of row 99 0.10% below row 0's at tt on the
 schematic. The drawn pixel is 160 um x 100 um (16,000 um2), with zero DRC errors in KLayout and Magic and an LVS
