@@ -110,26 +110,15 @@ def test_missing_icarus_fails(tmp_path, monkeypatch, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-# Catch a result store without reset
-def test_reset_test_finds_unreset_store(tmp_path):
+# Catch a result store or a dark copy without reset
+@pytest.mark.parametrize("line, unknown", [(RESET_LINE, 13), (DARK_RESET_LINE, 24)], ids=["store", "dark_copy"])
+def test_reset_test_finds_unreset_register(tmp_path, line, unknown):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is needed for the reset test")
     text = (ROOT / "rtl" / "ladcol_decimator.sv").read_text()
-    assert RESET_LINE in text, "result store reset changed; update the mutation"
+    assert line in text, "register reset changed; update the mutation"
     unreset = tmp_path / "ladcol_decimator.sv"
-    unreset.write_text(text.replace(RESET_LINE, ""))
+    unreset.write_text(text.replace(line, ""))
     output = logic.simulate("reset_tb", [logic.RESET_BENCH, unreset], tmp_path)
     print(output)
-    assert parse_reset(output) == 13
-
-
-def test_reset_test_finds_unreset_dark_copy(tmp_path):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("Icarus Verilog is needed for the reset test")
-    text = (ROOT / "rtl" / "ladcol_decimator.sv").read_text()
-    assert DARK_RESET_LINE in text, "dark copy reset changed; update the mutation"
-    unreset = tmp_path / "ladcol_decimator.sv"
-    unreset.write_text(text.replace(DARK_RESET_LINE, ""))
-    output = logic.simulate("reset_tb", [logic.RESET_BENCH, unreset], tmp_path)
-    print(output)
-    assert parse_reset(output) == 24
+    assert parse_reset(output) == unknown
