@@ -206,13 +206,13 @@ make test
 Both commands install the Python packages they import, draw the pixel and compile the decimator for the
 co-simulation first. CI runs `.ci/run`, which also installs `make`, prints `signoff/pending` and then calls
 `make test`. It fails when either configuration ends in SIGNOFF FAIL. A whole CI run on a clean clone with an
-empty HOME took 22.5 minutes of wall time and 98 CPU minutes on an 8-core AMD EPYC, the flow bench included. It
-ended in SIGNOFF OPEN for the column, with all 20 rows met and two of the three planted faults caught, and in
-SIGNOFF PASS for the drawn pixel, with both layout faults caught. The one fault not counted, the cascode switch
-gated from VCAS, makes the drift bench refuse to print a figure, which the sign-off does not count as a catch; it
-stands in `signoff/pending` as a tool item. The extracted and flow figures above come from that run, as did the model
-figures before the mirror was carried per current, and two
-earlier clean-clone runs, before the last tests and bench checks were added, gave the same figures.
+empty HOME took 25.6 minutes of wall time and 117 CPU minutes on an 8-core AMD EPYC, the flow bench included. It
+ended in SIGNOFF OPEN for the column, with all 20 locked rows and the four dark rows met and three of the four
+planted faults caught, and in SIGNOFF PASS for the drawn pixel, with its three layout faults caught. The one fault
+not counted, the cascode switch gated from VCAS, makes the drift bench refuse to print a figure, which the sign-off
+does not count as a catch; it stands in `signoff/pending` as a tool item. The extracted, model, dark and flow
+figures above come from that run, and the clean-clone run before it, with pytest in one process, gave the same
+figures in 30.0 minutes and 125 CPU minutes.
 
 ### Time in CI
 
@@ -224,14 +224,18 @@ cores by itself.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `.ci/run`, clean clone, empty HOME, 8-core AMD EPYC | 22.5 min | 98 min |
-| pytest inside it, with the drift fault's and the bench refusals' own runs | 2.8 min | |
-| column configuration's rows (`spec`) | 15.7 min | |
-| column configuration's faults | 3.9 min | |
-| drawn pixel's rows (`spec`) | 5.6 min | |
-| one column run inside it (tt, ss, ff) | 10.9 to 11.1 min, against a 40-minute time-out | |
+| `.ci/run`, clean clone, empty HOME, 8-core AMD EPYC | 25.6 min | 117 min |
+| pytest inside it, three processes, the longest the dark bench's refusal | 2.3 min | |
+| column configuration's rows (`spec`) | 17.2 min | |
+| column configuration's faults | 6.0 min | |
+| drawn pixel's rows (`spec`) | 5.7 min | |
+| one column run inside it (tt, ss, ff) | 11.3 to 11.6 min, against a 40-minute time-out | |
+| one dark run inside it (tt, ss, ff) | 2.6 to 3.4 min, against a 30-minute time-out | |
+| the flow inside it | 9.0 min | |
 
-The dark bench and its refusal test were added after that run. From their single runs they add about 8 CPU minutes to the column configuration's rows and 2.7 minutes to pytest, an estimate, not a CI run.
+pytest runs `tests/test_dark_refusal.py`, and `tests/test_drift_fault.py` with `tests/test_bench_refusal.py`, as two
+more processes beside the rest, because those three files run whole benches on planted copies and took 4.5 of the
+5.9 minutes of a one-process pytest in the run before.
 
 The CPU times of the single benches below come from runs of `signoff sim` on the same machine with at most two
 ngspice runs at a time, and the flow's from earlier runs.
@@ -243,14 +247,14 @@ ngspice runs at a time, and the flow's from earlier runs.
 | column | supply | tt, ss, ff | 30 min | 9 s | 0.5 min |
 | column | dark | tt, ss, ff | 30 min | 2.5 to 2.6 min | 7.7 min |
 | column | drift, and the cascode_gate fault | ff, twice | 30 min | 1.7 min | 3.4 min |
-| column | model, and the mirror_stack fault | tt, ss, ff, twice | 30 min | 2.3 to 2.6 min | about 14 min, estimated from the single runs |
+| column | model, and the mirror_stack fault | tt, ss, ff, twice | 30 min | 2.3 to 2.6 min | about 15 min |
 | column | agreement | tt, ss, ff | 30 min | 3.1 min | 9.3 min |
 | column | logic, and the slot_late and dark_row faults | 3 | 30 min | 15 s | 0.8 min |
 | column | flow | 1 | 40 min | about 36 min, 18 min of wall time on 2 cores | about 36 min |
 | pixel | pixel | tt, ss, ff | 20 min | 2.5 to 3.0 min | 8.4 min |
-| pixel | DRC, LVS, extraction, mirror_finger and mirror_swap faults | 1 | | 10 s | 0.2 min |
+| pixel | DRC, LVS, extraction of both cells, mirror_finger, mirror_swap and dark_tap faults | 1 | | 10 s | 0.2 min |
 
-On a 2-core machine the same 98 CPU minutes should take about 55 to 60 minutes of wall time; that figure is an
+On a 2-core machine the same 117 CPU minutes should take about 65 to 70 minutes of wall time; that figure is an
 estimate, not a run.
 
 These make targets run outside CI:
