@@ -792,7 +792,8 @@ plain count at 4 nA (24 against 24.3) adds the rest of the 10.67%.
 ``signoff sim signoff/ladcol.toml agreement --corner tt -j 1`` with the per-current model first stopped after 3:24,
 because the bench printed each parameter as a number and the band is a list (``doc/failures.rst``). After the fix it
 gave N*(30 nA) of 47.842 for the extracted pixel and 47.348 for the model, 1.03% against 1.5% (3:09). The CI run
-before the change gave 1.04% at tt. The agreement was not rerun at ss or ff.
+before the change gave 1.04% at tt. The agreement was not rerun at ss or ff then; the next clean-clone CI run, with
+the dark row's cell drawn, gave 1.03%, 1.42% and 1.02% at tt, ss and ff.
 
 Coupling onto the quiet nets of the drawn pixel
 -----------------------------------------------

@@ -167,8 +167,8 @@ model's planted fault, the mirror's output device drawn as one segment, fails th
 decimator's two, its slot counter one slot late and its dark accumulator on the row after the dark row, fail the
 logic bench.
 
-The model meets the agreement row at every corner, but with less room than before: 1.04% at tt, 1.42% at ss and
-0.99% at ff against 1.5% in the CI run, and 1.03% at tt with the mirror carried per current (`signoff sim`). The CI run before the layout was redrawn from its own data and before the matching
+The model meets the agreement row at every corner, but with less room than before: 1.03% at tt, 1.42% at ss and
+1.02% at ff against 1.5%, with the mirror carried per current. The CI run before the layout was redrawn from its own data and before the matching
 growth gave 0.15%, 0.11% and 0.26%. The model converts as if each packet carried about 1% more charge than the
 drawn pixel's (81.1 fC against 80.3 fC at tt, from the two N* at 30 nA). The model's packet deck drives the DAC's
 inputs from ideal sources, while in the pixel the comparator drives the grown NAND, which is one candidate. The
