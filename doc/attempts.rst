@@ -585,8 +585,8 @@ column with every row converting a one draws about 2.1 uA from the 30 uA replica
 The margins are printed only where the cascode gate stands above 80% of VCAS at the instant they are read, so a
 reading outside the packet gives no margin. With ``tests/cases/benches/margin_after_packet.patch`` applied to a copy,
 which reads them at 1.25 us after the packet has ended, ``signoff sim benches/blocks/blocks.toml dac_packet
---corner tt`` printed no margin at any level or at VRST (the gate at 6 nV), while the unpatched deck in the same
-session gave the tt figures above again (0.188 V at VRST, 4.6 minutes).
+--corner tt`` printed no margin at any level or at VRST (the gate at 6 nV), while the unpatched deck, run the same
+way, gave the tt figures above again (0.188 V at VRST, 4.6 minutes).
 
 After the growth, ``signoff sim signoff/ladcol.toml drift --corner ff`` gave 0.0027 nA of drift against the 0.1 nA
 limit, and ``signoff sim signoff/ladcol.toml supply --corner tt,ss,ff`` gave a gain shift of 0.276% at tt, 0.323% at
