@@ -112,9 +112,9 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 | full scale | 76 to 84 nA, tt | extracted | 80.21 nA | 80.00 nA (not judged) | 81.12 nA (not judged) |
 | supply current per channel | 10 uA, tt | schematic | 4.74 uA | 4.29 uA (not judged) | 5.51 uA (not judged) |
 | supply current per channel | 10 uA, tt | extracted | 5.32 uA | 5.19 uA (not judged) | 6.32 uA (not judged) |
-| zero-input drift | 0.1 nA, ff | `make test`, drift bench on the core | | | 0.0027 nA |
-| gain shift from 1.62 V to 1.98 V at 30 nA, 27 C | 3% | `make test`, supply bench on the core | 0.276% | 0.323% | 0.193% |
-| two-channel gain difference, worst of the 20 seeds | 3%, tt | `make test` at tt, `make match-spread` at ss and ff, match bench on the core | 2.380% | 2.339% (not judged) | 2.283% (not judged) |
+| zero-input drift | 0.1 nA, ff | `make test`, drift bench on the schematic core | | | 0.0027 nA |
+| gain shift from 1.62 V to 1.98 V at 30 nA, 27 C | 3% | `make test`, supply bench on the schematic core | 0.276% | 0.323% | 0.193% |
+| two-channel gain difference, worst of the 20 seeds | 3%, tt | `make test` at tt, `make match-spread` at ss and ff, match bench on the schematic core | 2.380% | 2.339% (not judged) | 2.283% (not judged) |
 | two-channel gain difference, worst of 100 samples | | as above | 2.578% | 2.633% | 2.436% |
 | two-channel gain difference, three standard deviations of 100 samples, C_int added | 2.5% aimed at | as above | 2.84% | 3.06% | 2.63% |
 | 512-cycle ratio error, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0% | 0.26% | 0.53% |
@@ -125,7 +125,7 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 | the same, uncorrected, 10 to 60 nA against 60 nA | printed only | model, `make test` | 0% | 0.26% | 9.95% |
 | the same, uncorrected, 4 nA against 60 nA | printed only | model, `make test` | 0.79% | 1.06% | 29.58% |
 | N*(30 nA), model against the drawn pixel | 1.5% | model and extracted, `make test` | 1.03% | 1.42% | 1.02% |
-| dark pixel's current from its N* against its diode's, 128 cycles, in units of 2% + 2 pA | 1 | `make test`, dark bench on the core | 0.053 | 0.064 | 0.028 |
+| dark pixel's current from its N* against its diode's, 128 cycles, in units of 2% + 2 pA | 1 | `make test`, dark bench on the schematic core | 0.053 | 0.064 | 0.028 |
 | N*(4 nA) with the kit photodiode less the dark pixel's N*, against N*(4 nA) with no dark current | 1% | as above | 0.096% | 0.257% | 0.033% |
 | the same without the correction | printed only | as above | 0.401% | 0.279% | 32.0% |
 | N*(4 nA)/N*(60 nA), two drawn pixels alone (drawn pixel's configuration) | 0.0640 to 0.0693 | extracted, `make test` | 0.066790 | 0.066697 | 0.066771 |
