@@ -245,3 +245,20 @@ def test_endpoint_inl_needs_points():
 def test_bench_needs_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main() == 1
+
+
+# A dark row that sees a quarter of the photodiodes' dark current
+
+def test_dark_row_short_of_the_leak_fails_the_dark_rows(tmp_path, monkeypatch):
+    full_dark_row = model.run_dark_row
+
+    def quarter_dark_row(params, dark_current, *args):
+        return full_dark_row(params, dark_current / 4, *args)
+
+    monkeypatch.setattr(model, "run_dark_row", quarter_dark_row)
+    figures = model.measure_dark(with_changes(dark_current=1.28e-9), tmp_path)
+    limits = {spec["figure"]: spec["max"]
+              for spec in tomllib.loads((ROOT / "signoff" / "ladcol.toml").read_text())["spec"]}
+    print(figures)
+    assert figures["dark_ratio_error_4na_pct"] > limits["model.dark_ratio_error_4na_pct"]
+    assert figures["dark_ratio_error_pct"] > limits["model.dark_ratio_error_pct"]
