@@ -120,7 +120,9 @@ held at 0.75 V and the frame running. The supply ramps from 0 V in 20 us with ev
 150 ms with a 2 us step limit. The excess is M2's static current at PD's level at each time, read from a copy of the
 integrator whose PD is driven from a source, less M2's current at the operating point. M2's own current in the run
 moved with the step limit at ss while PD's path did not (``doc/failures.rst``), so it is not used. The figure leaves
-out the current that PD's slope couples through M2's gate. Run the bench with:
+out the current that PD's slope couples through M2's gate. The bench gives no figure unless the settled reference's
+M2 carries its diode's current within 5%. With gmin back at 1e-15 S it refuses at ss, because the operating point
+then fails and ngspice goes on from a wrong one (``tests/test_dark_refusal.py``). Run the bench with:
 
 ::
 

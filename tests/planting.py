@@ -22,10 +22,10 @@ def plant(folder, patch):
     assert applied.returncode == 0, f"{Path(patch).name} does not apply"
 
 
-def bench_log(copy, bench, corner, out, options=()):
-    """Run one bench of the column configuration in copy, and return the text of its run and post logs."""
+def bench_log(copy, bench, corner, out, options=(), config="signoff/ladcol.toml"):
+    """Run one bench of a configuration in copy, the column's unless told, and return its run and post logs."""
     print(f"planting: running {bench} at {corner} on the patched copy")
-    run = subprocess.run(["signoff", "sim", "signoff/ladcol.toml", bench, "--corner", corner, "-j", "1", *options,
+    run = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "-j", "1", *options,
                           "--out", str(out)], cwd=copy, capture_output=True, text=True, timeout=900)
     print(run.stdout, run.stderr)
     logs = sorted(Path(out).rglob("run.log"))
