@@ -1,7 +1,5 @@
 # LADCOL build and test
 
-comma := ,
-
 PYTHON ?= python3
 CONFIG := signoff/ladcol.toml
 PIXEL_CONFIG := signoff/ladcol_pixel.toml
@@ -142,22 +140,19 @@ test: pytest signoff
 
 # The tests that run a whole bench on a planted copy take 4 of pytest's 5 minutes
 # on one core, so they run as two more pytest processes beside the others.
-LONG_TESTS := tests/test_dark_refusal.py tests/test_drift_fault.py,tests/test_bench_refusal.py
+DARK_TESTS := tests/test_dark_refusal.py
+REFUSAL_TESTS := tests/test_drift_fault.py tests/test_bench_refusal.py
 PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
 
 pytest: setup rtl
 	@mkdir -p $(BUILD)/logs
-	@echo "pytest: $(words $(subst $(comma), ,$(LONG_TESTS))) files of whole-bench tests beside the rest"
-	@status=0; pids=""; index=0; \
-	for group in $(LONG_TESTS); do \
-		index=$$((index + 1)); \
-		$(PYTEST) $$(echo $$group | tr ',' ' ') > $(BUILD)/logs/pytest_$$index.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	$(PYTEST) $(foreach file,$(subst $(comma), ,$(LONG_TESTS)),--ignore=$(file)) || status=1; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	index=0; for group in $(LONG_TESTS); do \
-		index=$$((index + 1)); echo "pytest: $$group"; cat $(BUILD)/logs/pytest_$$index.log; \
-	done; \
+	@echo "pytest: $(DARK_TESTS) and $(REFUSAL_TESTS) beside the rest"
+	@status=0; \
+	$(PYTEST) $(DARK_TESTS) > $(BUILD)/logs/pytest_dark.log 2>&1 & dark=$$!; \
+	$(PYTEST) $(REFUSAL_TESTS) > $(BUILD)/logs/pytest_refusal.log 2>&1 & refusal=$$!; \
+	$(PYTEST) $(addprefix --ignore=,$(DARK_TESTS) $(REFUSAL_TESTS)) || status=1; \
+	wait $$dark || status=1; wait $$refusal || status=1; \
+	cat $(BUILD)/logs/pytest_dark.log $(BUILD)/logs/pytest_refusal.log; \
 	exit $$status
 
 # split the cores between the two configurations

@@ -2,7 +2,9 @@ LADCOL dark reference pixel and the dark-current correction
 * Three core pixels on the column's bias and line loads over one 128-cycle
 * frame: the covered dark pixel in row 97, a 4 nA pixel with the kit's
 * photodiode in row 98, and a 4 nA pixel with a photodiode of no dark current
-* in row 99. There is no column line and no decimator.
+* in row 99. There is no column line and no decimator. The three sit at the
+* far end of the column, where the rails and bias lines drop most, so the dark
+* pixel takes row 97 here and not the decimator's default row 1.
 
 .param rail_vdd=0.3 rail_vss=0.3 rail_vdds=0.1 rail_vsss=0.16 rail_dgnd=0.5
 .param cpd=10.5p ipd=4n
