@@ -206,13 +206,13 @@ make test
 Both commands install the Python packages they import, draw the pixel and compile the decimator for the
 co-simulation first. CI runs `.ci/run`, which also installs `make`, prints `signoff/pending` and then calls
 `make test`. It fails when either configuration ends in SIGNOFF FAIL. A whole CI run on a clean clone with an
-empty HOME took 25.6 minutes of wall time and 117 CPU minutes on an 8-core AMD EPYC, the flow bench included. It
+empty HOME took 25.8 minutes of wall time and 119 CPU minutes on an 8-core AMD EPYC, the flow bench included. It
 ended in SIGNOFF OPEN for the column, with all 20 locked rows and the four dark rows met and three of the four
 planted faults caught, and in SIGNOFF PASS for the drawn pixel, with its three layout faults caught. The one fault
 not counted, the cascode switch gated from VCAS, makes the drift bench refuse to print a figure, which the sign-off
 does not count as a catch; it stands in `signoff/pending` as a tool item. The extracted, model, dark and flow
-figures above come from that run, and the clean-clone run before it, with pytest in one process, gave the same
-figures in 30.0 minutes and 125 CPU minutes.
+figures above come from that run. Two clean-clone runs before it gave the same figures, one in 25.6 minutes and
+one, with pytest in one process, in 30.0 minutes and 125 CPU minutes.
 
 ### Time in CI
 
@@ -224,14 +224,14 @@ cores by itself.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `.ci/run`, clean clone, empty HOME, 8-core AMD EPYC | 25.6 min | 117 min |
-| pytest inside it, three processes, the longest the dark bench's refusal | 2.3 min | |
-| column configuration's rows (`spec`) | 17.2 min | |
-| column configuration's faults | 6.0 min | |
-| drawn pixel's rows (`spec`) | 5.7 min | |
-| one column run inside it (tt, ss, ff) | 11.3 to 11.6 min, against a 40-minute time-out | |
-| one dark run inside it (tt, ss, ff) | 2.6 to 3.4 min, against a 30-minute time-out | |
-| the flow inside it | 9.0 min | |
+| `.ci/run`, clean clone, empty HOME, 8-core AMD EPYC | 25.8 min | 119 min |
+| pytest inside it, three processes, the longest the dark benches' refusals | 2.8 min | |
+| column configuration's rows (`spec`) | 16.6 min | |
+| column configuration's faults | 6.3 min | |
+| drawn pixel's rows (`spec`) | 6.1 min | |
+| one column run inside it (tt, ss, ff) | 12.0 to 12.5 min, against a 40-minute time-out | |
+| one dark run inside it (tt, ss, ff) | 2.6 to 3.5 min, against a 30-minute time-out | |
+| the flow inside it | 8.5 min | |
 
 pytest runs `tests/test_dark_refusal.py`, and `tests/test_drift_fault.py` with `tests/test_bench_refusal.py`, as two
 more processes beside the rest, because those three files run whole benches on planted copies and took 4.5 of the
@@ -254,7 +254,7 @@ ngspice runs at a time, and the flow's from earlier runs.
 | pixel | pixel | tt, ss, ff | 20 min | 2.5 to 3.0 min | 8.4 min |
 | pixel | DRC, LVS, extraction of both cells, mirror_finger, mirror_swap and dark_tap faults | 1 | | 10 s | 0.2 min |
 
-On a 2-core machine the same 117 CPU minutes should take about 65 to 70 minutes of wall time; that figure is an
+On a 2-core machine the same 119 CPU minutes should take about 65 to 70 minutes of wall time; that figure is an
 estimate, not a run.
 
 These make targets run outside CI:
