@@ -1189,3 +1189,37 @@ count reads 32.0% high.
 line with the frame's PIX_RST, and requires the bench at tt to stop with "the dark pixel was reset" and print no
 figure (2.7 minutes on one core). ``tests/test_dark_bench.py`` checks the measurement on synthetic runs, with a dark
 pixel of no packets and of two, and its refusals.
+
+Bias for four columns
+---------------------
+
+The bias block now feeds four columns. Each entry is one run of ``signoff sim signoff/ladcol.toml bias --corner
+ss`` (schematic, 1.62 V, 0 C). The bench dumps four columns of 100 integrators into VRST through their reset
+switches for the two reset cycles and compares V_int at PIX_RST's fall with VRST at rest. The row's limit is 1 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - Run
+     - Change before the run
+     - charge a column
+     - V_int at release
+   * - 1
+     - VRST tail and follower doubled to 32 units, 64 uA, integrators starting at 1.05 V
+     - 21.9 pC
+     - 1.90 mV
+   * - 2
+     - 40 units, 80 uA
+     - 21.9 pC
+     - 0.11 mV
+   * - 3
+     - integrators starting at 1.10 V, so that each column carries at least 24 pC
+     - 25.1 pC
+     - 0.40 mV
+
+In run 1 the tail slewed VRST down at 0.28 V/us for about 1.4 us, and the follower's own settling, with a time
+constant of about 0.19 us on 230 pF, left 1.9 mV at the release. Sixty-four microamps take the charge in time, but
+not the settling after it, so the tail has forty units. Run 3 gives 0.047 mV at tt and 0.074 mV at ff. The VCAS
+branch grew fourfold to 120 uA, which keeps its level within 5 mV of the one-column branch and its shift under four
+columns of ones (8.4 uA) at 40 mV at ss, the same 7% load as one column had. The bias now draws 199 uA at ss.
