@@ -41,6 +41,12 @@ $(BUILD)/gds/ladcol_pixel.gds $(BUILD)/gds/ladcol_pixel_dark.gds &: layout/ladco
 $(BUILD)/lvs/ladcol_pixel.spice $(BUILD)/lvs/ladcol_pixel_dark.spice &: layout/lvs_netlist.py $(CELLS)
 	$(PYTHON) layout/lvs_netlist.py
 
+# three abutted columns of one row, the middle one mirrored: DRC, and coupling between neighbours
+.PHONY: wide-extract
+wide-extract: setup
+	$(PYTHON_EXE) layout/ladcol_pixel.py --row
+	$(PYTHON) layout/wide_extract.py
+
 # redraw the committed picture of the layout
 layout-png:
 	$(PYTHON_EXE) layout/ladcol_pixel.py --png

@@ -112,6 +112,15 @@ COLUMN_LINES = [
 ]
 LINE_VIA = {name: (layer, via_x) for name, layer, _, _, via_x in COLUMN_LINES}
 
+# abutment with the neighbouring columns
+# Every second column is mirrored, so a cell meets its neighbour quiet edge to quiet edge or
+# switching edge to switching edge. The row clock runs on metal 2 across the whole cell,
+# over the empty band above the quiet side, and joins the neighbours' at both edges. PD ends
+# short of the quiet edge, where the mirrored neighbour's PD ends too.
+ROW_CLOCK_Y = 95.0
+ROW_CLOCK_RISER = 152.0
+PD_END = 0.8
+
 # the two cells and the reset line each taps
 # The reset tracks cross both reset lines in both cells, so the cells differ
 # only in the via that taps one of them.
@@ -119,9 +128,10 @@ RESET_LINES = ("RST", "RST_DARK")
 CELLS = {"ladcol_pixel": "RST", "ladcol_pixel_dark": "RST_DARK"}
 
 # metal 5 supply strips: net, left edge, right edge
+# VSSS reaches the switching edge, so that it merges with the mirrored neighbour's.
 SUPPLY_STRIPS = [
     ("VSS", 19.1, 41.1), ("VDD", 42.7, 57.5), ("VSS", 59.1, 79.0),
-    ("VDDS", 80.6, 99.4), ("VDDS", 101.0, 131.0), ("VSSS", 132.6, 159.5),
+    ("VDDS", 80.6, 99.4), ("VDDS", 101.0, 131.0), ("VSSS", 132.6, CELL_WIDTH),
 ]
 
 # met4 jumpers joining one net's tracks in different channels: net, x
@@ -220,7 +230,7 @@ MIRROR_BETWEEN = [
             "xint.M2A.b xint.M2B.b xint.M2C.b xint.M2D.b xint.M2E.b xint.M2F.b xint.M2G.b xint.M2H.b", []),
     ("PD", "xint.M1H.d "
            "xint.M1A.g xint.M1B.g xint.M1C.g xint.M1D.g xint.M1E.g xint.M1F.g xint.M1G.g xint.M1H.g "
-           "xint.M2A.g xint.M2B.g xint.M2C.g xint.M2D.g xint.M2E.g xint.M2F.g xint.M2G.g xint.M2H.g", [0.3]),
+           "xint.M2A.g xint.M2B.g xint.M2C.g xint.M2D.g xint.M2E.g xint.M2F.g xint.M2G.g xint.M2H.g", [PD_END]),
     ("xint.m1b", "xint.M1B.d xint.M1C.s", []),
     ("xint.m2b", "xint.M2B.d xint.M2C.s", []),
     ("xint.m1d", "xint.M1D.d xint.M1E.s", []),
@@ -278,7 +288,7 @@ HOLD = {
         ("VSSS", "xdac.IEN.s xdac.NEP.s xdac.NEN.s xdac.NKP.s xdac.NKN.s xdac.BN1.s xdac.BN2.s xdac.GN2.s "
                  "xclk.N1.s xclk.N2.s xclk.N3.s xclk.N4.s", [134.5]),
         ("", "", []),
-        ("CLK", "xclk.N1.g xclk.P1.g", [CELL_WIDTH - 0.3]),
+        ("CLK", "xclk.N1.g xclk.P1.g", [ROW_CLOCK_RISER]),
         ("xclk.clk_b", "xclk.N1.d xclk.N2.g xclk.P1.d xclk.P2.g", []),
         ("EN", "xdac.IEN.g xdac.NKP.g xdac.NKN.g xdac.GN1.g xclk.N2.d xdac.IEP.g xdac.GP1.g xclk.P2.d xclk.R1.a",
          ["jumper", RESISTOR_X - 1.0]),
@@ -980,7 +990,47 @@ def main():
         draw(name)
     if "--png" in sys.argv:
         write_png(GDS_DIR / "ladcol_pixel.gds")
+    if "--row" in sys.argv:
+        write_row(GDS_DIR / "ladcol_pixel.gds")
     return 0
+
+
+# three columns of one row: A, B mirrored about its vertical axis, C
+# The copies are flattened and their labels take the column's letter, so that an
+# extraction names each column's nets apart.
+ROW_COLUMNS = (("A", False), ("B", True), ("C", False))
+
+
+def write_row(gds):
+    row_layout = db.Layout()
+    row_layout.read(str(gds))
+    pixel = row_layout.cell("ladcol_pixel")
+    row = row_layout.create_cell("ladcol_row")
+    width = round(CELL_WIDTH / row_layout.dbu)
+    for index, (name, mirrored) in enumerate(ROW_COLUMNS):
+        if mirrored:
+            placement = db.Trans(db.Trans.M90, (index + 1) * width, 0)
+        else:
+            placement = db.Trans(index * width, 0)
+        row.insert(db.CellInstArray(pixel.cell_index(), placement))
+    row.flatten(True)
+
+    # prefix each label with its column's letter
+    for spec in LAYERS.values():
+        shapes = row.shapes(row_layout.layer(*spec))
+        for shape in list(shapes.each()):
+            if not shape.is_text():
+                continue
+            column = min(int(shape.text.x // width), len(ROW_COLUMNS) - 1)
+            text = shape.text
+            text.string = f"{ROW_COLUMNS[column][0]}_{text.string}"
+            shape.text = text
+
+    for cell in [c for c in row_layout.each_cell() if c.cell_index() != row.cell_index()]:
+        cell.delete()
+    output = GDS_DIR / "ladcol_row.gds"
+    row_layout.write(str(output))
+    print(f"layout: wrote {output.relative_to(ROOT)}, columns {', '.join(n + (' mirrored' if m else '') for n, m in ROW_COLUMNS)}")
 
 
 def draw(cell_name):
@@ -1029,7 +1079,7 @@ def draw(cell_name):
     for y, x_lo, x_hi in TRACKS["VDD"]:
         if y > quiet_top:
             place_stacks("VDD", x_lo - 0.3, x_hi + 0.3, y, from_m1=False)
-    label("m2label", "PD", 0.3, TRACKS["PD"][0][0])
+    label("m2label", "PD", PD_END, TRACKS["PD"][0][0])
     print(f"layout: mirror rows from y {mirror_y:.2f} to {mirror_top:.2f}, "
           f"x {mirror_x - 2.0:.2f} to {mirror_end + 1.6:.2f}")
     if abs(upper_centre - mirror_centre) > GRID:
@@ -1072,7 +1122,14 @@ def draw(cell_name):
     drv_top = block("driver", switching_x, 3.0, DRIVER)
     hold_y = drv_top + 2.5
     hold_top = block("hold", switching_x, hold_y, HOLD)
-    label("m2label", "CLK", CELL_WIDTH - 0.3, TRACKS["CLK"][0][0])
+
+    # row clock line across the whole cell, joined to the clock buffer's track by a metal 3 riser
+    rect("m2", 0, ROW_CLOCK_Y - 0.3, CELL_WIDTH, ROW_CLOCK_Y + 0.3)
+    clk_track = track_of("xclk.N1.g")
+    via2(ROW_CLOCK_RISER, clk_track)
+    via2(ROW_CLOCK_RISER, ROW_CLOCK_Y)
+    rect("m3", ROW_CLOCK_RISER - 0.2, clk_track - 0.2, ROW_CLOCK_RISER + 0.2, ROW_CLOCK_Y + 0.2)
+    label("m2label", "CLK", CELL_WIDTH / 2, ROW_CLOCK_Y)
 
     # clock delay: poly legs in series, MIM on the delayed node
     legs = 3
