@@ -336,3 +336,23 @@ level is not physical. The bench now reads the excess as M2's static current at 
 integrator whose PD is driven from a source. The first operating point with gmin at 1e-15 failed at ss and ngspice
 went on from a wrong one (62.8 nA in M2 against -11 nA in the diode). The bench now uses 1e-14 and gives no figure
 unless the reference's M2 carries its diode's current within 5%.
+
+VRST not settled with four columns on 64 uA
+-------------------------------------------
+Doubling the one-column VRST tail to 64 uA for four columns left V_int 1.9 mV above VRST's rest level when PIX_RST
+fell at ss (``signoff sim signoff/ladcol.toml bias --corner ss``). The tail slews 230 pF of integrators at
+0.28 V/us for about 1.4 us, and the follower's settling after it, with a time constant near 0.19 us, needs most of
+the rest of the two reset cycles. The tail and the follower now have forty units, 80 uA, and leave 0.40 mV at ss
+with 25 pC a column.
+
+Abutted columns not joined, and PD against the edge
+---------------------------------------------------
+The first row of three cells, the middle one mirrored, had the row clock ending 0.05 um inside each cell's
+switching edge, so two mirrored neighbours' clock tracks sat 0.1 um apart, neither joined nor spaced (m2.2), and
+the row clock never crossed a quiet edge. PD likewise ended 0.05 um inside the quiet edge, where the mirrored
+neighbour's PD ends too, and the VSSS strips of two switching edges sat 1 um apart (m5 spacing is 1.6 um). The row
+clock is now a metal 2 line across the whole cell at y = 95 um, above the quiet side, joined to the clock buffer
+by a metal 3 riser. PD ends 0.55 um inside the quiet edge, and the VSSS strip reaches the switching edge, where it
+merges with the neighbour's. ``make wide-extract`` runs the kit's DRC deck on the row, which found two m2.2 and
+one m5.2 violations in the first row and none now, and
+``tests/test_wide_extract.py`` shows it failing when PD is moved back to the edge.
