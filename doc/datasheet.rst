@@ -83,7 +83,7 @@ order. Its integrator is reset from RST_DARK, and RST runs through.
      - 1 uA reference current
    * - VBN, VBD, VCAS, VREF, VRST
      - output
-     - bias lines to every pixel, 10.8 pF each
+     - bias lines to every pixel of four columns, 10.8 pF each
    * - VDD, VSS, DGND
      - supply
      - quiet rails and the sources' ground
@@ -130,6 +130,86 @@ PIX_RST_DARK sequences, keeps a count per row behind a read port with the dark r
 asserts ``settled`` and ``dark_settled``. It goes through the stock OpenROAD flow on sky130hd at a 10 ns clock with
 5% derates (the ``flow`` bench of ``make test``): 2,846 flip-flops, no routing violation, and a worst slack of
 0.44 ns for setup at the slow corner, in the dark accumulator, and 0.09 ns for hold at the fast corner.
+
+Array of columns
+----------------
+
+A column holds at most 100 rows, because the rows' 10 ns slots fill the 1 us cycle, so the array grows in width.
+``NUM_COLUMNS`` column lines (4 in the product) sit side by side on the same row clocks, PIX_RST and PIX_RST_DARK
+lines, bias block and rails. Each column has its own receiver and reset drivers at its foot, and the decimator keeps
+a count for every row of every column.
+
+Every second column is mirrored about its vertical axis, so a column meets its neighbour quiet edge to quiet edge
+(the bias lines and DGND) or switching edge to switching edge (the column line and VSSS). The row clock runs on
+metal 2 across the whole cell, above the quiet side, and joins the neighbours' at both edges, and the VSSS strips of
+two switching edges merge. ``make wide-extract`` draws three abutted cells, the middle one mirrored, runs the kit's
+KLayout DRC deck on them (no violation) and extracts them with Magic. The only coupling between two columns' own
+nets at a switching edge is between the two column lines, 2.18 fF a row or 218 fF over 100 rows. At a quiet edge
+the same bias lines and DGND of the two columns face each other (3.1 fF and 2.6 fF a row), which carry no signal,
+and the two photodiode nodes couple by 11 aF a row.
+
+.. list-table:: Floorplan of four columns
+   :header-rows: 1
+
+   * - Column
+     - Placement
+     - x of its cells
+   * - 0
+     - as drawn
+     - 0 to 160 um
+   * - 1
+     - mirrored
+     - 160 to 320 um
+   * - 2
+     - as drawn
+     - 320 to 480 um
+   * - 3
+     - mirrored
+     - 480 to 640 um
+
+One ``ladcol_bias`` at the foot feeds every column. VBN, VBD and VREF carry no DC, so their load is only the
+gates and the decoupling. The VRST follower and the VCAS branch carry loads that grow with the number of columns,
+and the block is sized for four.
+
+.. list-table:: ``ladcol_bias`` for four columns, ``signoff sim signoff/ladcol.toml bias``, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss (1.62 V, 0 C)
+     - ff (1.98 V, 70 C)
+   * - VRST follower tail
+     - 80 uA
+     - 80 uA
+     - 80 uA
+   * - VCAS branch
+     - 120 uA
+     - 120 uA
+     - 120 uA
+   * - bias supply current
+     - 201.6 uA
+     - 198.6 uA
+     - 207.5 uA
+   * - charge dumped into VRST at the end of a frame, a column
+     - 24.5 pC
+     - 25.1 pC
+     - 24.1 pC
+   * - V_int above VRST's rest level when PIX_RST falls, two reset cycles later (limit 1 mV)
+     - 0.047 mV
+     - 0.40 mV
+     - 0.074 mV
+   * - VCAS shift with four columns of ones (8.4 uA)
+     - 37.8 mV
+     - 40.2 mV
+     - 35.1 mV
+   * - smallest Vds beyond Vdsat of the current copies (limit 0.05 V)
+     - 0.352 V
+     - 0.091 V
+     - 0.451 V
+
+The integrators start 50 mV above the band's 1.05 V top, so that each column carries at least 24 pC. The smallest
+copy margin is the reference string's PMOS at ss. For more than four columns the VRST tail and the VCAS branch
+must grow in proportion, about 20 uA and 30 uA a column.
 
 Timing and frame use
 --------------------
