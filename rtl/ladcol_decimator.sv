@@ -3,6 +3,7 @@
 `timescale 1ns/1ps
 
 module ladcol_decimator #(
+    parameter int NUM_COLUMNS = 4,
     // A 4 nA light step after a long dark spell brings M2 within 0.5 % of its
     // final current only after 4.66 ms at ss, the slowest power-up case.
     parameter int SETTLE_CYCLES = 4700,
@@ -10,15 +11,17 @@ module ladcol_decimator #(
     // The dark pixel's photodiode approaches its level from below in weak
     // inversion after power-up, and its mirror carries about 0.57 pC / t in
     // excess: 148 pA at 4.7 ms, under 4 pA at 150 ms.
-    parameter int DARK_SETTLE_CYCLES = 150000
+    parameter int DARK_SETTLE_CYCLES = 150000,
+    localparam int COLUMN_BITS = NUM_COLUMNS > 1 ? $clog2(NUM_COLUMNS) : 1
 ) (
     input  logic        sclk,
     input  logic        rst_n,
     input  logic        sync,
-    input  logic        col,
+    input  logic [NUM_COLUMNS-1:0] col,
     input  logic [1:0]  frame_sel,
     output logic        pix_rst,
     output logic        pix_rst_dark,
+    input  logic [COLUMN_BITS-1:0] rd_col,
     input  logic [6:0]  rd_row,
     output logic [12:0] rd_count,
     output logic [23:0] rd_dark,
@@ -47,11 +50,11 @@ module ladcol_decimator #(
         end
     end
 
-    // Sample the column and track its slot
+    // Sample the columns and track their slot
     // column_sample, slot and cycle always describe the same sclk edge: the
     // edge 7.5 ns into slot `slot` of frame cycle `cycle`.
     logic        aligned;
-    logic        column_sample;
+    logic [NUM_COLUMNS-1:0] column_sample;
     logic [6:0]  slot;
     logic [12:0] cycle;
     logic [1:0]  frame_code;
@@ -95,7 +98,7 @@ module ladcol_decimator #(
     always_ff @(posedge sclk or negedge reset_done) begin
         if (!reset_done) begin
             aligned       <= 1'b0;
-            column_sample <= 1'b0;
+            column_sample <= '0;
             slot          <= 7'd0;
             cycle         <= 13'd0;
             frame_code    <= 2'd0;
@@ -145,29 +148,31 @@ module ladcol_decimator #(
         end
     end
 
-    // Accumulate counts in a circulating register
+    // Accumulate counts in one circulating register per column
     // The word at the head always belongs to the row of the current sample,
     // because the register shifts once per slot and holds exactly one word per row.
-    logic [ROWS-1:0][12:0] counts;
-    logic [12:0] head_next;
+    logic [NUM_COLUMNS-1:0][ROWS-1:0][12:0] counts;
+    logic [NUM_COLUMNS-1:0][12:0] head_next;
     logic        in_guard;
     logic        in_count;
 
     assign in_guard = aligned && (cycle == 13'd0);
     assign in_count = aligned && (cycle != 13'd0) && (cycle <= frame_cycles);
 
-    assign head_next = in_guard ? 13'd0 : counts[0] + 13'(in_count && column_sample);
+    for (genvar column = 0; column < NUM_COLUMNS; column++) begin : count_store
+        assign head_next[column] = in_guard ? 13'd0 : counts[column][0] + 13'(in_count && column_sample[column]);
 
-    always_ff @(posedge sclk)
-        counts <= {head_next, counts[LAST_SLOT:1]};
+        always_ff @(posedge sclk)
+            counts[column] <= {head_next[column], counts[column][LAST_SLOT:1]};
+    end
 
-    // Count the dark row's ones and its cycles
+    // Count the dark row's ones in every column, and its cycles
     // Counting starts one edge after pix_rst_dark falls, to leave out the
-    // slot-99 sample taken at that edge while the dark pixel was still in
-    // reset. Both counters step at the same edge, and a copy of the pair
-    // covers the same cycles.
+    // slot-99 sample taken at that edge while the dark pixels were still in
+    // reset. The counters step at the same edge, and a copy of them covers
+    // the same cycles.
     logic        dark_running;
-    logic [23:0] dark_ones;
+    logic [NUM_COLUMNS-1:0][23:0] dark_ones;
     logic [31:0] dark_cycles;
 
     assign dark_settled = !pix_rst_dark;
@@ -175,12 +180,13 @@ module ladcol_decimator #(
     always_ff @(posedge sclk or negedge reset_done) begin
         if (!reset_done) begin
             dark_running <= 1'b0;
-            dark_ones    <= 24'd0;
+            dark_ones    <= '0;
             dark_cycles  <= 32'd0;
         end else begin
             dark_running <= !pix_rst_dark;
             if (dark_running && slot == 7'(DARK_ROW)) begin
-                dark_ones   <= dark_ones + 24'(column_sample);
+                for (int column = 0; column < NUM_COLUMNS; column++)
+                    dark_ones[column] <= dark_ones[column] + 24'(column_sample[column]);
                 dark_cycles <= dark_cycles + 32'd1;
             end
         end
@@ -191,11 +197,18 @@ module ladcol_decimator #(
     // after which word i is row i. The copy is made at the next edge.
     logic        store_frame;
     logic        stored;
-    logic [ROWS-1:0][12:0] results;
-    logic [23:0] stored_ones;
+    logic [NUM_COLUMNS-1:0][ROWS-1:0][12:0] results;
+    logic [NUM_COLUMNS-1:0][23:0] stored_ones;
     logic [31:0] stored_cycles;
 
     assign store_frame = aligned && (cycle == frame_cycles + 13'd1) && (slot == 7'd0);
+
+    // Select the column that the read port shows
+    logic                  column_valid;
+    logic [ROWS-1:0][12:0] column_results;
+
+    assign column_valid = 32'(rd_col) < NUM_COLUMNS;
+    assign column_results = results[rd_col];
 
     always_ff @(posedge sclk or negedge reset_done) begin
         if (!reset_done) begin
@@ -205,7 +218,7 @@ module ladcol_decimator #(
             settled     <= 1'b0;
             reset_fault <= 1'b0;
             rd_count    <= 13'd0;
-            stored_ones   <= 24'd0;
+            stored_ones   <= '0;
             stored_cycles <= 32'd0;
             rd_dark       <= 24'd0;
             rd_cycles     <= 32'd0;
@@ -223,11 +236,12 @@ module ladcol_decimator #(
 
             // Leave the dark row out of the guard check, because it is never
             // reset and its guard-cycle bit is a real decision.
-            if (in_guard && column_sample && slot != 7'(DARK_ROW))
+            if (in_guard && (|column_sample) && slot != 7'(DARK_ROW))
                 reset_fault <= 1'b1;
 
-            rd_count  <= (rd_row < 7'(ROWS)) ? results[rd_row] : 13'd0;
-            rd_dark   <= stored_ones;
+            // Read 0 from a row or column outside the array
+            rd_count  <= (column_valid && rd_row < 7'(ROWS)) ? column_results[rd_row] : 13'd0;
+            rd_dark   <= column_valid ? stored_ones[rd_col] : 24'd0;
             rd_cycles <= stored_cycles;
         end
     end

@@ -12,7 +12,7 @@ from ladcol.logic import LogicError, parse_logic, parse_reset
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic"
 RESET_LINE = "results     <= '0;"
-DARK_RESET_LINE = "stored_ones   <= 24'd0;"
+DARK_RESET_LINE = "stored_ones   <= '0;"
 
 
 def case(name):

@@ -10,13 +10,14 @@ module ladcol_decimator_cosim (
     logic        pix_rst, frame_done, settled, reset_fault;
     logic [12:0] rd_count;
 
-    ladcol_decimator decimator (
+    ladcol_decimator #(.NUM_COLUMNS(1)) decimator (
         .sclk        (inputs[0]),
         .rst_n       (inputs[1]),
         .sync        (inputs[2]),
         .col         (inputs[3]),
         .frame_sel   (inputs[5:4]),
         .pix_rst     (pix_rst),
+        .rd_col      (1'b0),
         .rd_row      (inputs[12:6]),
         .rd_count    (rd_count),
         .frame_done  (frame_done),

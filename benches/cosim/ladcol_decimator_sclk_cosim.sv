@@ -29,7 +29,7 @@ module ladcol_decimator_sclk_cosim (
         end
     end
 
-    ladcol_decimator decimator (
+    ladcol_decimator #(.NUM_COLUMNS(1)) decimator (
         .sclk        (sclk),
         .rst_n       (inputs[0]),
         .sync        (inputs[1]),
@@ -37,6 +37,7 @@ module ladcol_decimator_sclk_cosim (
         .frame_sel   (inputs[4:3]),
         .pix_rst     (pix_rst),
         .pix_rst_dark(pix_rst_dark),
+        .rd_col      (1'b0),
         .rd_row      (inputs[11:5]),
         .rd_count    (rd_count),
         .frame_done  (frame_done),

@@ -55,6 +55,7 @@ module ladcol_logic_tb;
     assign sync = row_clk[0] & sync_enable;
 
     ladcol_decimator #(
+        .NUM_COLUMNS        (1),
         .SETTLE_CYCLES      (SETTLE_CYCLES),
         .DARK_ROW           (DARK_ROW),
         .DARK_SETTLE_CYCLES (DARK_SETTLE_CYCLES)
@@ -66,6 +67,7 @@ module ladcol_logic_tb;
         .frame_sel    (frame_sel),
         .pix_rst      (pix_rst),
         .pix_rst_dark (pix_rst_dark),
+        .rd_col       (1'b0),
         .rd_row       (rd_row),
         .rd_count     (rd_count),
         .rd_dark      (rd_dark),

@@ -30,7 +30,7 @@ module ladcol_reset_tb;
     assign sync = row_clk[0];
     assign col = row_clk[1] | row_clk[7];
 
-    ladcol_decimator #(.DARK_SETTLE_CYCLES(DARK_SETTLE_CYCLES)) dut (
+    ladcol_decimator #(.NUM_COLUMNS(1), .DARK_SETTLE_CYCLES(DARK_SETTLE_CYCLES)) dut (
         .sclk         (sclk),
         .rst_n        (rst_n),
         .sync         (sync),
@@ -38,6 +38,7 @@ module ladcol_reset_tb;
         .frame_sel    (frame_sel),
         .pix_rst      (pix_rst),
         .pix_rst_dark (pix_rst_dark),
+        .rd_col       (1'b0),
         .rd_row       (rd_row),
         .rd_count     (rd_count),
         .rd_dark      (rd_dark),

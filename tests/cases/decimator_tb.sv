@@ -18,13 +18,14 @@ module decimator_tb;
     wire         pix_rst, frame_done, settled, reset_fault;
     wire  [12:0] rd_count;
 
-    ladcol_decimator #(.SETTLE_CYCLES(SETTLE_CYCLES)) dut (
+    ladcol_decimator #(.NUM_COLUMNS(1), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
         .sclk        (sclk),
         .rst_n       (rst_n),
         .sync        (sync),
         .col         (col),
         .frame_sel   (frame_sel),
         .pix_rst     (pix_rst),
+        .rd_col      (1'b0),
         .rd_row      (rd_row),
         .rd_count    (rd_count),
         .frame_done  (frame_done),
