@@ -7,7 +7,9 @@ module ladcol_reset_tb;
     // Release the dark pixel well before the first frame's copy, so that the
     // dark counters run in the test.
     parameter int DARK_SETTLE_CYCLES = 50;
+    parameter int NUM_COLUMNS = 4;
 
+    localparam int COLUMN_BITS = NUM_COLUMNS > 1 ? $clog2(NUM_COLUMNS) : 1;
     localparam int ROWS = 100;
     localparam int OUTPUT_BITS = 75;
     localparam real SLOT_NS = 10.0;
@@ -18,19 +20,24 @@ module ladcol_reset_tb;
     logic            sclk = 1'b0;
     logic            rst_n = 1'b1;
     logic [1:0]      frame_sel = 2'd0;
+    logic [COLUMN_BITS-1:0] rd_col = '0;
     logic [6:0]      rd_row = 7'd0;
     logic [ROWS-1:0] row_clk = '0;
-    wire             sync, col;
+    wire             sync;
+    wire  [NUM_COLUMNS-1:0] col;
     wire             pix_rst, pix_rst_dark, frame_done, settled, dark_settled, reset_fault;
     wire  [12:0]     rd_count;
     wire  [23:0]     rd_dark;
     wire  [31:0]     rd_cycles;
 
-    // Take sync from row 0 and a 1 in every pulse of rows 1 (dark) and 7
+    // Take sync from row 0, and a 1 in every pulse of the dark row 1 and of row 7 + c in column c
     assign sync = row_clk[0];
-    assign col = row_clk[1] | row_clk[7];
 
-    ladcol_decimator #(.NUM_COLUMNS(1), .DARK_SETTLE_CYCLES(DARK_SETTLE_CYCLES)) dut (
+    for (genvar column = 0; column < NUM_COLUMNS; column++) begin : line
+        assign col[column] = row_clk[1] | row_clk[7 + column];
+    end
+
+    ladcol_decimator #(.NUM_COLUMNS(NUM_COLUMNS), .DARK_SETTLE_CYCLES(DARK_SETTLE_CYCLES)) dut (
         .sclk         (sclk),
         .rst_n        (rst_n),
         .sync         (sync),
@@ -38,7 +45,7 @@ module ladcol_reset_tb;
         .frame_sel    (frame_sel),
         .pix_rst      (pix_rst),
         .pix_rst_dark (pix_rst_dark),
-        .rd_col       (1'b0),
+        .rd_col       (rd_col),
         .rd_row       (rd_row),
         .rd_count     (rd_count),
         .rd_dark      (rd_dark),
@@ -76,9 +83,12 @@ module ladcol_reset_tb;
         #(RESET_RELEASE_NS - RESET_ASSERT_NS) rst_n = 1'b1;
     end
 
-    // Step the read row every cycle so every word of the store is read
-    always @(negedge sclk)
+    // Step the read row every sclk cycle, and the column after every row address
+    always @(negedge sclk) begin
         rd_row <= rd_row + 7'd1;
+        if (rd_row == 7'd127)
+            rd_col <= rd_col + 1'b1;
+    end
 
     // Sample every output bit at each falling sclk edge after reset
     logic [OUTPUT_BITS-1:0] outputs;
@@ -105,10 +115,10 @@ module ladcol_reset_tb;
             end
         end
 
-    // Stop a full sweep of the read rows after the first frame_done
+    // Stop after every row address of every column address is read twice after the first frame_done
     initial begin
         wait (frames_done == 1);
-        repeat (2 * 128) @(negedge sclk);
+        repeat (2 * 128 * (1 << COLUMN_BITS)) @(negedge sclk);
         report();
     end
 

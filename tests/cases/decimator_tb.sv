@@ -5,27 +5,30 @@
 module decimator_tb;
 
     parameter int SETTLE_CYCLES = 300;
+    parameter int NUM_COLUMNS = 4;
 
+    localparam int COLUMN_BITS = NUM_COLUMNS > 1 ? $clog2(NUM_COLUMNS) : 1;
     localparam int ROWS = 100;
     localparam int FULL_SCALE = 80;
 
     logic        sclk = 1'b0;
     logic        rst_n = 1'b0;
     logic        sync = 1'b0;
-    logic        col = 1'b0;
+    logic [NUM_COLUMNS-1:0] col = '0;
     logic [1:0]  frame_sel = 2'd0;
+    logic [COLUMN_BITS-1:0] rd_col = '0;
     logic [6:0]  rd_row = 7'd0;
     wire         pix_rst, frame_done, settled, reset_fault;
     wire  [12:0] rd_count;
 
-    ladcol_decimator #(.NUM_COLUMNS(1), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
+    ladcol_decimator #(.NUM_COLUMNS(NUM_COLUMNS), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
         .sclk        (sclk),
         .rst_n       (rst_n),
         .sync        (sync),
         .col         (col),
         .frame_sel   (frame_sel),
         .pix_rst     (pix_rst),
-        .rd_col      (1'b0),
+        .rd_col      (rd_col),
         .rd_row      (rd_row),
         .rd_count    (rd_count),
         .frame_done  (frame_done),
@@ -46,27 +49,29 @@ module decimator_tb;
     endfunction
 
     // Model each pixel as a first-order loop of ones density level / 80
-    int   level [ROWS];
-    int   residue [ROWS];
-    logic decided [ROWS];
+    // The levels differ from column to column in every row.
+    int   level [NUM_COLUMNS][ROWS];
+    int   residue [NUM_COLUMNS][ROWS];
+    logic decided [NUM_COLUMNS][ROWS];
 
     initial
-        for (int row = 0; row < ROWS; row++) begin
-            level[row] = (row * 29 + 3) % (FULL_SCALE + 1);
-            residue[row] = 0;
-            decided[row] = 1'b0;
-        end
+        for (int column = 0; column < NUM_COLUMNS; column++)
+            for (int row = 0; row < ROWS; row++) begin
+                level[column][row] = (row * 29 + column * 17 + 3) % (FULL_SCALE + 1);
+                residue[column][row] = 0;
+                decided[column][row] = 1'b0;
+            end
 
-    function automatic logic pixel_bit(input int row);
+    function automatic logic pixel_bit(input int column, input int row);
         logic bit_out;
         if (pix_rst !== 1'b0) begin
-            residue[row] = 0;
-            decided[row] = 1'b0;
+            residue[column][row] = 0;
+            decided[column][row] = 1'b0;
             return 1'b0;
         end
-        bit_out = decided[row];
-        residue[row] += level[row] - (bit_out ? FULL_SCALE : 0);
-        decided[row] = residue[row] >= FULL_SCALE / 2;
+        bit_out = decided[column][row];
+        residue[column][row] += level[column][row] - (bit_out ? FULL_SCALE : 0);
+        decided[column][row] = residue[column][row] >= FULL_SCALE / 2;
         return bit_out;
     endfunction
 
@@ -84,9 +89,10 @@ module decimator_tb;
     bit   expect_settled = 1'b0;
     bit   expect_fault = 1'b0;
     int   inject_frame = -1;
+    int   inject_column = NUM_COLUMNS - 1;
     int   inject_row = 17;
-    int   counted [ROWS];
-    int   finished [ROWS];
+    int   counted [NUM_COLUMNS][ROWS];
+    int   finished [NUM_COLUMNS][ROWS];
     bit   finished_settled = 1'b0;
     logic pix_rst_at_slot = 1'b1;
 
@@ -115,15 +121,17 @@ module decimator_tb;
             high_cycles = 0;
             done_pulses = 0;
             expect_settled = aligned_cycle >= SETTLE_CYCLES;
-            for (int row = 0; row < ROWS; row++)
-                counted[row] = 0;
+            for (int column = 0; column < NUM_COLUMNS; column++)
+                for (int row = 0; row < ROWS; row++)
+                    counted[column][row] = 0;
             $display("decimator_tb: frame %0d starts at %0t ns, F = %0d", frame_index, $time, frame_cycles);
         end else if (!pix_rst && frame_cycle >= 0) begin
             frame_cycle++;
             low_cycles++;
             if (frame_cycle == frame_cycles + 1) begin
-                for (int row = 0; row < ROWS; row++)
-                    finished[row] = counted[row];
+                for (int column = 0; column < NUM_COLUMNS; column++)
+                    for (int row = 0; row < ROWS; row++)
+                        finished[column][row] = counted[column][row];
                 finished_settled = expect_settled;
             end
         end else if (pix_rst && frame_cycle >= 0) begin
@@ -144,11 +152,13 @@ module decimator_tb;
                 pix_rst_at_slot = pix_rst;
 
                 sync = slot == 0;
-                col = pixel_bit(slot);
-                if (tracking && frame_cycle >= 1 && frame_cycle <= frame_cycles)
-                    counted[slot] += col;
+                for (int column = 0; column < NUM_COLUMNS; column++) begin
+                    col[column] = pixel_bit(column, slot);
+                    if (tracking && frame_cycle >= 1 && frame_cycle <= frame_cycles)
+                        counted[column][slot] += col[column];
+                end
                 if (frame_cycle == 0 && frame_index == inject_frame && slot == inject_row && !pix_rst) begin
-                    col = 1'b1;
+                    col[inject_column] = 1'b1;
                     expect_fault = 1'b1;
                 end
 
@@ -172,7 +182,11 @@ module decimator_tb;
     // Read back every row after frame_done
     event read_back;
 
+    // The reads of all columns last past the next frame's start, so the frame's number is kept.
     always @(posedge frame_done) begin
+        int frame;
+
+        frame = frame_index;
         if (frame_cycle != frame_cycles + 1)
             fail($sformatf("frame_done in frame cycle %0d", frame_cycle));
         done_pulses++;
@@ -183,19 +197,24 @@ module decimator_tb;
         if (frame_done)
             fail("frame_done longer than one sclk period");
 
-        for (int row = 0; row <= ROWS; row++) begin
-            @(negedge sclk) rd_row = row == ROWS ? 7'd127 : 7'(row);
-            @(posedge sclk);
-            #1;
-            if (row == ROWS) begin
-                if (rd_count !== 13'd0)
-                    fail("rd_count not 0 for a row outside the column");
-            end else if (rd_count !== 13'(finished[row])) begin
-                fail($sformatf("row %0d count %0d, expected %0d", row, rd_count, finished[row]));
+        for (int column = 0; column < NUM_COLUMNS; column++)
+            for (int row = 0; row <= ROWS; row++) begin
+                @(negedge sclk) begin
+                    rd_col = COLUMN_BITS'(column);
+                    rd_row = row == ROWS ? 7'd127 : 7'(row);
+                end
+                @(posedge sclk);
+                #1;
+                if (row == ROWS) begin
+                    if (rd_count !== 13'd0)
+                        fail($sformatf("rd_count not 0 for a row outside column %0d", column));
+                end else if (rd_count !== 13'(finished[column][row])) begin
+                    fail($sformatf("column %0d row %0d count %0d, expected %0d", column, row, rd_count,
+                                   finished[column][row]));
+                end
             end
-        end
-        $display("decimator_tb: frame %0d read back, row 25 = %0d, settled = %b, reset_fault = %b",
-                 frame_index, finished[25], settled, reset_fault);
+        $display("decimator_tb: frame %0d read back, column 1 row 25 = %0d, settled = %b, reset_fault = %b",
+                 frame, finished[1][25], settled, reset_fault);
         -> read_back;
     end
 
