@@ -197,6 +197,7 @@ module ladcol_decimator #(
     // after which word i is row i. The copy is made at the next edge.
     logic        store_frame;
     logic        stored;
+    logic        copied;
     logic [NUM_COLUMNS-1:0][ROWS-1:0][12:0] results;
     logic [NUM_COLUMNS-1:0][23:0] stored_ones;
     logic [31:0] stored_cycles;
@@ -210,9 +211,16 @@ module ladcol_decimator #(
     assign column_valid = 32'(rd_col) < NUM_COLUMNS;
     assign column_results = results[rd_col];
 
+    // Leave the result store out of reset, so that it maps onto enable flip-flops
+    // A reset would put a load multiplexer in front of every bit. The read
+    // port shows 0 until the first copy instead.
+    always_ff @(posedge sclk)
+        if (store_frame)
+            results <= counts;
+
     always_ff @(posedge sclk or negedge reset_done) begin
         if (!reset_done) begin
-            results     <= '0;
+            copied      <= 1'b0;
             stored      <= 1'b0;
             frame_done  <= 1'b0;
             settled     <= 1'b0;
@@ -224,7 +232,7 @@ module ladcol_decimator #(
             rd_cycles     <= 32'd0;
         end else begin
             if (store_frame) begin
-                results       <= counts;
+                copied        <= 1'b1;
                 settled       <= frame_settled;
                 stored_ones   <= dark_ones;
                 stored_cycles <= dark_cycles;
@@ -240,7 +248,7 @@ module ladcol_decimator #(
                 reset_fault <= 1'b1;
 
             // Read 0 from a row or column outside the array
-            rd_count  <= (column_valid && rd_row < 7'(ROWS)) ? column_results[rd_row] : 13'd0;
+            rd_count  <= (copied && column_valid && rd_row < 7'(ROWS)) ? column_results[rd_row] : 13'd0;
             rd_dark   <= column_valid ? stored_ones[rd_col] : 24'd0;
             rd_cycles <= stored_cycles;
         end

@@ -11,7 +11,7 @@ from ladcol.logic import LogicError, parse_logic, parse_reset
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic"
-RESET_LINE = "results     <= '0;"
+COPIED_RESET_LINE = "copied      <= 1'b0;"
 DARK_RESET_LINE = "stored_ones   <= '0;"
 
 
@@ -25,15 +25,15 @@ def test_clean_logic_bench_reads_zero():
 
 
 def test_slot_late_failures_are_read():
-    assert parse_logic(case("logic_slot_late.log")) == 1029044
+    assert parse_logic(case("logic_slot_late.log")) == 1027655
 
 
 def test_clean_reset_test_reads_zero():
     assert parse_reset(case("reset_clean.log")) == 0
 
 
-def test_unreset_store_reads_thirteen():
-    assert parse_reset(case("reset_store_unreset.log")) == 13
+def test_unreset_copy_flag_reads_thirteen():
+    assert parse_reset(case("reset_copied_unreset.log")) == 13
 
 
 def test_figures_are_not_swapped():
@@ -110,8 +110,8 @@ def test_missing_icarus_fails(tmp_path, monkeypatch, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-# Catch a result store or a dark copy without reset
-@pytest.mark.parametrize("line, unknown", [(RESET_LINE, 13), (DARK_RESET_LINE, 24)], ids=["store", "dark_copy"])
+# Catch a read port shown before the first copy, or a dark copy without reset
+@pytest.mark.parametrize("line, unknown", [(COPIED_RESET_LINE, 13), (DARK_RESET_LINE, 24)], ids=["copied", "dark_copy"])
 def test_reset_test_finds_unreset_register(tmp_path, line, unknown):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is needed for the reset test")
