@@ -1189,3 +1189,76 @@ count reads 32.0% high.
 line with the frame's PIX_RST, and requires the bench at tt to stop with "the dark pixel was reset" and print no
 figure (2.7 minutes on one core). ``tests/test_dark_bench.py`` checks the measurement on synthetic runs, with a dark
 pixel of no packets and of two, and its refusals.
+
+Decimator flow at four columns
+------------------------------
+
+At four columns the decimator holds four circulating count registers and four result copies of 100 words of 13
+bits each. Each entry below is one run of ``NUM_CORES=3 python3 flow/run.py``, the stock OpenROAD flow of ``make
+flow`` outside the sign-off, on the 8-core AMD EPYC shared with two other jobs. Wall time is that of the whole
+script and CPU time its user time. The flip-flops are counted in the final netlist. The one-column decimator took
+8.5 minutes inside the last CI run with 2,846 flip-flops, and CI can give the flow about 20 minutes beside the
+column's simulations. Every finished run closed with no routing violation at a 10 ns clock and 5% derates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 8 10 14 14
+
+   * - Run
+     - Change
+     - Wall
+     - CPU
+     - Flip-flops
+     - Setup slack, slow and fast
+     - Hold slack, slow and fast
+   * - 1
+     - The one-column store four times, the result copy with an asynchronous reset; CORE_UTILIZATION 40,
+       PLACE_DENSITY 0.55
+     - 30.9 min
+     - 79 min
+     - 10,793
+     - 0.42 ns, 6.21 ns
+     - 0.34 ns, 0.09 ns
+   * - 2
+     - Result copy without reset, so that each bit is one enable flip-flop, and the read port held at 0 until
+       the first copy
+     - 21.6 min
+     - 54 min
+     - 10,794
+     - 0.37 ns, 6.16 ns
+     - 0.36 ns, 0.09 ns
+   * - 3
+     - Run 2 at CORE_UTILIZATION 55, PLACE_DENSITY 0.65
+     - stopped at 18.3 min
+     - not recorded
+     - 10,794
+     - none
+     - none
+   * - 4
+     - Run 2 at CORE_UTILIZATION 30, PLACE_DENSITY 0.45
+     - stopped at 24.4 min
+     - not recorded
+     - 10,794
+     - none
+     - none
+
+In run 1 synthesis gave 31,854 cells, of which 16,499 were NAND gates: Yosys built the load enable of each of the
+5,200 result bits, which could not use an enable flip-flop with its reset, from three of them. Routing took 20.5 of
+the 31 minutes. Without the reset each result bit maps onto one ``sky130_fd_sc_hd__edfxtp_1`` and synthesis gives
+14,630 cells, so run 2 routed in 15.2 minutes. The read port shows 0 before the first copy, as the reset store did.
+The setup path at the slow corner runs into the dark accumulators in both runs, and the worst hold slack at the fast
+corner sits on the circulating registers, whose stages feed each other directly and drew about 1,600 hold buffers
+in CTS.
+
+Of run 2's 21.6 minutes, detailed routing took 7.9 and the post-route antenna repair 7.3. The stock flow repairs
+the few antenna violations left after detailed routing (4, then 1, in run 2) by routing the design again, with a
+pin access of 1.7 minutes each time. Runs 3 and 4 changed only the floorplan and were stopped once they could no
+longer beat run 2. At 55% the first detailed route took 584 s against 473 s, with 11 antenna violations after it. At
+30% it took 445 s, but the longer wires left 11 antenna violations and three repair passes. The floorplan stays at
+40% and 0.55, where routing uses 16% of the global routing resources and the final cell area is 49% of the core.
+
+Latches (``sky130_fd_sc_hd__dlxtp_1``) behind one clock gate would halve the result copy's area but not its cell
+count, and were not tried. A latch open while sclk is high after the copy edge takes the circulating register's
+words as they move at that edge, a zero-cycle path that STA times against the next opening and the previous
+closing, so each of the 5,200 bits would need a timing exception. A latch open in the low phase closes at the edge
+that moves the register, a hold race behind the gate's own delay.

@@ -100,9 +100,9 @@ order. Its integrator is reset from RST_DARK, and RST runs through.
    * - sync
      - input
      - aligns the slot counter
-   * - col
+   * - col[NUM_COLUMNS-1:0]
      - input
-     - column line from ``ladcol_colrx``
+     - column lines, bit c from column c's ``ladcol_colrx``
    * - frame_sel[1:0]
      - input
      - frame length code
@@ -111,25 +111,38 @@ order. Its integrator is reset from RST_DARK, and RST runs through.
      - PIX_RST to ``ladcol_rstdrv``
    * - pix_rst_dark
      - output
-     - PIX_RST_DARK, the reset of the dark row's pixel
-   * - rd_row[6:0], rd_count[12:0]
-     - input, output
-     - read port, one count per row
-   * - rd_dark[23:0], rd_cycles[31:0]
+     - PIX_RST_DARK, the reset of the dark row's pixels
+   * - rd_col[COLUMN_BITS-1:0], rd_row[6:0]
+     - input
+     - read address, column and row
+   * - rd_count[12:0]
      - output
-     - dark row's ones and cycles since its release, copied with each frame
+     - count of row ``rd_row`` in column ``rd_col``, one sclk edge after the address
+   * - rd_dark[23:0]
+     - output
+     - dark row's ones in column ``rd_col`` since its release, copied with each frame
+   * - rd_cycles[31:0]
+     - output
+     - cycles since the dark row's release, the same for every column
    * - frame_done, settled, reset_fault
      - output
      - frame status
    * - dark_settled
      - output
-     - dark pixel released
+     - dark pixels released
 
-The decimator (``rtl/ladcol_decimator.sv``) aligns its slot counter to ``sync``, drives the PIX_RST and
-PIX_RST_DARK sequences, keeps a count per row behind a read port with the dark row's registers beside it, and
-asserts ``settled`` and ``dark_settled``. It goes through the stock OpenROAD flow on sky130hd at a 10 ns clock with
-5% derates (the ``flow`` bench of ``make test``): 2,846 flip-flops, no routing violation, and a worst slack of
-0.44 ns for setup at the slow corner, in the dark accumulator, and 0.09 ns for hold at the fast corner.
+The decimator (``rtl/ladcol_decimator.sv``) serves ``NUM_COLUMNS`` column lines side by side (4 in the product),
+which share the row clocks, PIX_RST, PIX_RST_DARK and the bias. It aligns its slot counter to ``sync``, drives the
+PIX_RST and PIX_RST_DARK sequences, keeps a count per row of every column behind the read port with each column's
+dark-row register beside it, and asserts ``settled`` and ``dark_settled``. ``COLUMN_BITS`` is
+``$clog2(NUM_COLUMNS)``, and 1 for a single column. A row or column address outside the array reads 0, and so does
+every address until the first frame is copied. A 1 in the guard cycle of any row of any column but the dark row
+raises ``reset_fault``.
+
+At four columns the decimator has 10,794 flip-flops. The stock OpenROAD flow on sky130hd routes it at a 10 ns clock
+and 5% derates with no routing violation, and with a worst slack of 0.37 ns for setup at the slow corner, in the
+dark accumulators, and 0.09 ns for hold at the fast corner (``flow/run.py`` on 3 cores, run 2 of
+``doc/attempts.rst``, "Decimator flow at four columns", 21.6 minutes).
 
 Timing and frame use
 --------------------
@@ -206,8 +219,8 @@ covered pixel and the lit pixels leak alike. The current roughly doubles every 7
      - 1.28 nA
      - 0.016
 
-A covered pixel in row ``DARK_ROW`` (row 1 by default) converts the dark current alone, and you subtract its count
-from every row. It is an ordinary pixel drawn as the cell ``ladcol_pixel_dark``, which takes its RST from a second
+A covered pixel in row ``DARK_ROW`` (row 1 by default) of every column converts the dark current alone, and you
+subtract its count from every row of its column. It is an ordinary pixel drawn as the cell ``ladcol_pixel_dark``, which takes its RST from a second
 vertical line, PIX_RST_DARK, instead of PIX_RST. Every cell carries both lines. The dark row is never reset between
 frames, so its integrator keeps its residue, and its count over any K frames holds K frames of dark charge to within
 one packet. A reset every frame would lose up to one packet a frame (80 fC, 4% of a 4 nA frame of 512 cycles).
@@ -221,8 +234,8 @@ The default of 150,000 cycles (150 ms) leaves under 4 pA, 0.1% of a 4 nA row. Do
 ``dark_settled`` is asserted.
 
 From the fall of PIX_RST_DARK the decimator counts the dark row's ones in every cycle, the guard, spare and reset
-cycles included, and counts the cycles. Both registers wrap, and both are copied at the same edge as the frame's
-counts, so they always cover the same whole cycles. The dark row keeps its own word in the count store, and it is
+cycles included, in one register per column, and counts the cycles once for all columns. The registers wrap, and
+all of them are copied at the same edge as the frame's counts, so they always cover the same whole cycles. The dark row keeps its own word in the count store, and it is
 left out of the guard-cycle check, because its guard-cycle bit is a real decision (at 70 C it is 1 in about one
 frame in sixty).
 
@@ -234,20 +247,20 @@ frame in sixty).
      - Content
    * - ``rd_dark``
      - 24 bits
-     - A, the dark row's ones, modulo 2^24
+     - A, the dark row's ones in column ``rd_col``, modulo 2^24
    * - ``rd_cycles``
      - 32 bits
      - C, the cycles, modulo 2^32
 
-To correct a frame of F counted cycles, take any two reads (A1, C1) and (A2, C2) after ``dark_settled`` and
-subtract
+To correct a frame of F counted cycles in one column, take any two reads (A1, C1) and (A2, C2) of that column
+after ``dark_settled`` and subtract
 
 .. math::
 
    n_d = F \frac{\Delta A}{\Delta C}, \quad \Delta A = (A_2 - A_1) \bmod 2^{24}, \quad
    \Delta C = (C_2 - C_1) \bmod 2^{32}
 
-from the count N of every row of that frame before you form ratios. Cycles rather than frames are counted because
+from the count N of every row of that column and frame before you form ratios. Cycles rather than frames are counted because
 the dark row converts in the reset, guard and spare cycles too, and because F can change from one frame to the
 next. One dark one in the window moves n_d by F/dC, so a longer window gives a finer n_d. Keep the window inside one
 temperature, because the dark current doubles every 7 to 8 C. A window of 2^24 cycles (16.8 s) or more can hide a

@@ -7,6 +7,7 @@ export PLATFORM = sky130hd
 export FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 export VERILOG_FILES = $(FLOW_DIR)../rtl/ladcol_decimator.sv
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_TOP_PARAMS = NUM_COLUMNS 4
 export SDC_FILE = $(FLOW_DIR)constraint.sdc
 
 # Give readline a wide screen, because Yosys drives yosys-abc over a pipe and waits for the echo of its

@@ -60,7 +60,7 @@ VSSS and DGND carry sources only, and every NMOS body and substrate tap is on VS
 | ladcol_bias | `cells/ladcol_bias.spice` | VBN, VBD, VCAS, VREF and VRST from the 1 uA reference, IREF straight into the VBD diode, 10.8 pF on each line |
 | ladcol_colrx | `cells/ladcol_colrx.spice` | column receiver into the logic |
 | ladcol_rstdrv | `cells/ladcol_rstdrv.spice` | PIX_RST and PIX_RST_DARK driver for the column, one instance each |
-| ladcol_decimator | `rtl/ladcol_decimator.sv` | slot counter aligned by `sync`, PIX_RST sequence with guard cycle, a count per row, read port, `settled` after 4700 cycles, PIX_RST_DARK for the dark row, its ones and cycles copied with each frame |
+| ladcol_decimator | `rtl/ladcol_decimator.sv` | slot counter aligned by `sync`, PIX_RST sequence with guard cycle, a count per row of each of `NUM_COLUMNS` column lines (4), read port by column and row, `settled` after 4700 cycles, PIX_RST_DARK for the dark row, each column's dark ones and the shared cycles copied with each frame |
 
 ## Layout
 
@@ -132,16 +132,18 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 
 | Logic and flow | Limit | Run | Figure |
 |---|---|---|---|
-| logic bench, failed checks | 0 | Icarus, `make test` | 0 |
-| outputs unknown after reset | 0 | Icarus, `make test` | 0 |
-| routing violations | 0 | OpenROAD flow, `make test` | 0 |
+| logic bench, failed checks | 0 | Icarus, `signoff sim signoff/ladcol.toml logic`, four columns | 0 |
+| outputs unknown after reset | 0 | as above | 0 |
+| routing violations | 0 | OpenROAD flow, `flow/run.py` on 3 cores, four columns (run 2 of `doc/attempts.rst`, "Decimator flow at four columns") | 0 |
 | clock period | 10 ns | as above | 10 ns |
 | derate, early and late | 5% | as above | 5% |
-| setup and hold slack, slow corner (ss, 100 C, 1.60 V) | 0 ns | as above | 0.44 ns, 0.52 ns |
-| setup and hold slack, fast corner (ff, -40 C, 1.95 V) | 0 ns | as above | 6.42 ns, 0.09 ns |
+| setup and hold slack, slow corner (ss, 100 C, 1.60 V) | 0 ns | as above | 0.37 ns, 0.36 ns |
+| setup and hold slack, fast corner (ff, -40 C, 1.95 V) | 0 ns | as above | 6.16 ns, 0.09 ns |
 
 The flow bench runs the stock flow on 4 cores inside the sign-off, and `flow/run.py` reads its figures from the
-flow's own reports. `make flow` runs the same script outside the sign-off.
+flow's own reports. `make flow` runs the same script outside the sign-off. At four columns the decimator has 10,794
+flip-flops, and the flow took 21.6 minutes of wall time and 54 CPU minutes on 3 cores, against 8.5 minutes for one
+column in the CI run below.
 
 Both ratios sit within half of their tolerance at every corner, on the schematic and with the drawn pixel: 5.94 to
 6.06 and 0.06533 to 0.06800. The largest supply shift is 0.323%, at ss, against the 1.5% that the design aims at. It was 1.01% in the CI run before the cascode switch, its drivers and the sinks were resized for matching, and which of those changes lowered it has not been traced. The match
@@ -164,8 +166,8 @@ sign-off does not count a row that gives no figure as a catch, so the fault stan
 item, and `tests/test_drift_fault.py` requires the bench's refusal on a patched copy instead. The lvt cascode
 switch planted before raised the drift at ff to only 0.0107 nA and could not fail the row (`doc/failures.rst`). The
 model's planted fault, the mirror's output device drawn as one segment, fails the model's ratio rows. The
-decimator's two, its slot counter one slot late and its dark accumulator on the row after the dark row, fail the
-logic bench.
+decimator's three, its slot counter one slot late, its dark accumulator on the row after the dark row and its count
+read with the two column-select bits swapped, fail the logic bench.
 
 The model meets the agreement row at every corner, but with less room than before: 1.03% at tt, 1.42% at ss and
 1.02% at ff against 1.5%, with the mirror carried per current. The CI run before the layout was redrawn from its own data and before the matching
@@ -238,7 +240,8 @@ more processes beside the rest, because those three files run whole benches on p
 5.9 minutes of a one-process pytest in the run before.
 
 The CPU times of the single benches below come from runs of `signoff sim` on the same machine with at most two
-ngspice runs at a time, and the flow's from earlier runs.
+ngspice runs at a time. The logic bench's come from its runs at four columns, clean and with each of the three
+faults applied to a copy, and the flow's from run 2 of `doc/attempts.rst`, "Decimator flow at four columns".
 
 | Configuration | Bench | Runs | Time-out | One run | All runs |
 |---|---|---|---|---|---|
@@ -249,8 +252,8 @@ ngspice runs at a time, and the flow's from earlier runs.
 | column | drift, and the cascode_gate fault | ff, twice | 30 min | 1.7 min | 3.4 min |
 | column | model, and the mirror_stack fault | tt, ss, ff, twice | 30 min | 2.3 to 2.6 min | about 15 min |
 | column | agreement | tt, ss, ff | 30 min | 3.1 min | 9.3 min |
-| column | logic, and the slot_late and dark_row faults | 3 | 30 min | 15 s | 0.8 min |
-| column | flow | 1 | 40 min | about 36 min, 18 min of wall time on 2 cores | about 36 min |
+| column | logic, and the slot_late, dark_row and column_swap faults, four columns | 4 | 30 min | 50 to 64 s | about 4 min |
+| column | flow, four columns | 1 | 40 min | 54 min, 21.6 min of wall time on 3 cores | 54 min |
 | pixel | pixel | tt, ss, ff | 20 min | 2.5 to 3.0 min | 8.4 min |
 | pixel | DRC, LVS, extraction of both cells, mirror_finger, mirror_swap and dark_tap faults | 1 | | 10 s | 0.2 min |
 
@@ -288,7 +291,7 @@ These make targets run outside CI:
 | powerup | `benches/blocks/powerup.sp` | M2's settling time to 0.5% after power-up and after a long dark spell |
 | model | `benches/model/*.sp`, `benches/model/channel_tb.sv`, `benches/model/dark_row_tb.sv`, `python3 -m ladcol.model` | mirror gain, Early voltage and V_0 at each current from 1 to 80 nA, C_int and the packet, the comparator's offset, VREF, VRST and the photodiode's dark current from block decks at the corner, then the channel model `model/ladcol_channel.sv` in Icarus: 512-cycle ratio errors and 4096-cycle endpoint INL without dark current, and 512-cycle ratio errors with dark current, uncorrected and corrected with the n_d of a free-running dark row over 64 frames |
 | agreement | `benches/model/agreement_pixel.sp`, `python3 -m ladcol.agreement` | one drawn pixel, extracted, at 30 nA over a 128-cycle frame against the channel model with the same corner's parameters |
-| logic | `benches/logic/*.sv`, `python3 -m ladcol.logic` | the decimator around 100 channel models on a model column line, with frames of 128, 512 and 4096 cycles, a late `sync`, a planted guard-cycle 1 and the settling flag, a dark row at 70 C leakage on its own reset line with its copies, their wrap and the corrected counts, then the reset test for unknown outputs |
+| logic | `benches/logic/*.sv`, `python3 -m ladcol.logic` | the decimator at four columns around 400 channel models, 100 on each model column line with currents of their own, every row of every column read back, with frames of 128, 512 and 4096 cycles, a late `sync`, a planted guard-cycle 1 and the settling flag, the dark rows at 70 C leakage and above on their own reset line with their copies, their wrap and the corrected counts, then the reset test for unknown outputs |
 | flow | `flow/config.mk`, `flow/constraint.sdc`, `flow/corner_slack.tcl`, `flow/run.py` | the stock OpenROAD flow on sky130hd at a 10 ns clock with the slow and fast Liberty corners and 5% derates, figures read from the flow's own reports |
 
 `python3 -m ladcol.column` reads the column bench's waveforms and prints N, dV_int, dV_pkt and N* for each row, the
