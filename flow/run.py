@@ -16,7 +16,7 @@ DESIGN = "ladcol_decimator"
 CORNERS = ("slow", "fast")
 CHECKS = {"max": "setup", "min": "hold"}
 
-# The whole flow took 1082 s on 2 cores, so this only bounds a hung tool.
+# The whole flow took 1296 s on 3 cores at four columns, so this only bounds a hung tool.
 MAKE_LIMIT_S = 3 * 3600
 
 
