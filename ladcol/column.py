@@ -25,9 +25,12 @@ BAND_MARGIN = 0.02
 STRAY_CHARGE_MAX = 0.25
 STRAY_BIN = 20e-9
 BIAS_LINES = ("vbd", "vcas", "vrst")
+RAIL_MARGIN = 0.1
+FULL_SCALE_CROSSING = 0.5e-6
+SKEW_MAX = 0.25e-9
 PIXEL_COLUMNS = ["time", "vdd", "pix_rst", "i_foot", "vbd", "vcas", "vrst", "vref"]
 SHARED_COLUMNS = PIXEL_COLUMNS + ["slot_mark", "col", "sample", "frame_done"]
-READ_COLUMNS = [f"rd_row_{bit}" for bit in range(7)] + [f"rd_count_{bit}" for bit in range(13)]
+READ_COLUMNS = [f"rd_row_{bit}" for bit in range(7)] + ["rd_col_0"] + [f"rd_count_{bit}" for bit in range(13)]
 
 
 @dataclass
@@ -51,8 +54,30 @@ class Row:
     slot_errors: int = 0
 
 
+@dataclass
+class Neighbour:
+    """One row of column B, driven with a fixed bit; index k of each array is pulse k."""
+
+    row: int
+    bit: int
+    expected: np.ndarray
+    driven: np.ndarray = field(default=None)
+    line: np.ndarray = field(default=None)
+    levels: np.ndarray = field(default=None)
+    decimator_count: int = 0
+    slot_errors: int = 0
+
+    @property
+    def expected_count(self):
+        return int(np.count_nonzero(self.expected[1:]))
+
+
 def row_columns(row):
     return [f"clk_{row}", f"vint_{row}", f"ipkt_{row}", f"ivdd_{row}"]
+
+
+def neighbour_columns(row):
+    return [f"bit_b_{row}", f"clk_far_{row}"]
 
 
 def parse_rows(text):
@@ -70,6 +95,25 @@ def parse_rows(text):
             raise argparse.ArgumentTypeError(f"row {row} given twice")
         rows[row] = current
     return rows
+
+
+def parse_bits(text):
+    """Column B's bits from "row:bit" pairs separated by commas."""
+    bits = {}
+    for item in text.split(","):
+        try:
+            row_text, bit_text = item.split(":")
+            row, bit = int(row_text), int(bit_text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"bad row:bit pair '{item}'") from None
+        if not 0 <= row < ROWS:
+            raise argparse.ArgumentTypeError(f"row {row} outside 0..{ROWS - 1}")
+        if bit not in (0, 1):
+            raise argparse.ArgumentTypeError(f"bit {bit} of row {row} is neither 0 nor 1")
+        if row in bits:
+            raise argparse.ArgumentTypeError(f"row {row} given twice")
+        bits[row] = bit
+    return bits
 
 
 def find_pulses(waves, row, frame, frame_start):
@@ -218,16 +262,21 @@ def slot_clock_rises(waves):
     return first + steps * SLOT
 
 
-def check_counts(waves, result, frame, sclk_rises):
-    """Compare the packet, the column line and the decimator sample in each counted pulse."""
-    first = np.searchsorted(sclk_rises, result.rises[1:], side="left")
-    last = np.searchsorted(sclk_rises, result.falls[1:], side="right")
+def sample_edges(waves, rises, falls, sclk_rises, label, first_pulse=0):
+    """The one slot clock edge inside each pulse."""
+    first = np.searchsorted(sclk_rises, rises, side="left")
+    last = np.searchsorted(sclk_rises, falls, side="right")
     held = last - first
     if np.any(held != 1):
-        pulse = int(np.flatnonzero(held != 1)[0]) + 1
-        raise WaveformError(f"{waves.source}: row {result.row} pulse {pulse} holds {held[pulse - 1]} sclk "
+        index = int(np.flatnonzero(held != 1)[0])
+        raise WaveformError(f"{waves.source}: {label} pulse {index + first_pulse} holds {held[index]} sclk "
                             f"rising edges, not exactly one")
-    edges = sclk_rises[first]
+    return sclk_rises[first]
+
+
+def check_counts(waves, result, frame, sclk_rises):
+    """Compare the packet, the column line and the decimator sample in each counted pulse."""
+    edges = sample_edges(waves, result.rises[1:], result.falls[1:], sclk_rises, f"row {result.row}", first_pulse=1)
 
     column_bits = waves.logic("col", edges)
     sample_bits = waves.logic("sample", edges + DECIMATOR_SAMPLE_DELAY)
@@ -237,8 +286,8 @@ def check_counts(waves, result, frame, sclk_rises):
     result.column_count = int(np.count_nonzero(column_bits))
 
 
-def read_decimator(waves, results, frame_start):
-    """Counts read back from rd_count while rd_row names each row after frame_done."""
+def read_decimator(waves, results, frame_start, column=0):
+    """Counts read back from rd_count while rd_row and rd_col name each row after frame_done."""
     done = waves.edges("frame_done", rising=True, after=frame_start)
     if done.size == 0:
         raise WaveformError(f"{waves.source}: frame_done never rises after the frame start")
@@ -246,18 +295,87 @@ def read_decimator(waves, results, frame_start):
 
     half_supply = 0.5 * waves.signal("vdd")
     rd_row = sum((waves.signal(f"rd_row_{bit}") > half_supply).astype(int) << bit for bit in range(7))
+    rd_col = (waves.signal("rd_col_0") > half_supply).astype(int)
 
     for result in results:
-        selected = np.concatenate(([False], after_done & (rd_row == result.row), [False]))
+        selected = np.concatenate(([False], after_done & (rd_row == result.row) & (rd_col == column), [False]))
         changes = np.flatnonzero(np.diff(selected.astype(int)))
         starts, stops = changes[0::2], changes[1::2] - 1
         lengths = waves.time[stops] - waves.time[starts] if starts.size else np.array([])
         if lengths.size == 0 or lengths.max() < READ_WINDOW_MIN:
             raise WaveformError(f"{waves.source}: no rd_row window of {READ_WINDOW_MIN * 1e9:.0f} ns or more "
-                                f"for row {result.row} after frame_done")
+                                f"for row {result.row} of column {column} after frame_done")
         longest = int(np.argmax(lengths))
         read_time = waves.time[stops[longest]] - READ_MARGIN
         result.decimator_count = sum(int(waves.logic(f"rd_count_{bit}", read_time)) << bit for bit in range(13))
+
+
+def expected_bits(falls, bit, frame, frame_start):
+    """Bits that a pixel converting 0 or full scale drives in pulses 0..F.
+
+    The guard pulse carries the decision taken in reset, 0. A pixel at full
+    scale passes VREF about 0.5 us after PIX_RST falls, so a row whose guard
+    pulse ends sooner decides 0 there and drives it in pulse 1.
+    """
+    expected = np.full(frame + 1, bit, dtype=bool)
+    expected[0] = False
+    if falls[0] - frame_start < FULL_SCALE_CROSSING:
+        expected[1] = False
+    return expected
+
+
+def check_neighbour(waves, bits, frame, frame_start, sclk_rises):
+    """Compare column B's driven bits and line with the bits claimed, pulse by pulse.
+
+    The bits are read at the decimator's sample edges. B's line must end every
+    pulse, while its driver is still on, within a tenth of the supply of a
+    rail, and end pulses at both rails in the counted cycles when the claim
+    has rows of both bits, or the bench gives no figure.
+    """
+    results = []
+    for row, bit in sorted(bits.items()):
+        rises, falls = find_pulses(waves, row, frame, frame_start)
+        edges = sample_edges(waves, rises, falls, sclk_rises, f"column B row {row}")
+        result = Neighbour(row, bit, expected_bits(falls, bit, frame, frame_start))
+        result.levels = waves.value("col_b", falls)
+        supply = waves.value("vdd", falls)
+        off_rail = np.flatnonzero((result.levels > RAIL_MARGIN * supply) & (result.levels < (1 - RAIL_MARGIN) * supply))
+        if off_rail.size:
+            pulse = int(off_rail[0])
+            raise WaveformError(f"{waves.source}: column B's line ends row {row}'s pulse {pulse} at "
+                                f"{result.levels[pulse]:.3f} V, not within {RAIL_MARGIN:.0%} of a rail")
+        result.line = waves.logic("col_b", edges)
+        result.driven = waves.logic(f"bit_b_{row}", edges)
+        result.slot_errors = int(np.count_nonzero((result.line != result.expected) | (result.driven != result.expected)))
+        results.append(result)
+
+    # Require the swing in the counted cycles after the first
+    if len({result.bit for result in results}) == 2:
+        counted = np.concatenate([result.levels[2:] for result in results])
+        supply = float(np.mean(waves.signal("vdd")))
+        if counted.min() > RAIL_MARGIN * supply or counted.max() < (1 - RAIL_MARGIN) * supply:
+            raise WaveformError(f"{waves.source}: column B's line did not swing, {counted.min():.3f} V to "
+                                f"{counted.max():.3f} V at the ends of the pulses of rows "
+                                f"{', '.join(str(result.row) for result in results)}")
+    return results
+
+
+def row_skew(waves, rows, frame_start):
+    """Largest delay of a row clock from A and B's cells to the two far columns' cells."""
+    worst = 0.0
+    for row in rows:
+        for rising in (True, False):
+            near = waves.edges(f"clk_{row}", rising=rising, after=frame_start)
+            far = waves.edges(f"clk_far_{row}", rising=rising, after=frame_start)
+            if near.size == 0 or far.size == 0:
+                raise WaveformError(f"{waves.source}: row {row}'s clock has no edge at one end of its row line")
+            following = np.searchsorted(far, near - SLOT / 2)
+            paired = following < far.size
+            worst = max(worst, float(np.max(np.abs(far[following[paired]] - near[paired]))))
+    if worst > SKEW_MAX:
+        raise WaveformError(f"{waves.source}: the row clock reaches the far columns {worst * 1e12:.0f} ps after "
+                            f"columns A and B, more than {SKEW_MAX * 1e12:.0f} ps")
+    return worst
 
 
 def row_at(results, current_na):
@@ -267,15 +385,21 @@ def row_at(results, current_na):
     return None
 
 
-def measure(waves, rows, frame, report=print, alone=False):
+def measure(waves, rows, frame, report=print, alone=False, neighbour=None):
     """All figures of one frame, in print order.
 
     With alone set, the bench has pixels on their bias and reset driver with
     no column line and no decimator, so the count check and the read-back are
-    left out and no count_errors figure is given.
+    left out and no count_errors figure is given. With neighbour, the bits
+    that column B drives in its rows, B's line and counts are checked as well.
     """
     shared = PIXEL_COLUMNS if alone else SHARED_COLUMNS + READ_COLUMNS
     waves.require(shared + [name for row in rows for name in row_columns(row)])
+    if neighbour:
+        missing = sorted(set(neighbour) - set(rows))
+        if missing:
+            raise WaveformError(f"column B's row(s) {', '.join(map(str, missing))} have no clock in the bench")
+        waves.require(["col_b"] + [name for row in neighbour for name in neighbour_columns(row)])
 
     falls = waves.edges("pix_rst", rising=False)
     if falls.size == 0:
@@ -309,6 +433,20 @@ def measure(waves, rows, frame, report=print, alone=False):
                    f"column {result.column_count}, decimator {result.decimator_count}, "
                    f"{result.slot_errors} disagreeing slots")
 
+    # Check column B beside A, and the row clocks' skew along the row
+    neighbour_errors, skew, neighbours = None, None, []
+    if neighbour and not alone:
+        neighbours = check_neighbour(waves, neighbour, frame, frame_start, sclk_rises)
+        read_decimator(waves, neighbours, frame_start, column=1)
+        neighbour_errors = sum(result.slot_errors + int(result.decimator_count != result.expected_count)
+                               for result in neighbours)
+        for result in neighbours:
+            report(f"column: column B row {result.row} driving {result.bit}: {result.expected_count} ones expected, "
+                   f"line {int(np.count_nonzero(result.line[1:]))}, decimator {result.decimator_count}, "
+                   f"{result.slot_errors} disagreeing slots")
+        skew = row_skew(waves, sorted(neighbour), frame_start)
+        report(f"column: row clocks reach the far columns at most {skew * 1e12:.1f} ps after A and B")
+
     # Average over F whole cycles from the earliest first sample point
     earliest = min(results, key=lambda result: result.samples[0])
     start, stop = earliest.samples[0], earliest.samples[frame]
@@ -321,6 +459,8 @@ def measure(waves, rows, frame, report=print, alone=False):
         figures["nstar_ratio_4_60"] = four.nstar / sixty.nstar
     if count_errors is not None:
         figures["count_errors"] = count_errors
+    if neighbour_errors is not None:
+        figures["neighbour_count_errors"] = neighbour_errors
     if sixty:
         figures["full_scale_na"] = 60 * frame / sixty.nstar
 
@@ -346,6 +486,10 @@ def measure(waves, rows, frame, report=print, alone=False):
     for line in BIAS_LINES:
         values = waves.window(line, start, stop)
         figures[f"{line}_excursion_mv"] = float(values.max() - values.min()) * 1e3
+    for result in neighbours:
+        figures[f"neighbour_count_{result.row}"] = result.decimator_count
+    if skew is not None:
+        figures["row_skew_ps"] = skew * 1e12
     return figures
 
 
@@ -362,6 +506,8 @@ def main(argv=None):
     parser.add_argument("--frame", type=int, default=128, help="counted cycles F")
     parser.add_argument("--alone", action="store_true",
                         help="pixels on their bias and reset driver, with no column line or decimator")
+    parser.add_argument("--neighbour", type=parse_bits,
+                        help="column B's rows as row:bit pairs, the bit a pixel at 0 or full scale holds")
     arguments = parser.parse_args(argv)
     if arguments.frame < 2:
         parser.error("--frame must be 2 or more")
@@ -370,7 +516,8 @@ def main(argv=None):
         print(f"column: reading {arguments.file}", flush=True)
         waves = Waveforms.read(arguments.file)
         print(f"column: {waves.time.size} points to {waves.end * 1e6:.3f} us", flush=True)
-        figures = measure(waves, arguments.rows, arguments.frame, alone=arguments.alone)
+        figures = measure(waves, arguments.rows, arguments.frame, alone=arguments.alone,
+                          neighbour=arguments.neighbour)
     except WaveformError as error:
         print(f"column: error: {error}", file=sys.stderr)
         return 1

@@ -431,3 +431,107 @@ def test_alone_command_line(alone):
     assert result.returncode == 0, result.stderr
     figures = column_waves.read_figures(result.stdout)
     assert figures["nstar_ratio_4_60"] == pytest.approx(4 / 60, abs=1e-7)
+
+
+# Column B beside A
+
+WIDE_ROWS = {0: 60, 98: 4, 99: 10}
+WIDE_TEXT = "0:60,98:4,99:10"
+NEIGHBOUR = {0: 1, 98: 1, 99: 0}
+NEIGHBOUR_TEXT = "0:1,98:1,99:0"
+
+
+def run_wide(path, neighbour=NEIGHBOUR_TEXT, capsys=None):
+    code = column.main([str(path), "--rows", WIDE_TEXT, "--frame", str(FRAME), "--neighbour", neighbour])
+    captured = capsys.readouterr()
+    return code, column_waves.read_figures(captured.out), captured.err
+
+
+def make_wide(path, **options):
+    options.setdefault("neighbour", NEIGHBOUR)
+    return column_waves.make(path, column_waves.ColumnBench(rows=WIDE_ROWS, frame=FRAME, **options))
+
+
+@pytest.fixture(scope="module")
+def wide(tmp_path_factory):
+    path = tmp_path_factory.mktemp("wide") / "column.txt"
+    return path, make_wide(path)
+
+
+def test_neighbour_known_answers(wide, capsys):
+    path, truth = wide
+    code, figures, error = run_wide(path, capsys=capsys)
+    assert code == 0, error
+    assert figures["count_errors"] == 0
+    assert figures["neighbour_count_errors"] == 0
+    assert figures["nstar_ratio_60_10"] == pytest.approx(6.0, abs=1e-6)
+
+    # Row 0 decides 0 in its guard pulse, 12 ns after the release, and drives it in pulse 1
+    assert figures["neighbour_count_0"] == FRAME - 1 == truth.neighbour_counts[0]
+    assert figures["neighbour_count_98"] == FRAME
+    assert figures["neighbour_count_99"] == 0
+    assert figures["row_skew_ps"] == pytest.approx(10.0, abs=0.5)
+
+
+def test_neighbour_quiet(tmp_path, capsys):
+    path = tmp_path / "quiet.txt"
+    make_wide(path, neighbour={0: 0, 98: 0, 99: 0})
+    code, figures, error = run_wide(path, neighbour="0:0,98:0,99:0", capsys=capsys)
+    assert code == 0, error
+    assert figures["neighbour_count_errors"] == 0
+    assert figures["neighbour_count_98"] == 0
+
+
+@pytest.mark.parametrize("options, errors", [
+    ({"neighbour_flip": ((98, 5),)}, 2),
+    ({"neighbour_flip": ((0, 1),)}, 2),
+    ({"neighbour_flip": ((0, 0),)}, 1),
+    ({"neighbour_count_offset": {99: 1}}, 1),
+])
+def test_neighbour_count_errors(tmp_path, capsys, options, errors):
+    path = tmp_path / "faulty.txt"
+    make_wide(path, **options)
+    code, figures, error = run_wide(path, capsys=capsys)
+    assert code == 0, error
+    assert figures["neighbour_count_errors"] == errors
+    assert figures["count_errors"] == 0
+
+
+def test_neighbour_bits_other_than_claimed(wide, capsys):
+    code, figures, error = run_wide(wide[0], neighbour="0:1,98:0,99:0", capsys=capsys)
+    assert code == 0, error
+    # Row 98 disagrees in pulses 1 to F and in its count
+    assert figures["neighbour_count_errors"] == FRAME + 1
+
+
+@pytest.mark.parametrize("options, phrase", [
+    ({"neighbour_level": column_waves.VDD}, "did not swing"),
+    ({"neighbour_level": 0.9}, "not within 10% of a rail"),
+    ({"neighbour_reads": [0, 98]}, "row 99 of column 1"),
+    ({"skew": 0.4e-9}, "reaches the far columns"),
+])
+def test_neighbour_refusals(tmp_path, capsys, options, phrase):
+    path = tmp_path / "refused.txt"
+    make_wide(path, **options)
+    code, figures, error = run_wide(path, capsys=capsys)
+    assert code == 1
+    assert phrase in error
+    assert not figures
+
+
+def test_neighbour_needs_its_columns(wide, tmp_path, capsys):
+    path = rewrite(wide[0], tmp_path / "no_line.txt", lambda lines: drop_column(lines, "col_b"))
+    code, _, error = run_wide(path, capsys=capsys)
+    assert code == 1
+    assert "missing column(s) col_b" in error
+
+    code, _, error = run_wide(wide[0], neighbour="0:1,50:1", capsys=capsys)
+    assert code == 1
+    assert "row(s) 50 have no clock" in error
+
+
+def test_parse_bits():
+    assert column.parse_bits("0:1,98:1,99:0") == {0: 1, 98: 1, 99: 0}
+    for text in ("98", "98:2", "100:1", "98:1,98:0"):
+        with pytest.raises(Exception):
+            column.parse_bits(text)

@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module ladcol_decimator_sclk_cosim (
-    input  logic [11:0] inputs,
+    input  logic [13:0] inputs,
     output logic [19:0] outputs
 );
 
@@ -29,15 +29,16 @@ module ladcol_decimator_sclk_cosim (
         end
     end
 
-    ladcol_decimator #(.NUM_COLUMNS(1)) decimator (
+    // Count column A on inputs[2] and column B on inputs[12]
+    ladcol_decimator #(.NUM_COLUMNS(2)) decimator (
         .sclk        (sclk),
         .rst_n       (inputs[0]),
         .sync        (inputs[1]),
-        .col         (inputs[2]),
+        .col         ({inputs[12], inputs[2]}),
         .frame_sel   (inputs[4:3]),
         .pix_rst     (pix_rst),
         .pix_rst_dark(pix_rst_dark),
-        .rd_col      (1'b0),
+        .rd_col      (inputs[13]),
         .rd_row      (inputs[11:5]),
         .rd_count    (rd_count),
         .frame_done  (frame_done),
@@ -45,12 +46,13 @@ module ladcol_decimator_sclk_cosim (
         .reset_fault (reset_fault)
     );
 
-    // Show the sampled column bit in the converting rows' slots only
+    // Show column A's sampled bit in the converting rows' slots only
     // Between those slots the column line floats, and at ff it leaks through
     // the receiver's threshold at no fixed slot. A change of this output there
     // falls between the deck's time points, and an analog step rejected around
     // it sends the shim back in time. The held bit changes only at the edges of
-    // slots 0, 98 and 99, where the measurement reads it.
+    // slots 0, 98 and 99, where the measurement reads it. Column B's bit is
+    // not shown, so B adds no output change between time points.
     logic sample_view = 1'b0;
 
     always @(posedge sclk)
@@ -60,9 +62,9 @@ module ladcol_decimator_sclk_cosim (
     // Stop the run if the shown bit ever differs from the decimator's own sample
     always @(negedge sclk)
         if (decimator.aligned && (decimator.slot == 7'd0 || decimator.slot >= 7'd98)
-                && sample_view !== decimator.column_sample)
+                && sample_view !== decimator.column_sample[0])
             $fatal(1, "cosim: shown column bit %b, decimator's sample %b in slot %0d",
-                   sample_view, decimator.column_sample, decimator.slot);
+                   sample_view, decimator.column_sample[0], decimator.slot);
 
     // Mark the slot-0 edge of every cycle once aligned
     // The measurement places the sample instants from this mark, so that they

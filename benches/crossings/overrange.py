@@ -20,10 +20,14 @@ def decode_rows(waves):
     return sum((waves.signal(f"rd_row_{bit}") > half_supply).astype(int) << bit for bit in range(7))
 
 
+def decode_column(waves):
+    return (waves.signal("rd_col_0") > 0.5 * waves.signal("vdd")).astype(int)
+
+
 def read_counts(waves, frame_done, next_done):
-    """Counts on the read port at the end of each row's first selection after frame_done."""
+    """Counts on the read port at the end of each row's first selection in column A after frame_done."""
     rd_row = decode_rows(waves)
-    window = (waves.time > frame_done) & (waves.time < next_done)
+    window = (waves.time > frame_done) & (waves.time < next_done) & (decode_column(waves) == 0)
     counts = {}
     for row in ROWS:
         selected = np.concatenate(([False], window & (rd_row == row), [False]))

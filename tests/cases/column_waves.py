@@ -13,6 +13,8 @@ SCLK_DELAY = 7.5e-9
 LOGIC_DELAY = 0.5e-9
 MARK_DELAY = 0.2e-9
 DRIVER_DELAY = 1e-9
+HOLD_DELAY = 15e-9
+FULL_SCALE_CROSSING = 0.5e-6
 READ_WINDOW = 100e-9
 MAX_STEP = 5e-9
 
@@ -48,6 +50,12 @@ class ColumnBench:
     i_foot_reset: float = 1e-3
     bias_bumps: dict = field(default_factory=lambda: {"vbd": 0.4e-3, "vcas": 1e-3, "vrst": 2e-3})
     reset_dip: float = 30e-3
+    neighbour: dict = None
+    neighbour_flip: tuple = ()
+    neighbour_level: float = None
+    neighbour_reads: list = None
+    neighbour_count_offset: dict = field(default_factory=dict)
+    skew: float = 10e-12
 
     # Place the frame
     @property
@@ -84,6 +92,7 @@ class Truth:
 
     bits: dict
     counts: dict
+    neighbour_counts: dict
     nstar: dict
     vint_start: dict
     dvint: dict
@@ -195,6 +204,37 @@ def simulate(bench):
         signals["col"] = _intervals(column_spans)
         signals["sample"] = _intervals(sample_spans)
 
+    # Drive column B's rows as pixels at 0 or full scale would
+    # A row's bit changes with its hold stage, 15 ns after its clock rises.
+    neighbour_counts = {}
+    if bench.neighbour is not None:
+        line_spans = []
+        for row, bit in bench.neighbour.items():
+            changes, driven = [], []
+            guard_end = bench.pulse(row, guard)[1]
+            for cycle in range(bench.cycles):
+                start, stop = bench.pulse(row, cycle)
+                value = bit
+                if bench.in_reset(start) or cycle == guard:
+                    value = 0
+                elif cycle == guard + 1 and guard_end - bench.release < FULL_SCALE_CROSSING:
+                    value = 0
+                value ^= int((row, cycle - guard) in bench.neighbour_flip)
+                if cycle >= guard:
+                    driven.append(value)
+                changes.append((start - CYCLE + HOLD_DELAY, value))
+                if value:
+                    line_spans.append((start + DRIVER_DELAY, stop + DRIVER_DELAY))
+            signals[f"bit_b_{row}"] = _digital(changes)
+            signals[f"clk_far_{row}"] = _intervals([(start + bench.skew, stop + bench.skew)
+                                                    for start, stop in (bench.pulse(row, cycle)
+                                                                        for cycle in range(bench.cycles))])
+            neighbour_counts[row] = sum(driven[1:frame + 1])
+        if bench.neighbour_level is None:
+            signals["col_b"] = _intervals(line_spans)
+        else:
+            signals["col_b"] = (np.array([0.0, end]), np.full(2, bench.neighbour_level))
+
     # Draw supply and bias lines
     reset_spans = [(0.0, bench.release), (bench.rerise, end)]
     foot_times, foot_values = _pulses(reset_spans, bench.i_foot_reset)
@@ -208,19 +248,24 @@ def simulate(bench):
             times, values = _merge(times, values, dip_times, dip_values)
         signals[line] = (times, values + level)
 
-    # Read back the counts
+    # Read back the counts, column A's rows and then B's
     counts = {row: sum(bits[row][1:frame + 1]) for row in bench.rows}
     read_rows = list(bench.rows) if bench.read_rows is None else bench.read_rows
+    neighbour_reads = list(bench.neighbour or ()) if bench.neighbour_reads is None else bench.neighbour_reads
+    reads = [(row, 0) for row in read_rows] + [(row, 1) for row in neighbour_reads]
     first_read = (guard + frame + 2) * CYCLE + READ_WINDOW
-    selections = [(first_read + index * READ_WINDOW, row) for index, row in enumerate(read_rows)]
-    selections.append((first_read + len(read_rows) * READ_WINDOW, 0))
+    selections = [(first_read + index * READ_WINDOW, row, column) for index, (row, column) in enumerate(reads)]
+    selections.append((first_read + len(reads) * READ_WINDOW, 0, 0))
+    stores = ({row: count + bench.count_offset.get(row, 0) for row, count in counts.items()},
+              {row: count + bench.neighbour_count_offset.get(row, 0) for row, count in neighbour_counts.items()})
     if not bench.alone:
         for bit in range(7):
-            signals[f"rd_row_{bit}"] = _digital([(time, (row >> bit) & 1) for time, row in selections])
+            signals[f"rd_row_{bit}"] = _digital([(time, (row >> bit) & 1) for time, row, _ in selections])
+        signals["rd_col_0"] = _digital([(time, column) for time, _, column in selections])
         for bit in range(13):
             changes = []
-            for time, row in [(bench.done_time, 0)] + selections:
-                value = counts.get(row, 0) + bench.count_offset.get(row, 0)
+            for time, row, column in [(bench.done_time, 0, 0)] + selections:
+                value = stores[column].get(row, 0)
                 changes.append((time + SCLK_DELAY + LOGIC_DELAY, (value >> bit) & 1))
             signals[f"rd_count_{bit}"] = _digital(changes)
 
@@ -242,7 +287,7 @@ def simulate(bench):
         names.append(f"vint_{row}")
         columns.append(vint)
 
-    truth = _truth(bench, bits, counts)
+    truth = _truth(bench, bits, counts, neighbour_counts)
     return names, np.column_stack(columns), truth
 
 
@@ -251,7 +296,7 @@ def _merge(times_a, values_a, times_b, values_b):
     return grid, np.interp(grid, times_a, values_a) + np.interp(grid, times_b, values_b)
 
 
-def _truth(bench, bits, counts):
+def _truth(bench, bits, counts, neighbour_counts):
     frame = bench.frame
     nstar = {row: frame * current * 1e-9 * CYCLE / Q_PKT for row, current in bench.rows.items()}
     vint_start, dvint = {}, {}
@@ -263,7 +308,7 @@ def _truth(bench, bits, counts):
                 for current in bench.rows.values())
     supply_ua = (pixel + bench.i_foot / ROWS) * 1e6
     excursions = {line: bench.bias_bumps.get(line, 0.0) * 1e3 for line in ("vbd", "vcas", "vrst")}
-    return Truth(bits, counts, nstar, vint_start, dvint, Q_PKT / C_INT, supply_ua, excursions)
+    return Truth(bits, counts, neighbour_counts, nstar, vint_start, dvint, Q_PKT / C_INT, supply_ua, excursions)
 
 
 def write(path, names, data):

@@ -4,7 +4,7 @@
 
 module sclk_wrapper_tb;
 
-    logic [11:0] inputs = '0;
+    logic [13:0] inputs = '0;
     logic [19:0] outputs;
 
     ladcol_decimator_sclk_cosim dut (.inputs(inputs), .outputs(outputs));
@@ -19,12 +19,13 @@ module sclk_wrapper_tb;
         end
     end
 
-    // change the column line mid-slot, away from the slot clock edges
+    // change both column lines mid-slot, away from the slot clock edges
     integer seed = 7;
     initial begin
         #2.5;
         forever begin
             inputs[2] = $random(seed);
+            inputs[12] = $random(seed);
             #10;
         end
     end
