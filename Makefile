@@ -141,7 +141,7 @@ test: pytest signoff
 # The tests that run a whole bench on a planted copy take 4 of pytest's 5 minutes
 # on one core, so they run as two more pytest processes beside the others.
 DARK_TESTS := tests/test_dark_refusal.py
-REFUSAL_TESTS := tests/test_drift_fault.py tests/test_bench_refusal.py
+REFUSAL_TESTS := tests/test_drift_fault.py tests/test_bench_refusal.py tests/test_neighbour_refusal.py
 PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
 
 pytest: setup rtl
