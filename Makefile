@@ -135,6 +135,14 @@ match-spread: setup
 row-position: setup rtl
 	signoff sim benches/blocks/blocks.toml row_position --corner tt -j 1 --out $(BUILD)/sim/row_position
 
+# column A beside column B held quiet and switching, at tt, outside CI
+WIDE := benches/wide/wide.toml
+WIDE_RUNS := $(BUILD)/sim/wide_compare
+.PHONY: wide-compare
+wide-compare: setup rtl layout
+	signoff sim $(WIDE) column_quiet column_switching --corner tt -j 2 --out $(WIDE_RUNS)
+	$(PYTHON) -m ladcol.wide_compare $(WIDE_RUNS)
+
 # tests: measurement code, then the whole sign-off
 test: pytest signoff
 
