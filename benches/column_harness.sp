@@ -422,16 +422,17 @@ save vdd slot_mark pix_rst_far col frame_done sample rc0 rc1 rc2 rc3 rc4 rc5 rc6
 
 * stop in counted cycle 2 if column B's line does not swing
 * Rows 98, 99 and 0 of B drive 1, 0 and 1 there, and the line must come within
-* a tenth of the supply of those rails from 9 ns into each slot to its end,
-* where the drivers are still on. At ss it is only that close from about 8 ns.
-* The measurement checks every cycle, but a neighbour that does not swing
-* voids the run, so it ends here instead of after the frame.
+* a tenth of the supply of those rails from 9 ns into each slot until the row
+* clock starts to fall at 9.9 ns, where the drivers are still on and every run
+* has a time point. At ss the line is only that close from about 8 ns. The
+* measurement checks every cycle, but a neighbour that does not swing voids
+* the run, so it ends here instead of after the frame.
 stop when time > 6.5e-6
 run
 let b_supply = v(vdd)[0]
-let b_in_98 = (time gt 5.989e-6) and (time lt 5.9899e-6)
-let b_in_99 = (time gt 5.999e-6) and (time lt 5.9999e-6)
-let b_in_0 = (time gt 6.009e-6) and (time lt 6.0099e-6)
+let b_in_98 = (time gt 5.989e-6) and (time lt 5.98995e-6)
+let b_in_99 = (time gt 5.999e-6) and (time lt 5.99995e-6)
+let b_in_0 = (time gt 6.009e-6) and (time lt 6.00995e-6)
 let b_low_98 = vecmin(v(col_b) * b_in_98 + 10 * (1 - b_in_98))
 let b_high_99 = vecmax(v(col_b) * b_in_99 - 10 * (1 - b_in_99))
 let b_low_0 = vecmin(v(col_b) * b_in_0 + 10 * (1 - b_in_0))
