@@ -1189,3 +1189,123 @@ count reads 32.0% high.
 line with the frame's PIX_RST, and requires the bench at tt to stop with "the dark pixel was reset" and print no
 figure (2.7 minutes on one core). ``tests/test_dark_bench.py`` checks the measurement on synthetic runs, with a dark
 pixel of no packets and of two, and its refusals.
+
+Two-column bench
+----------------
+
+The ``column`` bench now simulates column B beside column A (``doc/datasheet.rst``, Neighbouring columns). Its cost
+was aimed at no more than a fifth over the one-column bench, 9.0 to 9.8 CPU minutes a corner. Each run below is
+``signoff sim signoff/ladcol.toml column --corner C -j 1`` on the extracted pixel, on the 8-core AMD EPYC, which
+other worktrees' runs loaded to between about 1 and 4.5, so the CPU times carry the machine's load. The reference is
+the one-column bench of main run the same way, alone and beside runs 2 and 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 41 10 12 32
+
+   * - Run
+     - Bench
+     - CPU
+     - Time points
+     - Figures
+   * - ref.
+     - One-column bench of main
+     - 9.0 min alone and beside run 2, 7.7 min beside run 3
+     - 70,524
+     - N*(60)/N*(10) 6.00823, N*(4)/N*(60) 0.0666836, full scale 80.21 nA, 5.315 uA a channel
+   * - 1
+     - Column B with its clock buffers and drivers in rows 0, 98 and 99, B's and the two other columns' loads as kit
+       devices like A's, decimator still counting A alone
+     - 13.4 min
+     - 81,451
+     - 6.01235, 0.0665528, 80.16 nA, 5.307 uA
+   * - 2
+     - B's and the two other columns' gate loads as capacitors, decimator counting both columns, B's reads and the
+       stop in counted cycle 2
+     - 14.0 min
+     - 81,609
+     - 6.01237, 0.0665552, 80.15 nA, 5.307 uA; count errors 0 in A and in B
+   * - 2, ss
+     - The same at ss, alone
+     - 17.0 min
+     - 82,164
+     - 6.01577, 0.0664645, 79.89 nA, 5.230 uA; count errors 0 in A and in B
+   * - 2, ff
+     - The same at ff, alone, with the machine's load down to about 1.5
+     - 11.9 min
+     - 80,265
+     - 6.0117, 0.0665886, 81.08 nA, 6.356 uA; count errors 0 in A and in B
+   * - 2, tt
+     - The same at tt again, beside nothing but run 2 at ff
+     - 12.4 min
+     - 81,609
+     - the same as at tt before
+   * - 3
+     - Run 2's bench with a 10 ns step limit in place of 5 ns
+     - 13.6 min
+     - 68,891
+     - 6.01244, 0.0665506, 80.15 nA, 5.307 uA; count errors 0 in A and in B
+
+Run 2 costs 1.56 times the reference that ran beside it, and 1.6 times the reference of a lighter load, so the aim
+is not met. Run 3 was not kept, although it moved the ratios by 0.007% at most. Against the one-column bench, column
+A's N*(60)/N*(10) rose by 0.07% and N*(4)/N*(60) fell by 0.19%. VRST now takes the integrators of four columns at
+the first reset, and with the present bias block it still sits about 1 mV high at the release (4.3 mV of excursion
+over the frame against 1.2 mV), which starts every V_int 1 mV higher. The frame's N* carries that start.
+
+To find the cost, 20 us of the bench at tt were run with ngspice directly, with the sign-off's settings and
+``rusage all``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 12 16
+
+   * - Deck
+     - Newton iterations
+     - Time points
+     - Equations
+     - CPU
+   * - One-column bench
+     - 39,844
+     - 10,092
+     - 2,968
+     - 69 s
+   * - Run 1's bench
+     - 47,229
+     - 11,661
+     - 3,704
+     - 105 s beside it
+   * - Run 1's bench with B's bits low in every cycle
+     - not recorded
+     - 11,549
+     - 3,704
+     - 104 s
+   * - Run 2's bench
+     - 47,032
+     - 11,653
+     - 3,507
+     - 108 s
+   * - Run 2's bench with a 10 ns step limit
+     - 43,646
+     - 9,823
+     - 3,507
+     - not comparable, machine busier
+   * - Run 1's bench with the KLU solver
+     - not recorded
+     - 11,660
+     - 3,704
+     - 87 s
+
+The added cost follows B's six cells. They switch in every cycle in A's slots whether or not B's line swings (B held
+low cost the same), they add 78 time points a cycle in slots 98, 99 and 0, where the pixels' own edges already set
+small steps, and with their devices' internal nodes they add 18% of equations. Static loads cost little, because
+ngspice skips a device whose voltages have not moved, so the gate loads made capacitors in run 2 saved no
+measurable time. They are kept, since they take 197 equations out. The 10 ns step limit took 16% of the time
+points and 7% of the iterations out, yet run 3 took longer than run 2, each of its steps needing more work.
+KLU ran the two-column bench in 87 s, but the one-column deck with KLU had not finished after 4.5 CPU minutes and was
+stopped, so the solver was not changed. The bench cannot shed B's real cells, which it exists to show, so the cost
+stands at 1.5 to 1.6 times the one-column bench: 12 to 17 CPU minutes a corner, about 15 more CPU minutes a CI run,
+and an estimated 19 minutes of wall time for one column run in CI against its 40-minute time-out.
+
+The planted case ``tests/cases/benches/neighbour_row99_high.patch`` drives B's row 99 high. The deck then stops in
+counted cycle 2 with "column B's line did not swing" and no figure, and ``tests/test_neighbour_refusal.py`` runs it
+on a copy in about a minute.

@@ -514,6 +514,119 @@ The left plot gives the ones per cycle against photocurrent: the model's plain 5
 N* over 128 cycles, both from ``make test``. The right plot gives the model's ratio error against 60 nA. One count
 of a 512-cycle frame is 0.26% of the reading at 60 nA and 3.9% at 4 nA, so the plain counts move in such steps.
 
+
+Neighbouring columns
+--------------------
+
+A column holds at most 100 rows, because the rows' 10 ns slots fill the 1 us cycle, so LADCOL grows in width.
+NUM_COLUMNS column lines (4 in the product) sit side by side and share the row clocks, PIX_RST, PIX_RST_DARK, the
+bias block and the rails, which run across the foot on wide metal. Every second column is mirrored about its
+vertical axis, so the switching sides of two columns face each other and their COL lines run 3 um apart on metal 3
+over the whole column. A sample channel and its reference can sit in different columns, and a neighbour's line
+switching beside a quiet column must not move its counts.
+
+The ``column`` bench simulates two columns. Column A is the column of the results above. Column B beside it has its
+own line, receiver and rail ladder, and the real clock buffers and column drivers of rows 0, 98 and 99, driven with
+the bits of pixels at 80, 0 and 80 nA, so that B's line swings rail to rail twice a cycle in A's slots. A neighbour
+at 80 nA in every row would hardly move its line. Both columns sit on the one bias block and reset drivers, with the
+loads of two more columns on the bias and reset lines. Each row clock drives its cells along a row line of 4 x
+160 um, which the bench carries with the clock buffers of all four columns. The coupling between A and B is an
+estimate from the kit's metal 3 sidewall rule, 180 fF between the two COL lines over the column and 0.1 fF from each
+row clock's stub to the other column's COL, until the extraction of the abutted pair replaces it. The figures below
+come from ``signoff sim signoff/ladcol.toml column --corner C`` on the extracted pixel, with those estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - N*(60 nA)/N*(10 nA), column A
+     - 5.88 to 6.12
+     - 6.0124
+     - 6.0158
+     - 6.0117
+   * - N*(4 nA)/N*(60 nA), column A
+     - 0.0640 to 0.0693
+     - 0.066555
+     - 0.066465
+     - 0.066589
+   * - Count errors, column A, three rows
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Count errors, column B, rows 0, 98 and 99
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Counts of column B's rows 0, 98 and 99 in a 128-cycle frame
+     - those of the bits driven, 127, 128, 0
+     - 127, 128, 0
+     - 127, 128, 0
+     - 127, 128, 0
+   * - Full scale, column A
+     - 76 to 84 nA at tt
+     - 80.15 nA
+     - 79.89 nA
+     - 81.08 nA
+   * - Supply current per channel, column A
+     - 10 uA at tt
+     - 5.31 uA
+     - 5.23 uA
+     - 6.36 uA
+   * - Row clock at the far columns' cells after A's and B's
+     - 0.25 ns in the bench, 1 ns between adjacent rows
+     - 10.3 ps
+     - 10.4 ps
+     - 10.3 ps
+
+Row 0 of B counts 127, because its decision in the guard pulse falls 12 ns after PIX_RST falls, with V_int still
+at VRST, and it drives that 0 in the first counted pulse. Against the one-column bench, column A's N*(4 nA)/N*(60
+nA) is 0.19% lower at tt. With four columns' integrators dumped into VRST at the first reset, the present bias block
+leaves VRST about 1 mV high at the release, so every V_int starts 1 mV higher.
+
+``make wide-compare`` runs the bench at tt twice, once with B's bits low in every cycle, so that its line stays at
+VSS, and once switching. Column A moves by at most 0.03%, against the 0.3% allowed:
+
+.. list-table:: ``make wide-compare``, extracted pixel, tt, coupling estimated
+   :header-rows: 1
+
+   * - Figure of column A
+     - B quiet
+     - B switching
+     - Change
+   * - N*(60 nA)/N*(10 nA)
+     - 6.01369
+     - 6.01237
+     - -0.022%
+   * - N*(4 nA)/N*(60 nA)
+     - 0.0665734
+     - 0.0665552
+     - -0.027%
+   * - N*(60 nA), row 0
+     - 95.8252
+     - 95.8229
+     - -0.002%
+   * - N*(4 nA), row 98
+     - 6.37940
+     - 6.37751
+     - -0.030%
+   * - N*(10 nA), row 99
+     - 15.9345
+     - 15.9376
+     - +0.020%
+   * - Count errors, A and B
+     - 0
+     - 0
+     -
+
+A's supply current per channel reads 5.55 uA with B quiet and 5.31 uA with B switching, because A's row 0 driver
+charges the 180 fF to a still neighbour each time it lifts A's line, while a switching B rises with it.
+
 Noise
 -----
 

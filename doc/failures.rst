@@ -336,3 +336,20 @@ level is not physical. The bench now reads the excess as M2's static current at 
 integrator whose PD is driven from a source. The first operating point with gmin at 1e-15 failed at ss and ngspice
 went on from a wrong one (62.8 nA in M2 against -11 nA in the diode). The bench now uses 1e-14 and gives no figure
 unless the reference's M2 carries its diode's current within 5%.
+
+Column B's check read before its line settled
+---------------------------------------------
+The column bench's first check of column B read B's line from 5 ns into each of its slots and required it within a
+tenth of the supply of the rail. Once B's gate loads were capacitors, the run at tt stopped there, with the line
+still at 0.183 V 5 ns into row 99's slot, and at ss the line comes that close only about 8 ns in. The decimator
+needs only half the supply at 7.5 ns. The deck now reads the line from 9 ns to the row clock's fall, where the
+drivers are still on, the measurement reads it at the clock's fall, and the bits are read at the decimator's own
+sample edge. A ``$fatal`` in the co-simulation was tried first as the early stop: Icarus stopped, but ngspice ran on
+to the end and exited 0, so the deck stops with ngspice's own ``stop``, a check and ``quit 1``.
+
+Column B's check with no time point
+-----------------------------------
+The column overrange deck stopped in counted cycle 2 as if B's line had not swung, reading 10 V in row 0's slot:
+between 9 ns and 9.9 ns into that slot it had no time point, and the check's empty window held its fill value. The
+window now ends at 9.95 ns, past the breakpoint where each row clock starts to fall at 9.9 ns, and the check fails
+when a window holds no point.

@@ -108,6 +108,7 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 | N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | schematic | 0.066715 | 0.066600 | 0.066719 |
 | N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | extracted | 0.066684 | 0.066545 | 0.066694 |
 | count errors, three rows | 0 | both | 0 | 0 | 0 |
+| count errors of column B beside A, three rows | 0 | extracted, `signoff sim` of the two-column bench | 0 | 0 | 0 |
 | full scale | 76 to 84 nA, tt | schematic | 77.26 nA | 76.46 nA (not judged) | 78.69 nA (not judged) |
 | full scale | 76 to 84 nA, tt | extracted | 80.21 nA | 80.00 nA (not judged) | 81.12 nA (not judged) |
 | supply current per channel | 10 uA, tt | schematic | 4.74 uA | 4.29 uA (not judged) | 5.51 uA (not judged) |
@@ -176,10 +177,12 @@ cause has not been traced, and the margin stands in `signoff/pending` as a desig
 nets were far below the extraction; they are now rounded from the extraction, and `make wire-loads` finds none of
 the 41 nets more than 20% off (`doc/attempts.rst`, `doc/failures.rst`).
 
-A column run at one corner with the extracted pixel takes 9 to 10 CPU minutes on an 8-core AMD EPYC, one ngspice
+A column run at one corner with the extracted pixel took 9 to 10 CPU minutes on an 8-core AMD EPYC, one ngspice
 thread with the decimator and its slot clock in Icarus, and 10.9 to 11.1 minutes of wall time inside the CI run
-below. With the slot clock clocked from ngspice it took 17.4 CPU minutes at tt (`doc/attempts.rst`). On the LVS
-netlist (`--schematic`) it takes about 6 minutes.
+below, before column B was added. With the slot clock clocked from ngspice it took 17.4 CPU minutes at tt
+(`doc/attempts.rst`). On the LVS netlist (`--schematic`) it takes about 6 minutes. The two-column bench takes 12.4
+to 14.0 CPU minutes at tt, 17.0 at ss and 11.9 at ff (`signoff sim`), 1.56 to 1.6 times a one-column run under the
+same load, against the 1.2 times aimed at (`doc/attempts.rst`).
 
 ## Running it
 
@@ -233,16 +236,17 @@ cores by itself.
 | one dark run inside it (tt, ss, ff) | 2.6 to 3.5 min, against a 30-minute time-out | |
 | the flow inside it | 8.5 min | |
 
-pytest runs `tests/test_dark_refusal.py`, and `tests/test_drift_fault.py` with `tests/test_bench_refusal.py`, as two
-more processes beside the rest, because those three files run whole benches on planted copies and took 4.5 of the
-5.9 minutes of a one-process pytest in the run before.
+pytest runs `tests/test_dark_refusal.py`, and `tests/test_drift_fault.py` with `tests/test_bench_refusal.py` and
+`tests/test_neighbour_refusal.py`, as two more processes beside the rest, because those files run whole benches on
+planted copies and took 4.5 of the 5.9 minutes of a one-process pytest in the run before the neighbour's test was
+added. That test runs the column bench to its stop in counted cycle 2, about a minute.
 
 The CPU times of the single benches below come from runs of `signoff sim` on the same machine with at most two
 ngspice runs at a time, and the flow's from earlier runs.
 
 | Configuration | Bench | Runs | Time-out | One run | All runs |
 |---|---|---|---|---|---|
-| column | column | tt, ss, ff | 40 min | 9.0 to 9.8 min | 27.8 min |
+| column | column | tt, ss, ff | 40 min | 11.9 to 17.0 min with column B (9.0 to 9.8 min before) | 43 min |
 | column | match | 20 samples at tt, ss, ff | 30 min | 9 to 11 s | 10 min |
 | column | supply | tt, ss, ff | 30 min | 9 s | 0.5 min |
 | column | dark | tt, ss, ff | 30 min | 2.5 to 2.6 min | 7.7 min |
@@ -263,6 +267,7 @@ These make targets run outside CI:
 |---|---|
 | `make block BENCH=integrator CORNER=ss` | one block bench at one corner; the rows in `benches/blocks/blocks.toml` are the block budgets, printed without gating anything |
 | `make row-position` | 30 nA in rows 0 and 99 of the column at tt, N* of the two rows within 0.3% |
+| `make wide-compare` | the column bench at tt on the extracted pixel with column B held low and switching, column A's ratios and N* within 0.3% of each other (`doc/datasheet.rst`) |
 | `make powerup` | photodiode settling from power-up and from a long dark spell, at tt, ss and ff (`doc/powerup.rst`) |
 | `make dark-settling` | the dark pixel's integrator from power-up to 150 ms with the kit photodiode, at tt, ss and ff (`doc/powerup.rst`) |
 | `make mirror-corners` | the mirror bench at ss and ff |
@@ -278,7 +283,7 @@ These make targets run outside CI:
 
 | Bench | Deck | What it measures |
 |---|---|---|
-| column | `benches/column.sp` | 100-row column with converting pixels in rows 0 (60 nA), 98 (4 nA) and 99 (10 nA), the other 97 rows as loads split between the foot and the far end, rail resistance per row for VDD, VSS, VDDS, VSSS and DGND, bias lines, receiver, reset driver and the decimator co-simulated in Icarus through `d_cosim`, its slot clock running inside the co-simulation; 2 reset cycles, a guard cycle and 128 counted cycles |
+| column | `benches/column.sp` | 100-row column A with converting pixels in rows 0 (60 nA), 98 (4 nA) and 99 (10 nA), the other 97 rows as loads split between the foot and the far end, rail resistance per row for VDD, VSS, VDDS, VSSS and DGND, bias lines, receiver, reset driver and the decimator co-simulated in Icarus through `d_cosim` for two columns, its slot clock running inside the co-simulation; column B beside it, mirrored, with its own line, receiver and rails, and real clock buffers and column drivers in rows 0, 98 and 99 that drive 1, 0 and 1; the bias, reset and row clock lines carrying four columns' loads, and estimated coupling between A and B; 2 reset cycles, a guard cycle and 128 counted cycles |
 | pixel | `benches/pixel.sp` | two drawn pixels, extracted, alone on the bias block and the reset driver, converting 60 nA and 4 nA over a 128-cycle frame, with no column line, no other rows and no decimator; N*(4 nA)/N*(60 nA) for `signoff/ladcol_pixel.toml` |
 | drift | `benches/drift.sp`, `benches/drift_harness.sp` | two core pixels at zero input, clocked, from the release of the column's reset driver; the slope of V_int over 20 us scaled by the capacitance that a known 50 pA into the second pixel measures; no figure if V_int leaves VRST - 20 mV to VREF + 20 mV, PD did not start at VDD or PIX_RST did not fall |
 | match | `benches/match.sp` | conversion gain of two core pixels at 30 nA on a shared bias with the other rows' loads, under mismatch, V_int held 0.1 V above VREF through the core's test port |
@@ -297,7 +302,16 @@ at the slot clock's edge and the decimator's sampled bit, and compares the decim
 slot clock's edges are placed from the decimator's slot mark, so they are the edges that the decimator ran on. The
 co-simulation shows the decimator's sampled bit only in the slots of rows 0, 98 and 99, because the bench leaves the
 column line floating in the other rows' slots, and it stops the run if the bit shown there ever differs from the
-decimator's own sample (`tests/test_cosim_wrapper.py` plants a stale bit in slot 0).
+decimator's own sample (`tests/test_cosim_wrapper.py` plants a stale bit in slot 0). That stop ends the Icarus side
+only, and ngspice runs on to the end of the transient.
+
+With `--neighbour 0:1,98:1,99:0` the measurement also checks column B. In every pulse of B's rows the bit driven and
+B's line at the slot clock's edge must equal the bit that a pixel at 80, 0 and 80 nA decides (0 in the guard pulse,
+and 0 in row 0's first counted pulse, whose decision falls 12 ns after the release), and the decimator's counts of B
+must equal the count of those bits. B's line must end every pulse within a tenth of the supply of a rail and end
+pulses at both rails in the counted cycles, every read of B must be there, and the row clocks must reach the far
+columns within 0.25 ns of A and B, or no figure is given. The deck itself stops in counted cycle 2 when B's line has
+not swung (`tests/test_neighbour_refusal.py`).
 
 ## Documents
 
