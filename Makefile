@@ -141,13 +141,21 @@ match-spread: setup
 row-position: setup rtl
 	signoff sim benches/blocks/blocks.toml row_position --corner tt -j 1 --out $(BUILD)/sim/row_position
 
+# column A beside column B held quiet and switching, at tt, outside CI
+WIDE := benches/wide/wide.toml
+WIDE_RUNS := $(BUILD)/sim/wide_compare
+.PHONY: wide-compare
+wide-compare: setup rtl layout
+	signoff sim $(WIDE) column_quiet column_switching --corner tt -j 2 --out $(WIDE_RUNS)
+	$(PYTHON) -m ladcol.wide_compare $(WIDE_RUNS)
+
 # tests: measurement code, then the whole sign-off
 test: pytest signoff
 
 # The tests that run a whole bench on a planted copy take 4 of pytest's 5 minutes
 # on one core, so they run as two more pytest processes beside the others.
 DARK_TESTS := tests/test_dark_refusal.py
-REFUSAL_TESTS := tests/test_drift_fault.py tests/test_bench_refusal.py
+REFUSAL_TESTS := tests/test_drift_fault.py tests/test_bench_refusal.py tests/test_neighbour_refusal.py
 PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
 
 pytest: setup rtl
