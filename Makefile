@@ -45,7 +45,7 @@ $(BUILD)/lvs/ladcol_pixel.spice $(BUILD)/lvs/ladcol_pixel_dark.spice &: layout/l
 .PHONY: wide-extract
 wide-extract: setup
 	$(PYTHON_EXE) layout/ladcol_pixel.py --row
-	$(PYTHON) layout/wide_extract.py
+	$(PYTHON) layout/wide_extract.py --harness benches/column_harness.sp
 
 # redraw the committed picture of the layout
 layout-png:

@@ -124,12 +124,11 @@ Ccol_b_far col_b_far 0 0.5p
 
 * coupling of the abutted pair
 * Column B is mirrored, so its COL runs 3 um from A's over the whole column,
-* both 2.5 um of metal 3. cc_col is the kit's metal 3 sidewall rule at that
-* spacing (18 aF/um over 10 mm), split like the lines' own capacitance.
-* cc_clk is each row clock's stub where it leaves one cell, 1.5 um beside
-* the other column's COL one layer down. Both are estimates, to be replaced
-* by the extracted pair.
-.param cc_col=180f cc_clk=0.1f
+* both 2.5 um of metal 3. cc_col is the extraction of three abutted cells,
+* 2.18 fF a row (make wide-extract, which checks this value), split like the
+* lines' own capacitance. cc_clk is each row line's crossing under the other
+* column's COL, where the line leaves one cell for the next.
+.param cc_col=218f cc_clk=0.1f
 Ccc_col_foot col col_b {cc_col/3}
 Ccc_col_mid col_mid col_b_mid {cc_col/3}
 Ccc_col_far col_far col_b_far {cc_col/3}
@@ -164,10 +163,10 @@ Crst_dark_cd_mid pix_rst_dark_cd_mid 0 2p
 
 * row clocks
 * Each row's clock comes from its own driver with 200 ps edges and 500 Ohm,
-* at the outer edge of column A. Its row line is 0.3 um of metal 2 across the
-* four columns (67 Ohm and 25 fF a column). A and B take it at their shared
+* at the outer edge of column A. Its row line is 0.6 um of metal 2 across the
+* four columns (33 Ohm and 25 fF a column). A and B take it at their shared
 * edge (clk_0 and so on), the two other columns at theirs (clk_far_0).
-.param rrow=67 crow=25f
+.param rrow=33 crow=25f
 Vclk_0 clks_0 0 pulse(0 {vdd} {0*tslot-tedge/2} {tedge} {tedge} {tslot-tedge} {tcycle})
 Vclk_98 clks_98 0 pulse(0 {vdd} {98*tslot-tedge/2} {tedge} {tedge} {tslot-tedge} {tcycle})
 Vclk_99 clks_99 0 pulse(0 {vdd} {99*tslot-tedge/2} {tedge} {tedge} {tslot-tedge} {tcycle})
@@ -478,7 +477,8 @@ let ipkt_99 = i(vipkt_99)
 let ivdd_0 = i(vivdd_0) + i(vivdds_0)
 let ivdd_98 = i(vivdd_98) + i(vivdds_98)
 let ivdd_99 = i(vivdd_99) + i(vivdds_99)
-let i_foot = i(vibias) + i(vifoot_rx)
+* the bias block serves four columns, so a quarter of it counts against this one
+let i_foot = i(vibias) / 4 + i(vifoot_rx)
 let vbd = v(vbd_far)
 let vcas = v(vcas_far)
 let vrst = v(vrst_far)

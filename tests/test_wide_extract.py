@@ -34,12 +34,13 @@ def extract_row(folder, patch=None, harness=None):
 
 @pytest.fixture(scope="module")
 def row(tmp_path_factory):
-    return extract_row(tmp_path_factory.mktemp("row"))
+    return extract_row(tmp_path_factory.mktemp("row"), harness=ROOT / "benches" / "column_harness.sp")
 
 
-def test_row_is_clean(row):
+def test_row_is_clean_and_the_bench_carries_its_coupling(row):
     assert row.returncode == 0
     assert "DRC of the abutted row is clean" in row.stdout
+    assert "cc_col in column_harness.sp is" in row.stdout
 
 
 def test_row_clock_and_switching_rail_join_across_columns(row):
