@@ -79,11 +79,11 @@ set vdd_rest = "$&vdd_rest"
 
 * each copy's Vds beyond Vdsat
 let margin_pbn_v = abs(@m.xbias.xmpbn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpbn.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_pcas_v = abs(@m.xbias.xmpcas1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpcas1.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_pstr_v = abs(@m.xbias.xmps1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmps1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_pcas_v = abs(@m.xbias.xmpcas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpcas.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_pstr_v = abs(@m.xbias.xmps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmps.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_npgate_v = @m.xbias.xmnp.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnp.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_nref_v = @m.xbias.xmnref1.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnref1.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_nrst_v = @m.xbias.xmnrst1.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnrst1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_nref_v = @m.xbias.xmnref.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnref.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_nrst_v = @m.xbias.xmnrst.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnrst.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_ncas_v = @m.xbias.xmcas.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
 let copy_margins = vector(6)
 let copy_margins[0] = margin_pbn_v
@@ -119,7 +119,7 @@ end
 alter ivcas_load dc = 8.4u
 op
 let vcas_shift_mv = ($vcas_rest - v(vcas)) * 1000
-let margin_pcas_loaded_v = abs(@m.xbias.xmpcas1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpcas1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_pcas_loaded_v = abs(@m.xbias.xmpcas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpcas.msky130_fd_pr__pfet_01v8[vdsat])
 set vcas_shift = "$&vcas_shift_mv"
 set margin_pcas_loaded = "$&margin_pcas_loaded_v"
 alter ivcas_load dc = 0

@@ -1413,6 +1413,13 @@ stopped, so the solver was not changed. The bench cannot shed B's real cells, wh
 stands at 1.5 to 1.6 times the one-column bench: 12 to 17 CPU minutes a corner, about 15 more CPU minutes a CI run,
 and an estimated 19 minutes of wall time for one column run in CI against its 40-minute time-out.
 
+With the bias block sized for four columns, as forty follower units, forty tail units and twenty-four VCAS copies
+written out one instance each, the bench took 15.8 CPU minutes at tt alone on the idle machine (6.0136 and
+0.066505, count errors 0 in A and in B). The bias block's repeated units then became one instance each with a
+multiplier, which leaves 23 instances in the block and every figure unchanged to five digits, and the same run took
+11.8 CPU minutes (708 s) alone, 1.31 times the one-column reference of 9.0 minutes. The units' mismatch is now one
+draw for each group, which is pessimistic and moves every pixel's bias alike.
+
 The planted case ``tests/cases/benches/neighbour_row99_high.patch`` drives B's row 99 high. The deck then stops in
 counted cycle 2 with "column B's line did not swing" and no figure, and ``tests/test_neighbour_refusal.py`` runs it
 on a copy in about a minute.

@@ -611,22 +611,16 @@ of a 512-cycle frame is 0.26% of the reading at 60 nA and 3.9% at 4 nA, so the p
 Neighbouring columns
 --------------------
 
-A column holds at most 100 rows, because the rows' 10 ns slots fill the 1 us cycle, so LADCOL grows in width.
-NUM_COLUMNS column lines (4 in the product) sit side by side and share the row clocks, PIX_RST, PIX_RST_DARK, the
-bias block and the rails, which run across the foot on wide metal. Every second column is mirrored about its
-vertical axis, so the switching sides of two columns face each other and their COL lines run 3 um apart on metal 3
-over the whole column. A sample channel and its reference can sit in different columns, and a neighbour's line
-switching beside a quiet column must not move its counts.
-
 The ``column`` bench simulates two columns. Column A is the column of the results above. Column B beside it has its
 own line, receiver and rail ladder, and the real clock buffers and column drivers of rows 0, 98 and 99, driven with
 the bits of pixels at 80, 0 and 80 nA, so that B's line swings rail to rail twice a cycle in A's slots. A neighbour
 at 80 nA in every row would hardly move its line. Both columns sit on the one bias block and reset drivers, with the
 loads of two more columns on the bias and reset lines. Each row clock drives its cells along a row line of 4 x
-160 um, which the bench carries with the clock buffers of all four columns. The coupling between A and B is an
-estimate from the kit's metal 3 sidewall rule, 180 fF between the two COL lines over the column and 0.1 fF from each
-row clock's stub to the other column's COL, until the extraction of the abutted pair replaces it. The figures below
-come from ``signoff sim signoff/ladcol.toml column --corner C`` on the extracted pixel, with those estimates.
+160 um, which the bench carries with the clock buffers of all four columns. The coupling between A and B is the
+extraction of three abutted cells (``make wide-extract``, "Array of columns" above), 218 fF between the two COL
+lines over the column, with 0.1 fF from each row line's crossing to the other column's COL. The figures below come
+from ``signoff sim signoff/ladcol.toml column --corner C`` on the extracted pixel, with the coupling first estimated
+at 180 fF and the bias block still sized for one column.
 
 .. list-table::
    :header-rows: 1

@@ -341,3 +341,23 @@ ff with one sink's drain moved onto V_int. The findings that concern the benches
      - The ``logic`` bench checks the timing of ``pix_rst_dark`` and ``dark_settled``, and the reset test their
        values after reset. ``make dark-settling`` records the excess on the integrator with the kit's diode at tt,
        ss and ff for 150 ms (``doc/powerup.rst``).
+   * - R35
+     - An aggressor column at 80 nA in every row converts with a ones density of 0.97 to 0.998, so its line
+       hardly moves, and coupling would be tested from a static line.
+     - serious
+     - Column B of the two-column bench is driven as pixels at 80, 0 and 80 nA would drive it in rows 98, 99 and 0,
+       so its line swings rail to rail twice a cycle in column A's slots. The coupling between the two columns
+       comes from extracting three abutted cells, the middle one mirrored (``make wide-extract``).
+     - The ``column`` bench's ``neighbour_count_errors`` row at every corner, which gives no figure unless B's line
+       reached both rails in its pulses; ``tests/test_neighbour_refusal.py``; ``make wide-compare`` (column A with
+       B quiet and switching, recorded in ``doc/datasheet.rst``); ``tests/test_wide_extract.py``, which also checks
+       that the bench carries the extracted coupling.
+   * - R36
+     - CI ran past its 30-minute aim, a two-column bench of converting pixels and a four-column decimator of about
+       10,500 flip-flops would add far more, and CI may land on a 2-core machine within 120 minutes.
+     - serious
+     - Column B is driven by its real drivers from a pattern instead of converting pixels. The four-column flow was
+       timed once before the budget was rewritten, and the decimator's result copy lost its reset so that each bit
+       is one enable flip-flop (30.9 to 21.6 minutes of flow on 3 cores). The parameter is ``NUM_COLUMNS``.
+     - CI time and CPU time recorded in the README, and the flow runs in ``doc/attempts.rst``, "Decimator flow at
+       four columns".

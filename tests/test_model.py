@@ -258,7 +258,7 @@ def test_dark_row_short_of_the_leak_fails_the_dark_rows(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "run_dark_row", quarter_dark_row)
     figures = model.measure_dark(with_changes(dark_current=1.28e-9), tmp_path)
     limits = {spec["figure"]: spec["max"]
-              for spec in tomllib.loads((ROOT / "signoff" / "ladcol.toml").read_text())["spec"]}
+              for spec in tomllib.loads((ROOT / "signoff" / "ladcol.toml").read_text())["spec"] if "max" in spec}
     print(figures)
     assert figures["dark_ratio_error_4na_pct"] > limits["model.dark_ratio_error_4na_pct"]
     assert figures["dark_ratio_error_pct"] > limits["model.dark_ratio_error_pct"]

@@ -23,11 +23,11 @@ print vref_v vrst_v step_mv vbd_v vcas_v casmid_v vbn_v supply_ua strtop_v
 
 * print each copy's saturation margin, Vds beyond Vdsat
 let margin_pbn_v = abs(@m.xbias.xmpbn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpbn.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_pcas_v = abs(@m.xbias.xmpcas1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpcas1.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_pstr_v = abs(@m.xbias.xmps1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmps1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_pcas_v = abs(@m.xbias.xmpcas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpcas.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_pstr_v = abs(@m.xbias.xmps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmps.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_npgate_v = @m.xbias.xmnp.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnp.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_nref_v = @m.xbias.xmnref1.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnref1.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_nrst_v = @m.xbias.xmnrst1.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnrst1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_nref_v = @m.xbias.xmnref.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnref.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_nrst_v = @m.xbias.xmnrst.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnrst.msky130_fd_pr__nfet_01v8[vdsat]
 print margin_pbn_v margin_pcas_v margin_pstr_v margin_npgate_v margin_nref_v margin_nrst_v
 
 * load VCAS with a bright column's cascode gate charge, 0.3 uA

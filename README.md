@@ -35,11 +35,21 @@ on the same pixel, so a short frame carries no quantization error.
                       VCAS, VDD, VSS, VDDS, VSSS, DGND
         row DARK_ROW (1): ladcol_pixel_dark, covered, RST from PIX_RST_DARK
 
-   column foot:  ladcol_bias (IREF 1 uA --> VBN VBD VCAS VREF VRST)
-                 ladcol_colrx (COL --> logic)
-                 ladcol_rstdrv x 2 (logic --> PIX_RST, PIX_RST_DARK)
-                 ladcol_decimator (slot counter, counts per row, PIX_RST and
-                                   PIX_RST_DARK sequences, dark ones and cycles)
+   array:  NUM_COLUMNS (4) columns side by side on the same row clocks, PIX_RST,
+           PIX_RST_DARK, bias and rails, every second column mirrored
+
+        |quiet   sw.|sw.   quiet|quiet   sw.|sw.   quiet|
+        0          160         320         480         640 um
+          column 0    column 1    column 2    column 3
+          as drawn    mirrored    as drawn    mirrored
+        (sw.: switching side with COL; two column lines face each other at 160 and 480 um)
+
+   foot:   ladcol_bias, one for the array (IREF 1 uA --> VBN VBD VCAS VREF VRST)
+           ladcol_colrx, one a column (COL --> col[c])
+           ladcol_rstdrv x 2 (logic --> PIX_RST, PIX_RST_DARK)
+           ladcol_decimator (slot counter, counts per row of every column,
+                             PIX_RST and PIX_RST_DARK sequences, each column's
+                             dark ones and the cycles, read port by column and row)
 ```
 
 The mirror, C_int, the comparator's preamp and the reset switch sit on the quiet rails VDD and VSS. The clock
@@ -57,9 +67,9 @@ VSSS and DGND carry sources only, and every NMOS body and substrate tap is on VS
 | ladcol_pixel_core | `cells/ladcol_pixel_core.spice` | the blocks above, the reset complement, 400 fF of MIM on VCAS and on VBD, 420 fF of MOS decoupling on VDD, the wire loads between blocks, and V_int on a test port |
 | ladcol_pixel | `cells/ladcol_pixel.spice` | the drawn cell: the core with its test port left inside, reset from RST, RST_DARK running through |
 | ladcol_pixel_dark | `cells/ladcol_pixel_dark.spice` | the drawn cell of the covered dark row: the same core reset from RST_DARK, RST running through |
-| ladcol_bias | `cells/ladcol_bias.spice` | VBN, VBD, VCAS, VREF and VRST from the 1 uA reference, IREF straight into the VBD diode, 10.8 pF on each line |
-| ladcol_colrx | `cells/ladcol_colrx.spice` | column receiver into the logic |
-| ladcol_rstdrv | `cells/ladcol_rstdrv.spice` | PIX_RST and PIX_RST_DARK driver for the column, one instance each |
+| ladcol_bias | `cells/ladcol_bias.spice` | VBN, VBD, VCAS, VREF and VRST for four columns from the 1 uA reference, IREF straight into the VBD diode, an 80 uA VRST follower tail and a 120 uA VCAS branch, 10.8 pF on each line |
+| ladcol_colrx | `cells/ladcol_colrx.spice` | column receiver into the logic, one a column |
+| ladcol_rstdrv | `cells/ladcol_rstdrv.spice` | PIX_RST and PIX_RST_DARK driver for the four columns, one instance each |
 | ladcol_decimator | `rtl/ladcol_decimator.sv` | slot counter aligned by `sync`, PIX_RST sequence with guard cycle, a count per row of each of `NUM_COLUMNS` column lines (4), read port by column and row, `settled` after 4700 cycles, PIX_RST_DARK for the dark row, each column's dark ones and the shared cycles copied with each frame |
 
 ## Layout
@@ -84,6 +94,14 @@ with quiet tracks between it and V_int and the mirror output. A tie ring, with m
 VSS at six points about 40 um from C_int, separates the quiet part from the switching part (right): comparator,
 clock buffer, hold stage and column driver. `layout/couplings.py` lists the extracted coupling onto V_int, the
 mirror output and PD from every net that swings rail to rail.
+
+Every second column of the array is the cell mirrored about its vertical axis, so columns meet quiet edge to quiet
+edge and switching edge to switching edge. The row clock runs on metal 2 across the whole cell, above the quiet side,
+and joins the neighbours' at both edges, PD ends 0.55 um inside the quiet edge, and the VSSS strip reaches the
+switching edge, where it merges with the mirrored neighbour's. `make wide-extract` draws a row of three cells, the
+middle one mirrored (`layout/ladcol_pixel.py --row`), runs the kit's KLayout DRC deck on it, extracts it with Magic,
+lists the capacitance between the columns' own nets at each edge, and checks that the column bench carries the
+extracted coupling between the two column lines (`layout/wide_extract.py`).
 
 `signoff run signoff/ladcol_pixel.toml` checks both drawn cells with KLayout's and Magic's DRC, LVS with netgen and
 extraction with Magic, runs the `pixel` bench on the extracted `ladcol_pixel` at each corner, and plants three layout
@@ -270,6 +288,7 @@ These make targets run outside CI:
 |---|---|
 | `make block BENCH=integrator CORNER=ss` | one block bench at one corner; the rows in `benches/blocks/blocks.toml` are the block budgets, printed without gating anything |
 | `make row-position` | 30 nA in rows 0 and 99 of the column at tt, N* of the two rows within 0.3% |
+| `make wide-extract` | three abutted cells of one row, the middle one mirrored: the kit's DRC deck, Magic's extraction, the coupling between neighbouring columns and the column bench's `cc_col` against it |
 | `make wide-compare` | the column bench at tt on the extracted pixel with column B held low and switching, column A's ratios and N* within 0.3% of each other (`doc/datasheet.rst`) |
 | `make powerup` | photodiode settling from power-up and from a long dark spell, at tt, ss and ff (`doc/powerup.rst`) |
 | `make dark-settling` | the dark pixel's integrator from power-up to 150 ms with the kit photodiode, at tt, ss and ff (`doc/powerup.rst`) |
@@ -287,6 +306,7 @@ These make targets run outside CI:
 | Bench | Deck | What it measures |
 |---|---|---|
 | column | `benches/column.sp` | 100-row column A with converting pixels in rows 0 (60 nA), 98 (4 nA) and 99 (10 nA), the other 97 rows as loads split between the foot and the far end, rail resistance per row for VDD, VSS, VDDS, VSSS and DGND, bias lines, receiver, reset driver and the decimator co-simulated in Icarus through `d_cosim` for two columns, its slot clock running inside the co-simulation; column B beside it, mirrored, with its own line, receiver and rails, and real clock buffers and column drivers in rows 0, 98 and 99 that drive 1, 0 and 1; the bias, reset and row clock lines carrying four columns' loads, and estimated coupling between A and B; 2 reset cycles, a guard cycle and 128 counted cycles |
+| bias | `benches/bias.sp` | the bias block with four columns of 100 integrators dumped into VRST from 50 mV above the band top through their reset switches and four reset drivers; V_int against VRST's rest level when PIX_RST falls two cycles later, every current copy's Vds beyond Vdsat, and VCAS under four columns of ones; no figure unless the integrators started at the band top, PIX_RST reached the rail and charge reached VRST |
 | pixel | `benches/pixel.sp` | two drawn pixels, extracted, alone on the bias block and the reset driver, converting 60 nA and 4 nA over a 128-cycle frame, with no column line, no other rows and no decimator; N*(4 nA)/N*(60 nA) for `signoff/ladcol_pixel.toml` |
 | drift | `benches/drift.sp`, `benches/drift_harness.sp` | two core pixels at zero input, clocked, from the release of the column's reset driver; the slope of V_int over 20 us scaled by the capacitance that a known 50 pA into the second pixel measures; no figure if V_int leaves VRST - 20 mV to VREF + 20 mV, PD did not start at VDD or PIX_RST did not fall |
 | match | `benches/match.sp` | conversion gain of two core pixels at 30 nA on a shared bias with the other rows' loads, under mismatch, V_int held 0.1 V above VREF through the core's test port |
