@@ -80,39 +80,34 @@ def neighbour_columns(row):
     return [f"bit_b_{row}", f"clk_far_{row}"]
 
 
-def parse_rows(text):
-    """Row currents from "row:current_nA" pairs separated by commas."""
-    rows = {}
+def parse_pairs(text, convert, name):
+    """A dict of row: value from "row:value" pairs separated by commas, each row once."""
+    pairs = {}
     for item in text.split(","):
         try:
-            row_text, current_text = item.split(":")
-            row, current = int(row_text), float(current_text)
+            row_text, value_text = item.split(":")
+            row, value = int(row_text), convert(value_text)
         except ValueError:
-            raise argparse.ArgumentTypeError(f"bad row:current pair '{item}'") from None
+            raise argparse.ArgumentTypeError(f"bad row:{name} pair '{item}'") from None
         if not 0 <= row < ROWS:
             raise argparse.ArgumentTypeError(f"row {row} outside 0..{ROWS - 1}")
-        if row in rows:
+        if row in pairs:
             raise argparse.ArgumentTypeError(f"row {row} given twice")
-        rows[row] = current
-    return rows
+        pairs[row] = value
+    return pairs
+
+
+def parse_rows(text):
+    """Row currents from "row:current_nA" pairs separated by commas."""
+    return parse_pairs(text, float, "current")
 
 
 def parse_bits(text):
     """Column B's bits from "row:bit" pairs separated by commas."""
-    bits = {}
-    for item in text.split(","):
-        try:
-            row_text, bit_text = item.split(":")
-            row, bit = int(row_text), int(bit_text)
-        except ValueError:
-            raise argparse.ArgumentTypeError(f"bad row:bit pair '{item}'") from None
-        if not 0 <= row < ROWS:
-            raise argparse.ArgumentTypeError(f"row {row} outside 0..{ROWS - 1}")
+    bits = parse_pairs(text, int, "bit")
+    for row, bit in bits.items():
         if bit not in (0, 1):
             raise argparse.ArgumentTypeError(f"bit {bit} of row {row} is neither 0 nor 1")
-        if row in bits:
-            raise argparse.ArgumentTypeError(f"row {row} given twice")
-        bits[row] = bit
     return bits
 
 
