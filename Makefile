@@ -170,12 +170,13 @@ pytest: setup rtl
 	exit $$status
 
 # split the cores between the two configurations
-# The pixel's configuration, about 9 CPU minutes against the column's 100,
-# gets a quarter of the cores and ends early, after which the flow's own
-# threads take them up. The column keeps at least two jobs, so that a 2-core
-# machine still runs it within CI's time.
+# The pixel's configuration, about 9 CPU minutes against the column's 150, runs
+# on one job and ends within about ten minutes. The column's configuration gets
+# every other core, because its flow bench, the longest run, starts only once
+# the benches of the rows listed before it have started. The column keeps at
+# least two jobs, so that a 2-core machine still runs it within CI's time.
 CORES := $(shell nproc)
-PIXEL_JOBS := $(shell jobs=$$(( $(CORES) / 4 )); echo $$(( jobs > 1 ? jobs : 1 )))
+PIXEL_JOBS := 1
 COLUMN_JOBS := $(shell jobs=$$(( $(CORES) - $(PIXEL_JOBS) )); echo $$(( jobs > 2 ? jobs : 2 )))
 
 # both configurations side by side, the pixel's report printed after the column's
