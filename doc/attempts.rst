@@ -1423,3 +1423,34 @@ draw for each group, which is pessimistic and moves every pixel's bias alike.
 The planted case ``tests/cases/benches/neighbour_row99_high.patch`` drives B's row 99 high. The deck then stops in
 counted cycle 2 with "column B's line did not swing" and no figure, and ``tests/test_neighbour_refusal.py`` runs it
 on a copy in about a minute.
+
+CI time at four columns
+-----------------------
+
+Each entry is one run of ``.ci/run`` on a clean clone with an empty HOME on the 8-core AMD EPYC, with the two-column
+bench, the four-column decimator and its flow, and the bias for four columns. Both gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 12 12 24
+
+   * - Run
+     - Change before the run
+     - Wall
+     - CPU
+     - Flow bench in the column's rows
+   * - 1
+     - drawn pixel's configuration on two jobs, the column's on six
+     - 32.0 min
+     - 161 min
+     - 5.9 to 25.0 min
+   * - 2
+     - drawn pixel's configuration on one job, the column's on seven
+     - 31.2 min
+     - 164 min
+     - 4.3 to 23.9 min
+
+The column runs ended at 17.7 minutes of the column's rows in both, so the flow bench sets the run's length. The
+sign-off starts the flow after the benches of the rows listed before the flow's in the limits file, and the flow
+itself takes 19 to 20 minutes beside the column runs.
+

@@ -367,9 +367,9 @@ loads over one 128-cycle frame, a covered pixel and a 4 nA pixel with the kit's 
      - ff
    * - Dark pixel's current from its N*
      -
-     - 19.88 pA
-     - 0.90 pA
-     - 1281.4 pA
+     - 19.81 pA
+     - 0.95 pA
+     - 1281.3 pA
    * - Its diode's current
      -
      - 20.00 pA
@@ -377,18 +377,18 @@ loads over one 128-cycle frame, a covered pixel and a 4 nA pixel with the kit's 
      - 1282.2 pA
    * - Difference in units of 2% + 2 pA
      - 1
-     - 0.053
-     - 0.064
-     - 0.028
+     - 0.081
+     - 0.086
+     - 0.031
    * - N*(4 nA) less the dark pixel's N*, against N*(4 nA) with no dark current
      - 1%
-     - 0.096%
-     - 0.257%
-     - 0.033%
+     - 0.095%
+     - 0.258%
+     - 0.030%
    * - The same without the correction
      -
-     - 0.401%
-     - 0.279%
+     - 0.400%
+     - 0.281%
      - 32.0%
 
 After power-up the dark pixel needs far longer than ``SETTLE_CYCLES`` to settle, because its PD approaches its
@@ -402,7 +402,9 @@ Results
 
 Schematic figures come from ``signoff sim signoff/ladcol.toml column --schematic --corner C``, which simulates the
 pixel's LVS netlist, the hand-written blocks without their estimated wire loads. Extracted figures come from ``make
-test``, in which the converting pixels are the drawn pixel extracted by Magic.
+test``, in which the converting pixels are the drawn pixel extracted by Magic. The schematic figures were taken on
+the one-column bench, before the array and the bias for four columns. The extracted figures are column A of the
+two-column bench, in the clean-clone CI run of the README, with the bias sized for four columns.
 
 .. list-table::
    :header-rows: 1
@@ -422,9 +424,9 @@ test``, in which the converting pixels are the drawn pixel extracted by Magic.
    * - N*(60 nA)/N*(10 nA)
      - 5.88 to 6.12
      - extracted
-     - 6.0082
-     - 6.0064
-     - 6.0071
+     - 6.0136
+     - 6.0175
+     - 6.0121
    * - N*(4 nA)/N*(60 nA)
      - 0.0640 to 0.0693
      - schematic
@@ -434,21 +436,21 @@ test``, in which the converting pixels are the drawn pixel extracted by Magic.
    * - N*(4 nA)/N*(60 nA)
      - 0.0640 to 0.0693
      - extracted
-     - 0.066684
-     - 0.066545
-     - 0.066694
+     - 0.066505
+     - 0.066443
+     - 0.066569
    * - Full scale
      - 76 to 84 nA at tt
      - extracted
-     - 80.21 nA
-     - 80.00 nA
-     - 81.12 nA
+     - 80.05 nA
+     - 79.76 nA
+     - 81.03 nA
    * - Supply current per channel
      - 10 uA at tt
      - extracted
-     - 5.32 uA
-     - 5.19 uA
-     - 6.32 uA
+     - 5.12 uA
+     - 4.85 uA
+     - 6.17 uA
    * - Zero-input drift
      - 0.1 nA at ff
      - schematic core, drift bench
@@ -520,44 +522,44 @@ from its ``agreement`` bench with the extracted pixel.
    * - Ratio error, 10 to 60 nA against 60 nA, 512 cycles
      - 4%
      - model
-     - 0%
      - 0.26%
+     - 0.53%
      - 0.53%
    * - Ratio error, 4 nA against 60 nA, 512 cycles
      - 10%
      - model
-     - 0.79%
      - 1.06%
+     - 1.32%
      - 0.27%
    * - Endpoint INL, 4 to 60 nA, 4096 cycles
      - 0.5% of full scale (stretch)
      - model
-     - 0.011%
-     - 0.013%
      - 0.015%
+     - 0.021%
+     - 0.016%
    * - Ratio error with dark current, corrected with n_d, 10 to 60 nA against 60 nA
      - 4%
      - model
-     - 0.16%
-     - 0.26%
+     - 0.43%
      - 0.53%
+     - 0.56%
    * - Ratio error with dark current, corrected with n_d, 4 nA against 60 nA
      - 10%
      - model
-     - 1.25%
-     - 1.06%
-     - 0.27%
+     - 1.51%
+     - 1.32%
+     - 0.21%
    * - Ratio error with dark current, uncorrected, 10 to 60 nA against 60 nA
      - none
      - model
-     - 0%
      - 0.26%
+     - 0.53%
      - 9.95%
    * - Ratio error with dark current, uncorrected, 4 nA against 60 nA
      - none
      - model
-     - 0.79%
      - 1.06%
+     - 1.32%
      - 29.58%
    * - Dark current I_dark
      -
@@ -570,20 +572,21 @@ from its ``agreement`` bench with the extracted pixel.
      - model
      - 0.124 (8 ones)
      - 0 (no one)
-     - 8.000 (516 ones)
+     - 8.016 (517 ones)
    * - N*(30 nA), model against the drawn pixel
      - 1.5%
      - model and extracted
-     - 1.03%
-     - 1.42%
-     - 1.02%
+     - 0.62%
+     - 1.17%
+     - 0.34%
 
 At tt and ss the leak is too small to move a 512-cycle count, so the corrected figures differ from the plain ones
-only by the fraction of n_d that is subtracted. At ff n_d is 8.000 and every dark count lies exactly 8 above its
-count without dark current, so the correction restores the plain figures.
+only by the fraction of n_d that is subtracted. At ff n_d is 8.016 and the dark counts lie 8 above their counts
+without dark current, so the correction restores the plain figures to within 0.06%.
 
-The model meets the agreement limit at every corner, with 0.08% to spare at ss. The model converts as if each
-packet carried about 1% more charge than the drawn pixel's, and the cause has not been traced. Its block decks
+The model meets the agreement limit at every corner, with 0.33% to spare at ss. The model converts as if each
+packet carried about 0.6% more charge than the drawn pixel's at tt (N*(30 nA) of 47.40 against 47.70), and the
+cause has not been traced. Its block decks
 carry the wire loads rounded from the drawn pixel's extraction; with the first, far smaller estimates on the logic
 nets the model's packet read 2.6% large (``doc/attempts.rst``).
 
@@ -619,8 +622,8 @@ loads of two more columns on the bias and reset lines. Each row clock drives its
 160 um, which the bench carries with the clock buffers of all four columns. The coupling between A and B is the
 extraction of three abutted cells (``make wide-extract``, "Array of columns" above), 218 fF between the two COL
 lines over the column, with 0.1 fF from each row line's crossing to the other column's COL. The figures below come
-from ``signoff sim signoff/ladcol.toml column --corner C`` on the extracted pixel, with the coupling first estimated
-at 180 fF and the bias block still sized for one column.
+from the clean-clone CI run of the README (``make test``), on the extracted pixel, with the extracted coupling and
+the bias block sized for four columns. The supply current counts a quarter of the bias block against each column.
 
 .. list-table::
    :header-rows: 1
@@ -632,14 +635,14 @@ at 180 fF and the bias block still sized for one column.
      - ff
    * - N*(60 nA)/N*(10 nA), column A
      - 5.88 to 6.12
-     - 6.0124
-     - 6.0158
-     - 6.0117
+     - 6.0136
+     - 6.0175
+     - 6.0121
    * - N*(4 nA)/N*(60 nA), column A
      - 0.0640 to 0.0693
-     - 0.066555
-     - 0.066465
-     - 0.066589
+     - 0.066505
+     - 0.066443
+     - 0.066569
    * - Count errors, column A, three rows
      - 0
      - 0
@@ -657,24 +660,26 @@ at 180 fF and the bias block still sized for one column.
      - 127, 128, 0
    * - Full scale, column A
      - 76 to 84 nA at tt
-     - 80.15 nA
-     - 79.89 nA
-     - 81.08 nA
+     - 80.05 nA
+     - 79.76 nA
+     - 81.03 nA
    * - Supply current per channel, column A
      - 10 uA at tt
-     - 5.31 uA
-     - 5.23 uA
-     - 6.36 uA
+     - 5.12 uA
+     - 4.85 uA
+     - 6.17 uA
    * - Row clock at the far columns' cells after A's and B's
      - 0.25 ns in the bench, 1 ns between adjacent rows
-     - 10.3 ps
-     - 10.4 ps
-     - 10.3 ps
+     - 5.2 ps
+     - 5.3 ps
+     - 5.1 ps
 
 Row 0 of B counts 127, because its decision in the guard pulse falls 12 ns after PIX_RST falls, with V_int still
-at VRST, and it drives that 0 in the first counted pulse. Against the one-column bench, column A's N*(4 nA)/N*(60
-nA) is 0.19% lower at tt. With four columns' integrators dumped into VRST at the first reset, the present bias block
-leaves VRST about 1 mV high at the release, so every V_int starts 1 mV higher.
+at VRST, and it drives that 0 in the first counted pulse. Against the one-column bench of the run before, column A's
+N*(4 nA)/N*(60 nA) is 0.27% lower at tt and N*(60 nA)/N*(10 nA) 0.09% higher. With the bias still sized for one
+column, four columns' integrators left VRST about 1 mV high at the release (4.3 mV of excursion over the frame);
+with the bias for four columns the excursion is 1.8 mV. What remains has not been split between the neighbour, the
+bias block's VCAS level (4.6 mV lower at tt) and the row clock line now drawn in the pixel.
 
 ``make wide-compare`` runs the bench at tt twice, once with B's bits low in every cycle, so that its line stays at
 VSS, and once switching. Column A moves by at most 0.03%, against the 0.3% allowed:

@@ -359,5 +359,6 @@ ff with one sink's drain moved onto V_int. The findings that concern the benches
      - Column B is driven by its real drivers from a pattern instead of converting pixels. The four-column flow was
        timed once before the budget was rewritten, and the decimator's result copy lost its reset so that each bit
        is one enable flip-flop (30.9 to 21.6 minutes of flow on 3 cores). The parameter is ``NUM_COLUMNS``.
-     - CI time and CPU time recorded in the README, and the flow runs in ``doc/attempts.rst``, "Decimator flow at
-       four columns".
+     - CI time and CPU time recorded in the README: 31.2 minutes and 164 CPU minutes on a clean clone, 1.2 minutes
+       past the aim, with the flow bench on the longest path (``signoff/pending``, ``ci_time``). The flow runs are in
+       ``doc/attempts.rst``, "Decimator flow at four columns".

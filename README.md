@@ -121,33 +121,36 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 
 | Row | Limit | Run | tt | ss | ff |
 |---|---|---|---|---|---|
-| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | schematic | 6.0024 | 6.0089 | 6.0008 |
-| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | extracted | 6.0082 | 6.0064 | 6.0071 |
-| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | schematic | 0.066715 | 0.066600 | 0.066719 |
-| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | extracted | 0.066684 | 0.066545 | 0.066694 |
+| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | schematic, one-column bench before the array | 6.0024 | 6.0089 | 6.0008 |
+| N*(60 nA)/N*(10 nA), column A of the two-column bench | 5.88 to 6.12 | extracted | 6.0136 | 6.0175 | 6.0121 |
+| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | schematic, one-column bench before the array | 0.066715 | 0.066600 | 0.066719 |
+| N*(4 nA)/N*(60 nA), column A | 0.0640 to 0.0693 | extracted | 0.066505 | 0.066443 | 0.066569 |
 | count errors, three rows | 0 | both | 0 | 0 | 0 |
-| count errors of column B beside A, three rows | 0 | extracted, `signoff sim` of the two-column bench | 0 | 0 | 0 |
-| full scale | 76 to 84 nA, tt | schematic | 77.26 nA | 76.46 nA (not judged) | 78.69 nA (not judged) |
-| full scale | 76 to 84 nA, tt | extracted | 80.21 nA | 80.00 nA (not judged) | 81.12 nA (not judged) |
-| supply current per channel | 10 uA, tt | schematic | 4.74 uA | 4.29 uA (not judged) | 5.51 uA (not judged) |
-| supply current per channel | 10 uA, tt | extracted | 5.32 uA | 5.19 uA (not judged) | 6.32 uA (not judged) |
+| count errors of column B beside A, three rows | 0 | extracted | 0 | 0 | 0 |
+| row clock skew from columns A and B to the far columns | 0.25 ns in the bench | extracted | 5.2 ps | 5.3 ps | 5.1 ps |
+| full scale | 76 to 84 nA, tt | schematic, one-column bench before the array | 77.26 nA | 76.46 nA (not judged) | 78.69 nA (not judged) |
+| full scale | 76 to 84 nA, tt | extracted | 80.05 nA | 79.76 nA (not judged) | 81.03 nA (not judged) |
+| supply current per channel | 10 uA, tt | schematic, one-column bench before the array | 4.74 uA | 4.29 uA (not judged) | 5.51 uA (not judged) |
+| supply current per channel, a quarter of the bias block counted against each column | 10 uA, tt | extracted | 5.12 uA | 4.85 uA (not judged) | 6.17 uA (not judged) |
 | zero-input drift | 0.1 nA, ff | `make test`, drift bench on the schematic core | | | 0.0027 nA |
-| gain shift from 1.62 V to 1.98 V at 30 nA, 27 C | 3% | `make test`, supply bench on the schematic core | 0.276% | 0.323% | 0.193% |
-| two-channel gain difference, worst of the 20 seeds | 3%, tt | `make test` at tt, `make match-spread` at ss and ff, match bench on the schematic core | 2.380% | 2.339% (not judged) | 2.283% (not judged) |
+| gain shift from 1.62 V to 1.98 V at 30 nA, 27 C | 3% | `make test`, supply bench on the schematic core | 0.248% | 0.325% | 0.193% |
+| two-channel gain difference, worst of the 20 seeds | 3%, tt | `make test` at tt, `make match-spread` at ss and ff before the bias grew, match bench on the schematic core | 2.480% | 2.339% (not judged) | 2.283% (not judged) |
 | two-channel gain difference, worst of 100 samples | | as above | 2.578% | 2.633% | 2.436% |
 | two-channel gain difference, three standard deviations of 100 samples, C_int added | 2.5% aimed at | as above | 2.84% | 3.06% | 2.63% |
-| 512-cycle ratio error, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0% | 0.26% | 0.53% |
-| 512-cycle ratio error, 4 nA against 60 nA | 10% | model, `make test` | 0.79% | 1.06% | 0.27% |
-| endpoint INL, 4 to 60 nA, 4096 cycles (stretch) | 0.5% of full scale | model, `make test` | 0.011% | 0.013% | 0.015% |
-| 512-cycle ratio error with dark current, corrected with n_d, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0.16% | 0.26% | 0.53% |
-| 512-cycle ratio error with dark current, corrected with n_d, 4 nA against 60 nA | 10% | model, `make test` | 1.25% | 1.06% | 0.27% |
-| the same, uncorrected, 10 to 60 nA against 60 nA | printed only | model, `make test` | 0% | 0.26% | 9.95% |
-| the same, uncorrected, 4 nA against 60 nA | printed only | model, `make test` | 0.79% | 1.06% | 29.58% |
-| N*(30 nA), model against the drawn pixel | 1.5% | model and extracted, `make test` | 1.03% | 1.42% | 1.02% |
-| dark pixel's current from its N* against its diode's, 128 cycles, in units of 2% + 2 pA | 1 | `make test`, dark bench on the schematic core | 0.053 | 0.064 | 0.028 |
-| N*(4 nA) with the kit photodiode less the dark pixel's N*, against N*(4 nA) with no dark current | 1% | as above | 0.096% | 0.257% | 0.033% |
-| the same without the correction | printed only | as above | 0.401% | 0.279% | 32.0% |
-| N*(4 nA)/N*(60 nA), two drawn pixels alone (drawn pixel's configuration) | 0.0640 to 0.0693 | extracted, `make test` | 0.066790 | 0.066697 | 0.066771 |
+| 512-cycle ratio error, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0.26% | 0.53% | 0.53% |
+| 512-cycle ratio error, 4 nA against 60 nA | 10% | model, `make test` | 1.06% | 1.32% | 0.27% |
+| endpoint INL, 4 to 60 nA, 4096 cycles (stretch) | 0.5% of full scale | model, `make test` | 0.015% | 0.021% | 0.016% |
+| 512-cycle ratio error with dark current, corrected with n_d, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0.43% | 0.53% | 0.56% |
+| 512-cycle ratio error with dark current, corrected with n_d, 4 nA against 60 nA | 10% | model, `make test` | 1.51% | 1.32% | 0.21% |
+| the same, uncorrected, 10 to 60 nA against 60 nA | printed only | model, `make test` | 0.26% | 0.53% | 9.95% |
+| the same, uncorrected, 4 nA against 60 nA | printed only | model, `make test` | 1.06% | 1.32% | 29.58% |
+| N*(30 nA), model against the drawn pixel | 1.5% | model and extracted, `make test` | 0.62% | 1.17% | 0.34% |
+| dark pixel's current from its N* against its diode's, 128 cycles, in units of 2% + 2 pA | 1 | `make test`, dark bench on the schematic core | 0.081 | 0.086 | 0.031 |
+| N*(4 nA) with the kit photodiode less the dark pixel's N*, against N*(4 nA) with no dark current | 1% | as above | 0.095% | 0.258% | 0.030% |
+| the same without the correction | printed only | as above | 0.400% | 0.281% | 32.0% |
+| N*(4 nA)/N*(60 nA), two drawn pixels alone (drawn pixel's configuration) | 0.0640 to 0.0693 | extracted, `make test` | 0.066734 | 0.066657 | 0.066788 |
+| V_int above VRST's rest level when PIX_RST falls, four columns dumped | 1 mV | `make test`, bias bench on the schematic | 0.047 mV | 0.403 mV | 0.074 mV |
+| smallest Vds beyond Vdsat of the bias block's current copies | 0.05 V | as above | 0.352 V | 0.091 V | 0.451 V |
 
 | Logic and flow | Limit | Run | Figure |
 |---|---|---|---|
@@ -174,7 +177,7 @@ three standard deviations of 3.65% at tt, 4.75% at ss and 3.17% at ff, and singl
 (about 0.52%) and the sinks (about 0.69%) are what remains, and neither can grow in the present cell
 (`doc/attempts.rst`, section "Match spread"). Every other figure above comes from the design after that growth.
 
-The dark bench's rows come from its run in `make test` at each corner. The kit's n+/p-well photodiode of 100 um x 100 um passes 20.0 pA of dark current at tt, 0.77 pA at ss (0 C) and 1.28 nA at ff (70 C), so the uncorrected 4 nA count reads 32% high at ff, and the dark pixel's count takes that error out to 0.033%. After power-up the dark pixel's mirror carries an excess that falls to 0.049 pA at tt by 150 ms but is still 3.09 pA at ss (`doc/powerup.rst`).
+The dark bench's rows come from its run in `make test` at each corner. The kit's n+/p-well photodiode of 100 um x 100 um passes 20.0 pA of dark current at tt, 0.77 pA at ss (0 C) and 1.28 nA at ff (70 C), so the uncorrected 4 nA count reads 32% high at ff, and the dark pixel's count takes that error out to 0.030%. After power-up the dark pixel's mirror carries an excess that falls to 0.049 pA at tt by 150 ms but is still 3.09 pA at ss (`doc/powerup.rst`).
 
 With the same 30 nA in rows 0 and 99, `make row-position` gives N* of row 99 0.10% below row 0's at tt on the
 schematic. The drawn pixel is 160 um x 100 um (16,000 um2), with zero DRC errors in KLayout and Magic and an LVS
@@ -188,10 +191,11 @@ model's planted fault, the mirror's output device drawn as one segment, fails th
 decimator's three, its slot counter one slot late, its dark accumulator on the row after the dark row and its count
 read with the two column-select bits swapped, fail the logic bench.
 
-The model meets the agreement row at every corner, but with less room than before: 1.03% at tt, 1.42% at ss and
-1.02% at ff against 1.5%, with the mirror carried per current. The CI run before the layout was redrawn from its own data and before the matching
-growth gave 0.15%, 0.11% and 0.26%. The model converts as if each packet carried about 1% more charge than the
-drawn pixel's (81.1 fC against 80.3 fC at tt, from the two N* at 30 nA). The model's packet deck drives the DAC's
+The model meets the agreement row at every corner: 0.62% at tt, 1.17% at ss and 0.34% at ff against 1.5%, with the
+mirror carried per current and the bias sized for four columns. The run before the bias grew gave 1.03%, 1.42% and
+1.02%, and the CI run before the layout was redrawn from its own data and before the matching growth 0.15%, 0.11%
+and 0.26%. The model converts as if each packet carried about 0.6% more charge than the drawn pixel's at tt (N* at
+30 nA of 47.40 against 47.70). The model's packet deck drives the DAC's
 inputs from ideal sources, while in the pixel the comparator drives the grown NAND, which is one candidate. The
 cause has not been traced, and the margin stands in `signoff/pending` as a design target. The agreement first missed by 1 to 1.3 points, because the block files' wire-load estimates on the logic
 nets were far below the extraction; they are now rounded from the extraction, and `make wire-loads` finds none of
@@ -200,9 +204,10 @@ the 41 nets more than 20% off (`doc/attempts.rst`, `doc/failures.rst`).
 A column run at one corner with the extracted pixel took 9 to 10 CPU minutes on an 8-core AMD EPYC, one ngspice
 thread with the decimator and its slot clock in Icarus, and 10.9 to 11.1 minutes of wall time inside the CI run
 below, before column B was added. With the slot clock clocked from ngspice it took 17.4 CPU minutes at tt
-(`doc/attempts.rst`). On the LVS netlist (`--schematic`) it takes about 6 minutes. The two-column bench takes 12.4
-to 14.0 CPU minutes at tt, 17.0 at ss and 11.9 at ff (`signoff sim`), 1.56 to 1.6 times a one-column run under the
-same load, against the 1.2 times aimed at (`doc/attempts.rst`).
+(`doc/attempts.rst`). On the LVS netlist (`--schematic`) it takes about 6 minutes. The two-column bench took 12.4
+to 14.0 CPU minutes at tt, 17.0 at ss and 11.9 at ff (`signoff sim`) with the bias block's units written out one
+instance each, and takes 11.8 CPU minutes at tt alone with them as multiplied instances, 1.31 times the one-column
+run, against the 1.2 times aimed at (`doc/attempts.rst`, `signoff/pending`).
 
 ## Running it
 
@@ -229,32 +234,39 @@ make test
 Both commands install the Python packages they import, draw the pixel and compile the decimator for the
 co-simulation first. CI runs `.ci/run`, which also installs `make`, prints `signoff/pending` and then calls
 `make test`. It fails when either configuration ends in SIGNOFF FAIL. A whole CI run on a clean clone with an
-empty HOME took 25.8 minutes of wall time and 119 CPU minutes on an 8-core AMD EPYC, the flow bench included. It
-ended in SIGNOFF OPEN for the column, with all 20 locked rows and the four dark rows met and three of the four
-planted faults caught, and in SIGNOFF PASS for the drawn pixel, with its three layout faults caught. The one fault
-not counted, the cascode switch gated from VCAS, makes the drift bench refuse to print a figure, which the sign-off
-does not count as a catch; it stands in `signoff/pending` as a tool item. The extracted, model, dark and flow
-figures above come from that run. Two clean-clone runs before it gave the same figures, one in 25.6 minutes and
-one, with pytest in one process, in 30.0 minutes and 125 CPU minutes.
+empty HOME took 31.2 minutes of wall time and 164 CPU minutes on an 8-core AMD EPYC, the flow bench included. It
+ended in SIGNOFF OPEN for the column, with all 20 locked rows and the seven rows of the project's own met, and five
+of the six planted faults caught, and in SIGNOFF PASS for the drawn pixel, with its three layout faults caught. The
+one fault not counted, the cascode switch gated from VCAS, makes the drift bench refuse to print a figure, which the
+sign-off does not count as a catch; it stands in `signoff/pending` as a tool item. The extracted, model, dark, bias
+and flow figures above come from that run. The clean-clone run before it, with the drawn pixel's configuration on
+two jobs and the column's on six, gave the same figures in 32.0 minutes and 161 CPU minutes.
 
 ### Time in CI
 
 CI has 120 minutes for `.ci/run` on the submitting machine, which has 8 cores now and may have 2 later. The run aims
 at 30 minutes on 8 cores and about 200 CPU minutes, with every bench inside half of its time-out. `make signoff`
-gives the drawn pixel's configuration a quarter of the cores (at least one job) and the column's configuration the
-rest (at least two jobs), so `-j 2` and `-j 6` on 8 cores and `-j 1` and `-j 2` on 2. The flow bench runs on half the
-cores by itself.
+gives the drawn pixel's configuration one job and the column's configuration the rest (at least two jobs), so `-j 1`
+and `-j 7` on 8 cores and `-j 1` and `-j 2` on 2. The flow bench runs on half the cores by itself.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `.ci/run`, clean clone, empty HOME, 8-core AMD EPYC | 25.8 min | 119 min |
-| pytest inside it, three processes, the longest the dark benches' refusals | 2.8 min | |
-| column configuration's rows (`spec`) | 16.6 min | |
-| column configuration's faults | 6.3 min | |
-| drawn pixel's rows (`spec`) | 6.1 min | |
-| one column run inside it (tt, ss, ff) | 12.0 to 12.5 min, against a 40-minute time-out | |
-| one dark run inside it (tt, ss, ff) | 2.6 to 3.5 min, against a 30-minute time-out | |
-| the flow inside it | 8.5 min | |
+| `.ci/run`, clean clone, empty HOME, 8-core AMD EPYC | 31.2 min | 164 min |
+| pytest inside it, three processes, the longest the refusals of the drift, bench and neighbour tests | 2.7 min | |
+| column configuration's rows (`spec`) | 23.9 min | |
+| column configuration's faults | 4.6 min | |
+| drawn pixel's rows (`spec`), beside the column's | 8.9 min | |
+| one column run inside it (tt, ss, ff), two columns | 17.1 to 17.7 min, against a 40-minute time-out | |
+| one dark run inside it (tt, ss, ff) | 2.6 to 3.6 min, against a 30-minute time-out | |
+| the flow inside it, four columns, from 4.3 to 23.9 min of the rows | 19.6 min, against a 40-minute time-out | |
+| the two-column bench alone at tt, idle machine (`signoff sim`) | 11.9 min | 11.8 min |
+
+The run passes its 30-minute aim by 1.2 minutes. Its longest path is the flow bench, which the sign-off starts only
+after the benches of the rows listed before the flow's in the limits file, 4.3 minutes into the column's rows, and
+which ends 6 minutes after the last column run. A cheaper column bench would not shorten the run. With the drawn
+pixel's configuration on two jobs the flow started at 5.9 minutes and the run took 32.0 minutes. The flow's 19.6
+minutes sit just inside half of its time-out, and on a 2-core machine the 164 CPU minutes should take about 85 to 90
+minutes of wall time; that figure is an estimate, not a run. The gap stands in `signoff/pending`.
 
 pytest runs `tests/test_dark_refusal.py`, and `tests/test_drift_fault.py` with `tests/test_bench_refusal.py` and
 `tests/test_neighbour_refusal.py`, as two more processes beside the rest, because those files run whole benches on
@@ -267,7 +279,7 @@ faults applied to a copy, and the flow's from run 2 of `doc/attempts.rst`, "Deci
 
 | Configuration | Bench | Runs | Time-out | One run | All runs |
 |---|---|---|---|---|---|
-| column | column | tt, ss, ff | 40 min | 11.9 to 17.0 min with column B (9.0 to 9.8 min before) | 43 min |
+| column | column | tt, ss, ff | 40 min | 11.8 min at tt alone with column B and the bias units as multiplied instances (9.0 to 9.8 min for one column before) | about 36 min |
 | column | match | 20 samples at tt, ss, ff | 30 min | 9 to 11 s | 10 min |
 | column | supply | tt, ss, ff | 30 min | 9 s | 0.5 min |
 | column | dark | tt, ss, ff | 30 min | 2.5 to 2.6 min | 7.7 min |
@@ -278,9 +290,6 @@ faults applied to a copy, and the flow's from run 2 of `doc/attempts.rst`, "Deci
 | column | flow, four columns | 1 | 40 min | 54 min, 21.6 min of wall time on 3 cores | 54 min |
 | pixel | pixel | tt, ss, ff | 20 min | 2.5 to 3.0 min | 8.4 min |
 | pixel | DRC, LVS, extraction of both cells, mirror_finger, mirror_swap and dark_tap faults | 1 | | 10 s | 0.2 min |
-
-On a 2-core machine the same 119 CPU minutes should take about 65 to 70 minutes of wall time; that figure is an
-estimate, not a run.
 
 These make targets run outside CI:
 
