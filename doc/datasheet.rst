@@ -682,9 +682,9 @@ with the bias for four columns the excursion is 1.8 mV. What remains has not bee
 bias block's VCAS level (4.6 mV lower at tt) and the row clock line now drawn in the pixel.
 
 ``make wide-compare`` runs the bench at tt twice, once with B's bits low in every cycle, so that its line stays at
-VSS, and once switching. Column A moves by at most 0.03%, against the 0.3% allowed:
+VSS, and once switching. Column A moves by at most 0.011%, against the 0.3% allowed:
 
-.. list-table:: ``make wide-compare``, extracted pixel, tt, coupling estimated
+.. list-table:: ``make wide-compare``, extracted pixel, tt, extracted coupling, bias for four columns
    :header-rows: 1
 
    * - Figure of column A
@@ -692,32 +692,34 @@ VSS, and once switching. Column A moves by at most 0.03%, against the 0.3% allow
      - B switching
      - Change
    * - N*(60 nA)/N*(10 nA)
-     - 6.01369
-     - 6.01237
-     - -0.022%
+     - 6.01386
+     - 6.01358
+     - -0.005%
    * - N*(4 nA)/N*(60 nA)
-     - 0.0665734
-     - 0.0665552
-     - -0.027%
+     - 0.0665129
+     - 0.0665054
+     - -0.011%
    * - N*(60 nA), row 0
-     - 95.8252
-     - 95.8229
-     - -0.002%
+     - 95.9399
+     - 95.9410
+     - +0.001%
    * - N*(4 nA), row 98
-     - 6.37940
-     - 6.37751
-     - -0.030%
+     - 6.38124
+     - 6.38059
+     - -0.010%
    * - N*(10 nA), row 99
-     - 15.9345
-     - 15.9376
-     - +0.020%
+     - 15.9531
+     - 15.9541
+     - +0.006%
    * - Count errors, A and B
      - 0
      - 0
      -
 
-A's supply current per channel reads 5.55 uA with B quiet and 5.31 uA with B switching, because A's row 0 driver
-charges the 180 fF to a still neighbour each time it lifts A's line, while a switching B rises with it.
+The switching run gives the CI run's figures to the last digit. An earlier pair, with the coupling estimated at
+180 fF and the bias sized for one column, moved column A by at most 0.030%. In that pair A's supply current per
+channel read 5.55 uA with B quiet and 5.31 uA with B switching, because A's row 0 driver charges the coupling to a
+still neighbour each time it lifts A's line, while a switching B rises with it.
 
 Noise
 -----
