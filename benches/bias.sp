@@ -15,12 +15,9 @@ Ivcas_load vcas 0 0
 * bias under test
 Xbias iref vbn vbd vcas vref vrst vdd 0 dgnd ladcol_bias
 
-* reset logic and one reset driver at each column's foot
+* reset logic and the one reset driver of the four columns, as in the column bench
 Vrst_logic rst_logic 0 pulse(0 {vdd} {trise} {tedge} {tedge} {treset-tedge} 10u)
-Xrstdrv_0 rst_logic rst_0 vdd 0 ladcol_rstdrv
-Xrstdrv_1 rst_logic rst_1 vdd 0 ladcol_rstdrv
-Xrstdrv_2 rst_logic rst_2 vdd 0 ladcol_rstdrv
-Xrstdrv_3 rst_logic rst_3 vdd 0 ladcol_rstdrv
+Xrstdrv rst_logic rst vdd 0 ladcol_rstdrv
 
 * VRST along the foot, 4 um of metal 2 over one 160 um column pitch
 Rfoot_1 vrst vrst_foot_1 5
@@ -39,10 +36,10 @@ Cvrst_0 vrst_far_0 0 1p
 Cvrst_1 vrst_far_1 0 1p
 Cvrst_2 vrst_far_2 0 1p
 Cvrst_3 vrst_far_3 0 1p
-Rrst_0 rst_0 rst_far_0 1.2k
-Rrst_1 rst_1 rst_far_1 1.2k
-Rrst_2 rst_2 rst_far_2 1.2k
-Rrst_3 rst_3 rst_far_3 1.2k
+Rrst_0 rst rst_far_0 1.2k
+Rrst_1 rst rst_far_1 1.2k
+Rrst_2 rst rst_far_2 1.2k
+Rrst_3 rst rst_far_3 1.2k
 Crst_0 rst_far_0 0 5p
 Crst_1 rst_far_1 0 5p
 Crst_2 rst_far_2 0 5p

@@ -1223,6 +1223,8 @@ constant of about 0.19 us on 230 pF, left 1.9 mV at the release. Sixty-four micr
 not the settling after it, so the tail has forty units. Run 3 gives 0.047 mV at tt and 0.074 mV at ff. The VCAS
 branch grew fourfold to 120 uA, which keeps its level within 5 mV of the one-column branch and its shift under four
 columns of ones (8.4 uA) at 40 mV at ss, the same 7% load as one column had. The bias now draws 199 uA at ss.
+The bench first gave each column its own reset driver. It now drives the four columns' reset lines from one driver,
+as the column bench does, and gives 0.43 mV at ss, 0.047 mV at tt and 0.074 mV at ff.
 
 Decimator flow at four columns
 ------------------------------

@@ -184,7 +184,7 @@ One ``ladcol_bias`` at the foot feeds every column. VBN, VBD and VREF carry no D
 gates and the decoupling. The VRST follower and the VCAS branch carry loads that grow with the number of columns,
 and the block is sized for four.
 
-.. list-table:: ``ladcol_bias`` for four columns, ``signoff sim signoff/ladcol.toml bias``, schematic
+.. list-table:: ``ladcol_bias`` for four columns, ``signoff sim signoff/ladcol.toml bias``, schematic, one reset driver for the four columns
    :header-rows: 1
 
    * - Figure
@@ -204,12 +204,12 @@ and the block is sized for four.
      - 198.6 uA
      - 207.5 uA
    * - charge dumped into VRST at the end of a frame, a column
-     - 24.5 pC
+     - 24.4 pC
      - 25.1 pC
      - 24.1 pC
    * - V_int above VRST's rest level when PIX_RST falls, two reset cycles later (limit 1 mV)
      - 0.047 mV
-     - 0.40 mV
+     - 0.43 mV
      - 0.074 mV
    * - VCAS shift with four columns of ones (8.4 uA)
      - 37.8 mV

@@ -149,8 +149,8 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 | N*(4 nA) with the kit photodiode less the dark pixel's N*, against N*(4 nA) with no dark current | 1% | as above | 0.095% | 0.258% | 0.030% |
 | the same without the correction | printed only | as above | 0.400% | 0.281% | 32.0% |
 | N*(4 nA)/N*(60 nA), two drawn pixels alone (drawn pixel's configuration) | 0.0640 to 0.0693 | extracted, `make test` | 0.066734 | 0.066657 | 0.066788 |
-| V_int above VRST's rest level when PIX_RST falls, four columns dumped | 1 mV | `make test`, bias bench on the schematic | 0.047 mV | 0.403 mV | 0.074 mV |
-| smallest Vds beyond Vdsat of the bias block's current copies | 0.05 V | as above | 0.352 V | 0.091 V | 0.451 V |
+| V_int above VRST's rest level when PIX_RST falls, four columns dumped through one reset driver | 1 mV | `signoff sim signoff/ladcol.toml bias`, schematic, after the CI run below | 0.047 mV | 0.428 mV | 0.074 mV |
+| smallest Vds beyond Vdsat of the bias block's current copies | 0.05 V | `make test`, bias bench on the schematic | 0.352 V | 0.091 V | 0.451 V |
 
 | Logic and flow | Limit | Run | Figure |
 |---|---|---|---|
@@ -239,7 +239,8 @@ ended in SIGNOFF OPEN for the column, with all 20 locked rows and the seven rows
 of the six planted faults caught, and in SIGNOFF PASS for the drawn pixel, with its three layout faults caught. The
 one fault not counted, the cascode switch gated from VCAS, makes the drift bench refuse to print a figure, which the
 sign-off does not count as a catch; it stands in `signoff/pending` as a tool item. The extracted, model, dark, bias
-and flow figures above come from that run. The clean-clone run before it, with the drawn pixel's configuration on
+and flow figures above come from that run, except the VRST figure at release, which was taken after the bias bench
+was given the column bench's single reset driver. The clean-clone run before it, with the drawn pixel's configuration on
 two jobs and the column's on six, gave the same figures in 32.0 minutes and 161 CPU minutes.
 
 ### Time in CI
