@@ -316,7 +316,7 @@ These make targets run outside CI:
 | Bench | Deck | What it measures |
 |---|---|---|
 | column | `benches/column.sp` | 100-row column A with converting pixels in rows 0 (60 nA), 98 (4 nA) and 99 (10 nA), the other 97 rows as loads split between the foot and the far end, rail resistance per row for VDD, VSS, VDDS, VSSS and DGND, bias lines, receiver, reset driver and the decimator co-simulated in Icarus through `d_cosim` for two columns, its slot clock running inside the co-simulation; column B beside it, mirrored, with its own line, receiver and rails, and real clock buffers and column drivers in rows 0, 98 and 99 that drive 1, 0 and 1; the bias, reset and row clock lines carrying four columns' loads, and estimated coupling between A and B; 2 reset cycles, a guard cycle and 128 counted cycles |
-| bias | `benches/bias.sp` | the bias block with four columns of 100 integrators dumped into VRST from 50 mV above the band top through their reset switches and four reset drivers; V_int against VRST's rest level when PIX_RST falls two cycles later, every current copy's Vds beyond Vdsat, and VCAS under four columns of ones; no figure unless the integrators started at the band top, PIX_RST reached the rail and charge reached VRST |
+| bias | `benches/bias.sp` | the bias block with four columns of 100 integrators dumped into VRST from 50 mV above the band top through their reset switches and one reset driver; V_int against VRST's rest level when PIX_RST falls two cycles later, every current copy's Vds beyond Vdsat, and VCAS under four columns of ones; no figure unless the integrators started at the band top, PIX_RST reached the rail and charge reached VRST |
 | pixel | `benches/pixel.sp` | two drawn pixels, extracted, alone on the bias block and the reset driver, converting 60 nA and 4 nA over a 128-cycle frame, with no column line, no other rows and no decimator; N*(4 nA)/N*(60 nA) for `signoff/ladcol_pixel.toml` |
 | drift | `benches/drift.sp`, `benches/drift_harness.sp` | two core pixels at zero input, clocked, from the release of the column's reset driver; the slope of V_int over 20 us scaled by the capacitance that a known 50 pA into the second pixel measures; no figure if V_int leaves VRST - 20 mV to VREF + 20 mV, PD did not start at VDD or PIX_RST did not fall |
 | match | `benches/match.sp` | conversion gain of two core pixels at 30 nA on a shared bias with the other rows' loads, under mismatch, V_int held 0.1 V above VREF through the core's test port |
