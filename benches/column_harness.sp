@@ -110,17 +110,18 @@ Cvcas_cd vcas_cd_far 0 1p
 Cvref_cd vref_cd_far 0 1p
 Cvrst_cd vrst_cd_far 0 2p
 
-* column lines, 2 um of metal 3, 235 Ohm and 1.5 pF of wire each
-Rcol_a col col_mid 118
-Rcol_b col_mid col_far 117
-Ccol_foot col 0 0.5p
-Ccol_mid col_mid 0 0.5p
-Ccol_far col_far 0 0.5p
-Rcol_b_a col_b col_b_mid 118
-Rcol_b_b col_b_mid col_b_far 117
-Ccol_b_foot col_b 0 0.5p
-Ccol_b_mid col_b_mid 0 0.5p
-Ccol_b_far col_b_far 0 0.5p
+* column lines, 2.5 um of metal 3, with the drawn cell's 33 fF of COL wiring a row
+* The 97 rows without a converting pixel carry 3.2 pF, split like the line.
+Rcol_a col col_mid sky130_fd_pr__res_generic_m3 w=2.5 l=5000
+Rcol_b col_mid col_far sky130_fd_pr__res_generic_m3 w=2.5 l=5000
+Ccol_foot col 0 1.07p
+Ccol_mid col_mid 0 1.07p
+Ccol_far col_far 0 1.07p
+Rcol_b_a col_b col_b_mid sky130_fd_pr__res_generic_m3 w=2.5 l=5000
+Rcol_b_b col_b_mid col_b_far sky130_fd_pr__res_generic_m3 w=2.5 l=5000
+Ccol_b_foot col_b 0 1.07p
+Ccol_b_mid col_b_mid 0 1.07p
+Ccol_b_far col_b_far 0 1.07p
 
 * coupling of the abutted pair
 * Column B is mirrored, so its COL runs 3 um from A's over the whole column,
@@ -243,32 +244,32 @@ Rb_swing b_swing 0 1meg
 
 * column B's clock buffers and drivers in rows 0, 98 and 99
 * EN and STB carry the pixel's wiring and the gates of the DAC and the
-* comparator on them (35 + 8 fF, 39 + 2.5 fF), and COL the cell's 32 fF.
+* comparator on them (35 + 8 fF, 39 + 2.5 fF), and COL the cell's 33 fF.
 Xclk_b_0 clk_0 en_b_0 stb_b_0 vdds_b_0 vsss_b_0 vss_b_0 ladcol_clkbuf
 Xdrv_b_0 bit_b_0 en_b_0 stb_b_0 col_b vdds_b_0 vsss_b_0 vss_b_0 ladcol_coldrv
 Cw_en_b_0 en_b_0 vss_b_0 43f
 Cw_stb_b_0 stb_b_0 vss_b_0 41.5f
 Cw_clk_b_0 clk_0 vss_b_0 11f
-Cw_col_b_0 col_b vss_b_0 32f
+Cw_col_b_0 col_b vss_b_0 33f
 Xclk_b_98 clk_98 en_b_98 stb_b_98 vdds_b_98 vsss_b_98 vss_b_98 ladcol_clkbuf
 Xdrv_b_98 bit_b_98 en_b_98 stb_b_98 col_b_far vdds_b_98 vsss_b_98 vss_b_98 ladcol_coldrv
 Cw_en_b_98 en_b_98 vss_b_98 43f
 Cw_stb_b_98 stb_b_98 vss_b_98 41.5f
 Cw_clk_b_98 clk_98 vss_b_98 11f
-Cw_col_b_98 col_b_far vss_b_98 32f
+Cw_col_b_98 col_b_far vss_b_98 33f
 Xclk_b_99 clk_99 en_b_99 stb_b_99 vdds_b_99 vsss_b_99 vss_b_99 ladcol_clkbuf
 Xdrv_b_99 bit_b_99 en_b_99 stb_b_99 col_b_far vdds_b_99 vsss_b_99 vss_b_99 ladcol_coldrv
 Cw_en_b_99 en_b_99 vss_b_99 43f
 Cw_stb_b_99 stb_b_99 vss_b_99 41.5f
 Cw_clk_b_99 clk_99 vss_b_99 11f
-Cw_col_b_99 col_b_far vss_b_99 32f
+Cw_col_b_99 col_b_far vss_b_99 33f
 
 * lumped loads of the other 97 rows of column A at row 49
 * One of them is the dark row, which takes its reset from PIX_RST_DARK and never
 * dumps its integrator, so the reset loads count 96 rows.
-* off column drivers: junctions on COL
-XLcolp col_mid vdds_49 vdds_49 vdds_49 sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58 m=194
-XLcoln col_mid vsss_49 vss_49 vss_49 sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.203 as=0.406 pd=1.69 ps=3.38 m=194
+* off column drivers: junctions on COL, one drain a finger as drawn
+XLcolp col_mid vdds_49 vdds_49 vdds_49 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=3 as=3 pd=20.6 ps=20.6 m=194
+XLcoln col_mid vsss_49 vss_49 vss_49 sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.05 as=1.05 pd=7.6 ps=7.6 m=194
 * integrators at the top of the band, dumped into VRST at reset
 XLrst vrst_mid_int pix_rst_mid vrst_far vss_49 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=96
 XLcint vrst_mid_int vss_49 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=96
@@ -312,8 +313,8 @@ Rlcgate lcgate vss_49 1g
 * gate capacitance at the operating point at tt (83.7 fF a tail on VBN, 8 fF
 * an input on VREF, 87.4 fF a sink unit on VBD, 1.7 fF a row on PIX_RST,
 * 195 fF a MOS decoupler), and the preamps' 1 uA tails a current source.
-XLcolp_b col_b_mid vdds_b_49 vdds_b_49 vdds_b_49 sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58 m=194
-XLcoln_b col_b_mid vsss_b_49 vss_b_49 vss_b_49 sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.203 as=0.406 pd=1.69 ps=3.38 m=194
+XLcolp_b col_b_mid vdds_b_49 vdds_b_49 vdds_b_49 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=3 as=3 pd=20.6 ps=20.6 m=194
+XLcoln_b col_b_mid vsss_b_49 vss_b_49 vss_b_49 sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.05 as=1.05 pd=7.6 ps=7.6 m=194
 XLrst_b vrst_b_mid_int pix_rst_b_mid vrst_b_far vss_b_49 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=99
 XLcint_b vrst_b_mid_int vss_b_49 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=99
 Cl_rst_b pix_rst_b_mid vss_b_49 168f

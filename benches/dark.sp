@@ -95,11 +95,11 @@ Ipd_99 pd_99 vss_99 {ipd}
 Cpd_99 pd_99 vss_99 {cpd}
 
 * column driver loads
-* Each pixel drives its own node with the 2.5 pF that the column presents, so
+* Each pixel drives its own node with the 4.8 pF that the drawn column presents, so
 * that its driver draws its usual current from VDDS and VSSS.
-Ccol_97 col_97 vss_97 2.5p
-Ccol_98 col_98 vss_98 2.5p
-Ccol_99 col_99 vss_99 2.5p
+Ccol_97 col_97 vss_97 4.8p
+Ccol_98 col_98 vss_98 4.8p
+Ccol_99 col_99 vss_99 4.8p
 Rcol_97 col_97 vss_97 1g
 Rcol_98 col_98 vss_98 1g
 Rcol_99 col_99 vss_99 1g

@@ -22,8 +22,8 @@ Rclk_a clks_a clk_a 500
 Vclk_b clks_b 0 pulse(0 {vdd} {40n-tedge/2} {tedge} {tedge} {10n-tedge} {tcycle})
 Rclk_b clks_b clk_b 500
 
-* column line with its wire and the receiver
-Ccol col 0 2.5p
+* column line, the drawn cell's 100 rows, and the receiver
+Ccol col 0 4.8p
 Xrx col col_out vdd 0 ladcol_colrx
 
 * photodiodes at zero input, junction capacitance only

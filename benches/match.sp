@@ -28,8 +28,8 @@ XLcbd vbd dgnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=98
 Rlsinkd lsinkd dgnd 1g
 Rlcgate lcgate 0 1g
 
-* column line with its wire and the receiver
-Ccol col 0 2.5p
+* column line, the drawn cell's 100 rows, and the receiver
+Ccol col 0 4.8p
 Xrx col col_out vdd 0 ladcol_colrx
 
 * channel A, pulsed in slot 3

@@ -59,10 +59,10 @@ Cpd_0 pd_0 vss_0 {cpd}
 Cpd_98 pd_98 vss_98 {cpd}
 
 * column driver loads
-* Each pixel drives its own node with the 2.5 pF that the column presents, so
+* Each pixel drives its own node with the 4.8 pF that the drawn column presents, so
 * that its driver draws its usual current from VDDS and VSSS.
-Ccol_0 col_0 vss_0 2.5p
-Ccol_98 col_98 vss_98 2.5p
+Ccol_0 col_0 vss_0 4.8p
+Ccol_98 col_98 vss_98 4.8p
 Rcol_0 col_0 vss_0 1g
 Rcol_98 col_98 vss_98 1g
 

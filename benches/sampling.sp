@@ -20,11 +20,11 @@ LADCOL column sampling, two facing columns into kit flip-flops
 * clock and driver gates returns to the rails that hold them. The probe below
 * compares this load with the extracted cell in every run.
 .subckt col_row_load col vdds vsss vss rows=1
-XP col vdds vdds vdds sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.5 pd=10.6 as=1.5 ps=10.6 m={2*rows}
-XN col vss vsss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.42 pd=3.4 as=0.42 ps=3.4 m={2*rows}
+XP col vdds vdds vdds sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=3 pd=20.6 as=3 ps=20.6 m={2*rows}
+XN col vss vsss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.05 pd=7.6 as=1.05 ps=7.6 m={2*rows}
 Cw_vss col vss {rows*19.9f}
-Cw_vsss col vsss {rows*9.0f}
-Cw_vdds col vdds {rows*2.8f}
+Cw_vsss col vsss {rows*9.3f}
+Cw_vdds col vdds {rows*3.7f}
 .ends col_row_load
 
 * ten rows of a column: 1 mm of the 2.5 um metal 3 line, its rails, and the rows' load

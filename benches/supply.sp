@@ -15,8 +15,8 @@ Vrstin rst_in 0 0
 Xrstdrv rst_in pix_rst vdd 0 ladcol_rstdrv
 Crst pix_rst 0 2p
 
-* column line with its wire and the receiver
-Ccol col 0 2.5p
+* column line, the drawn cell's 100 rows, and the receiver
+Ccol col 0 4.8p
 Xrx col col_out vdd 0 ladcol_colrx
 
 * channel, pulsed in slot 3

@@ -89,9 +89,11 @@ deck (``run.sp``), the cells it simulated (``cells.spice``) and the log, and ``s
 Every figure below comes from these runs, with the integrator's mirror of eight 3 um by 18.75 um segments (450 um2
 a device). The drawn pixel is the one that ``layout/ladcol_pixel.py`` draws with that mirror. signoff prints "on
 the schematic" for the ss column run because the bias block, the receiver and the reset driver are schematics,
-while the pixel in it is the extracted one. In these runs the column driver's pull-down pair was still the standard
-nfet_01v8. It is now low-Vt, and the column line bench was run again with it (see the COL miss below). The other
-runs were not repeated with the new driver, which moves only COL's edges.
+while the pixel in it is the extracted one. In these runs the column driver was still the first one, with a
+standard nfet_01v8 pull-down pair. The driver has since been resized for the drawn line (``doc/failures.rst``), and
+the five column line rows below come from ``signoff sim benches/crossings/crossings.toml column_line`` at the five
+crossings with it (``build/sim/crossings/column_line_driver``), on a line of the drawn cell's wiring. The other runs
+were not repeated with the resized driver, which moves COL's edges and the switching current on VDDS and VSSS.
 
 Block and channel benches
 -------------------------
@@ -217,39 +219,39 @@ Figures from ``make crossings`` in ``build/sim/crossings/corners``, schematic. A
      - 0.18
    * - COL valid after the slot start
      - at most 6 ns
-     - 6.30, missed (5.76 with the mended driver)
-     - 4.61
-     - 3.61
-     - 4.86
-     - 4.38
+     - 5.70
+     - 4.09
+     - 3.17
+     - 4.41
+     - 3.93
    * - Wrong column levels at 6 ns and 9 ns
      - 0
-     - 2, missed (0 with the mended driver)
+     - 0
      - 0
      - 0
      - 0
      - 0
    * - Driver on-resistance
      - at most 1000 Ohm
-     - 431
-     - 347
-     - 279
-     - 337
-     - 337
+     - 207
+     - 169
+     - 135
+     - 163
+     - 163
    * - Idle driver load on COL
      - at most 5 fF
-     - 4.97
-     - 3.97
-     - 4.24
-     - 4.61
-     - 4.61
+     - 15.1, missed
+     - 12.2, missed
+     - 12.6, missed
+     - 13.9, missed
+     - 13.9, missed
    * - Driver current at a 1 MHz bit
      - at most 4.5 uA
-     - 3.71
-     - 3.63
-     - 4.44
-     - 4.09
-     - 4.09
+     - 7.77, missed
+     - 7.50, missed
+     - 9.12, missed
+     - 8.50, missed
+     - 8.51, missed
    * - Decimator count errors (``decimator_cosim``)
      - 0
      - 0
@@ -524,11 +526,11 @@ or a change of light, as it does for the settling after power-up in ``doc/poweru
 COL valid after 6.3 ns at ss_1v62_70c
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This miss is mended. The column driver's pull-down pair is now nfet_01v8_lvt, and
-``signoff sim benches/crossings/crossings.toml column_line --corner ss_1v62_70c,tt,ss,ff_1v62_70c`` with the
-mended cell gives COL valid at 5.76 ns at ss_1v62_70c with no wrong levels and 4.76 fF of idle load, and
-``make block BENCH=column_line CORNER=ff`` gives 3.71 ns and 3.46 fF at ff. The drawn pixel carries the low-Vt
-pair and passes DRC and LVS. The rest of this section is the analysis of the standard pair as it was.
+This miss is mended. The column driver's pull-down pair became nfet_01v8_lvt, and the whole driver was later
+resized for the drawn line, whose wiring the bench then lacked (``doc/failures.rst``). With the resized driver the
+bench gives COL valid at 5.70 ns at ss_1v62_70c and 5.78 ns at ss (``make block BENCH=column_line CORNER=ss``), and
+the idle load and the driver current now miss their plan budgets, as the table shows. The rest of this section is
+the analysis of the standard pair as it was.
 
 The falling edges missed. In ``build/sim/crossings/corners`` the two slots where COL falls are valid at 6.26 and
 6.30 ns, and the rising edges at 5.51 and 5.54 ns. At ss and 0 C every edge is valid by 5.83 ns

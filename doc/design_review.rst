@@ -362,3 +362,9 @@ ff with one sink's drain moved onto V_int. The findings that concern the benches
      - CI time and CPU time recorded in the README: 31.2 minutes and 164 CPU minutes on a clean clone, 1.2 minutes
        past the aim, with the flow bench on the longest path (``signoff/pending``, ``ci_time``). The flow runs are in
        ``doc/attempts.rst``, "Decimator flow at four columns".
+   * - R37
+     - A far row's swing reached the receiver 7.8 ns into its slot at ss, after the 7.5 ns sampling edge, on a
+       3.9 pF drawn line, not the 2.5 pF planned.
+     - serious
+     - Driver and receiver resized.
+     - ``sampling`` bench rows.

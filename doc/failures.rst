@@ -373,3 +373,76 @@ The column overrange deck stopped in counted cycle 2 as if B's line had not swun
 between 9 ns and 9.9 ns into that slot it had no time point, and the check's empty window held its fill value. The
 window now ends at 9.95 ns, past the breakpoint where each row clock starts to fall at 9.9 ns, and the check fails
 when a window holds no point.
+
+Far rows' bits caught late at ss
+--------------------------------
+The column driver was sized for the plan's 2.5 pF line. The drawn cell puts 32 fF of wiring and 7 fF of junction on
+COL in every row, about 3.9 pF over 100 rows, and the facing column's line swings the other way through 218 fF. With
+that load in all 100 rows and a kit flip-flop clocked 7.5 ns into each slot, where the decimator samples, the
+``sampling`` bench caught 6 of 16 far-row bits wrong at ss and 0 C and 3 of 16 at ss and 70 C (``signoff sim
+signoff/ladcol.toml sampling --corner ss``, extracted pixel). The receiver's output switched up to 7.80 ns after
+the row clock. At ss STB rises 2.0 ns after EN and the pull-down gate 0.7 ns after STB, the far end of the line then
+took 3.2 ns to cross half supply and the foot 0.4 ns more, and the receiver followed the slow falling edge 0.95 ns
+later, because its threshold sits below half supply. The column bench had not shown it, since it carried 1.5 pF of
+line wiring and read the line at the slot clock's edge with an ideal threshold, and the decimator's constraints
+took ``col`` as valid 8 ns before its edge.
+
+The driver's output pair grew from 2 x 5 um to 2 x 10 um (pull-up) and from 2 x 1.4 um to 2 x 3.5 um (low-Vt
+pull-down), the NOR's series PMOS from 2 um to 3 um, the NAND3's NMOS from 1.2 um to 1.8 um and the enable NAND's
+from 0.42 um to 0.84 um, and the receiver's four devices doubled. The line now carries 48 fF a row, and the swing
+reaches the receiver's output 5.89 ns after the row clock at ss and 0 C. The decimator's constraints give ``col``
+8.5 ns of input delay, and the ``sampling`` bench holds the swing to 6 ns at every corner. The sizes came from these
+runs of the bench at ss and 0 C, over three cycles, on a copy of its netlist with the extracted pixel's devices
+resized in place:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up
+     - Pull-down
+     - NOR PMOS, NAND3 NMOS, enable NAND NMOS
+     - Receiver
+     - Latest swing at the receiver's output
+   * - 2 x 5 um
+     - 2 x 1.4 um
+     - 2, 1.2, 0.42 um
+     - as it was
+     - 7.83 ns
+   * - 2 x 5 um
+     - 2 x 1.4 um
+     - 2, 1.2, 0.42 um
+     - doubled
+     - 7.84 ns
+   * - 2 x 8 um
+     - 2 x 2.8 um
+     - 3, 1.8, 0.42 um
+     - doubled
+     - 6.13 ns
+   * - 2 x 10 um
+     - 2 x 2.8 um
+     - 3, 1.8, 0.42 um
+     - as it was
+     - 6.21 ns
+   * - 2 x 10 um
+     - 2 x 2.8 um
+     - 3, 1.8, 0.84 um
+     - doubled
+     - 5.95 ns
+   * - 2 x 10 um
+     - 2 x 2.8 um
+     - 3, 1.8, 0.84 um
+     - first stage four times
+     - 5.89 ns
+   * - 2 x 10 um
+     - 2 x 3.5 um
+     - 3, 1.8, 0.84 um
+     - doubled
+     - 5.84 ns, the sizes taken
+   * - 2 x 10 um
+     - 2 x 4.2 um
+     - 4, 2.4, 0.42 um
+     - doubled
+     - 5.82 ns
+
+The receiver alone gained nothing on the slow line, and a pull-down of 4.2 um gained 0.02 ns for more junction on
+every row.

@@ -76,12 +76,12 @@ DEVICES = {
     "xclk.N4": (NFET, 0.84, 0.15), "xclk.P4": (PFET, 2, 0.15),
     "xclk.R1": (RES, *R_DELAY), "xclk.C1": (MIM, C_DELAY, C_DELAY),
     # column driver
-    "xdrv.N1": (NFET, 0.42, 0.15), "xdrv.N2": (NFET, 0.42, 0.15), "xdrv.N3": (NFET, 1.2, 0.15),
-    "xdrv.N4": (NFET, 1.2, 0.15), "xdrv.N5": (NFET, 1.2, 0.15), "xdrv.N6": (NFET, 0.42, 0.15),
-    "xdrv.N7": (NFET, 0.42, 0.15), "xdrv.N8": (NFET_LVT, 1.4, 0.15), "xdrv.N9": (NFET_LVT, 1.4, 0.15),
+    "xdrv.N1": (NFET, 0.84, 0.15), "xdrv.N2": (NFET, 0.84, 0.15), "xdrv.N3": (NFET, 1.8, 0.15),
+    "xdrv.N4": (NFET, 1.8, 0.15), "xdrv.N5": (NFET, 1.8, 0.15), "xdrv.N6": (NFET, 0.42, 0.15),
+    "xdrv.N7": (NFET, 0.42, 0.15), "xdrv.N8": (NFET_LVT, 3.5, 0.15), "xdrv.N9": (NFET_LVT, 3.5, 0.15),
     "xdrv.P1": (PFET, 0.42, 0.15), "xdrv.P2": (PFET, 0.42, 0.15), "xdrv.P3": (PFET, 0.84, 0.15),
-    "xdrv.P4": (PFET, 0.84, 0.15), "xdrv.P5": (PFET, 0.84, 0.15), "xdrv.P6": (PFET, 2, 0.15),
-    "xdrv.P7": (PFET, 2, 0.15), "xdrv.P8": (PFET, 5, 0.15), "xdrv.P9": (PFET, 5, 0.15),
+    "xdrv.P4": (PFET, 0.84, 0.15), "xdrv.P5": (PFET, 0.84, 0.15), "xdrv.P6": (PFET, 3, 0.15),
+    "xdrv.P7": (PFET, 3, 0.15), "xdrv.P8": (PFET, 10, 0.15), "xdrv.P9": (PFET, 10, 0.15),
     # pixel level
     "MRP": (PFET, 0.84, 0.15), "MRN": (NFET, 0.42, 0.15), "CQ1": (NFET, 5, 5), "CQ2": (NFET, 5, 5),
     "CCAS": (MIM, C_BIAS, C_BIAS), "CBD": (MIM, C_BIAS, C_BIAS),

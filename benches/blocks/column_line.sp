@@ -1,6 +1,6 @@
 * LADCOL column line bench
 
-.param tslot=10n t0=20n rwire=70 cwire=180f
+.param tslot=10n t0=20n cwire=330f
 
 * one active row: clock buffer, column driver and the comparator on STB
 .subckt active_row clk bit col vbn vref vdd_drv vdd vss
@@ -41,18 +41,18 @@ vref vref_src 0 0.75
 rref vref_src vref 10k
 cref vref 0 10p
 
-* column line: 11 mm of 0.8 um metal3 as ten pi sections, foot at col0
-* Wire resistance and capacitance are set for the worst corner at every corner.
-r1 col0 col1 {rwire}
-r2 col1 col2 {rwire}
-r3 col2 col3 {rwire}
-r4 col3 col4 {rwire}
-r5 col4 col5 {rwire}
-r6 col5 col6 {rwire}
-r7 col6 col7 {rwire}
-r8 col7 col8 {rwire}
-r9 col8 col9 {rwire}
-r10 col9 col10 {rwire}
+* column line: 10 mm of the drawn 2.5 um metal 3 as ten pi sections, foot at col0
+* Each section carries ten rows of the drawn cell's COL wiring, 33 fF a row.
+r1 col0 col1 sky130_fd_pr__res_generic_m3 w=2.5 l=1000
+r2 col1 col2 sky130_fd_pr__res_generic_m3 w=2.5 l=1000
+r3 col2 col3 sky130_fd_pr__res_generic_m3 w=2.5 l=1000
+r4 col3 col4 sky130_fd_pr__res_generic_m3 w=2.5 l=1000
+r5 col4 col5 sky130_fd_pr__res_generic_m3 w=2.5 l=1000
+r6 col5 col6 sky130_fd_pr__res_generic_m3 w=2.5 l=1000
+r7 col6 col7 sky130_fd_pr__res_generic_m3 w=2.5 l=1000
+r8 col7 col8 sky130_fd_pr__res_generic_m3 w=2.5 l=1000
+r9 col8 col9 sky130_fd_pr__res_generic_m3 w=2.5 l=1000
+r10 col9 col10 sky130_fd_pr__res_generic_m3 w=2.5 l=1000
 c0 col0 0 {cwire/2}
 c1 col1 0 {cwire}
 c2 col2 0 {cwire}

@@ -42,13 +42,14 @@ Cvref vref_far 0 0.5p
 Cvrst vrst_far 0 1p
 
 * column line with the other rows' off drivers lumped at its middle
-Rcol_a col col_mid 118
-Rcol_b col_mid col_far 117
-Ccol_foot col 0 0.5p
-Ccol_mid col_mid 0 0.5p
-Ccol_far col_far 0 0.5p
-XLcolp col_mid vdds_0 vdds_0 vdds_0 sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58 m=198
-XLcoln col_mid vsss_0 vss_0 vss_0 sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.203 as=0.406 pd=1.69 ps=3.38 m=198
+* 2.5 um of metal 3, with the drawn cell's 33 fF of COL wiring for each of the 99 rows.
+Rcol_a col col_mid sky130_fd_pr__res_generic_m3 w=2.5 l=5000
+Rcol_b col_mid col_far sky130_fd_pr__res_generic_m3 w=2.5 l=5000
+Ccol_foot col 0 1.09p
+Ccol_mid col_mid 0 1.09p
+Ccol_far col_far 0 1.09p
+XLcolp col_mid vdds_0 vdds_0 vdds_0 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=3 as=3 pd=20.6 ps=20.6 m=198
+XLcoln col_mid vsss_0 vss_0 vss_0 sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.05 as=1.05 pd=7.6 ps=7.6 m=198
 Xrx col col_out vdd 0 ladcol_colrx
 
 * reset from the logic through its output resistance and the reset driver
