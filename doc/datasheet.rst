@@ -721,6 +721,46 @@ The switching run gives the CI run's figures to the last digit. An earlier pair,
 channel read 5.55 uA with B quiet and 5.31 uA with B switching, because A's row 0 driver charges the coupling to a
 still neighbour each time it lifts A's line, while a switching B rises with it.
 
+Column line timing
+------------------
+
+The decimator samples every column line at the sclk edge 7.5 ns into each slot. A row's driver is on while its EN
+and STB are both high, and in that time it must swing the whole line, 48 fF a row or 4.8 pF over 100 rows (33 fF of
+drawn wiring a row, the rest the drains of the idle drivers), while the facing column's line may swing the other way
+through 218 fF. The driver's output pair is 2 x 10 um (PMOS) and 2 x 3.5 um (low-Vt NMOS), and the receiver at the
+foot is a pair of inverters into the decimator's input.
+
+The ``sampling`` bench times the worst case. Rows 96 to 99 of two facing columns are drawn pixels, extracted, at
+the far end of their lines. Column A converts 0, 79, 79 and 0 nA there and column B the opposite, so each line swings
+from one rail to the other in rows 97 and 99 while the facing line swings the other way. Every other row carries the
+drawn cell's COL load. Each receiver drives a kit flip-flop (``sky130_fd_sc_hd__dfxtp_1``) clocked 7.5 ns after the
+row clocks, which have 0.5 ns edges through 500 Ohm, reach the cells. The bench gives no figure unless the extracted
+cell loads COL within 5% of the bench's row load, the flip-flops sample within 20 ps of 7.5 ns, and each line swings
+both ways from a rail against the opposite swing beside it. Its two rows hold at every corner at 0 C and at 70 C.
+
+.. list-table:: ``signoff sim signoff/ladcol.toml sampling --corner ss``, extracted pixel, two cycles of rows 96 to 99
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss, 0 C
+     - ss, 1.62 V, 70 C
+   * - Bits caught wrong, of 16
+     - 0
+     - 0
+     - 0
+   * - Latest swing at the receiver's output after the row clock
+     - 6 ns
+     - 5.89 ns
+     - 5.68 ns
+   * - Margin before the flip-flops' edge
+     -
+     - 1.61 ns
+     - 1.82 ns
+
+The decimator's constraints (``flow/constraint.sdc``) take ``col`` as arriving 8.5 ns after the sclk edge of the
+slot before, that is 6 ns into its own slot, which the bench's second row holds.
+
 Noise
 -----
 
