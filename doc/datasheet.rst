@@ -94,12 +94,17 @@ order. Its integrator is reset from RST_DARK, and RST runs through.
    * - Port
      - Direction
      - Function
-   * - sclk, rst_n
+   * - sclk
      - input
-     - logic clock and active-low reset
+     - 100 MHz slot clock from the same timing source as the row clocks. Its rising edge comes 7.5 ns after each
+       row clock rises (half-supply points), samples the column lines and switches PIX_RST and PIX_RST_DARK.
+   * - rst_n
+     - input
+     - active-low logic reset
    * - sync
      - input
-     - aligns the slot counter
+     - sampled at sclk's rising edge. The sample taken at an edge where sync is high is row 0's, so drive sync
+       high at the edge in row 0's slot and low at every other edge.
    * - col[NUM_COLUMNS-1:0]
      - input
      - column lines, bit c from column c's ``ladcol_colrx``
@@ -226,6 +231,13 @@ must grow in proportion, about 20 uA and 30 uA a column.
 
 Timing and frame use
 --------------------
+
+The row clocks and sclk come from one timing source, with each sclk edge 7.5 ns into a slot (``ladcol_decimator``'s
+ports above). A pixel drives its column line from 1.5 to 3 ns into its slot, once STB has followed EN, and a far
+row's swing reaches the receiver's output at most 6 ns into the slot ("Column line timing" below). An sclk edge
+placed earlier, for example in the middle of the slot, can catch a far row's bit before its line has swung. Row 0's
+clock can serve as ``sync``, because it is high at exactly one sclk edge a cycle. A ``sync`` held high over several
+edges labels each of those samples as row 0's and moves every row's count.
 
 A frame starts with PIX_RST asserted, which resets every integrator to VRST and steers the mirror copy to VSS. One
 guard cycle follows the release of PIX_RST and is not counted. The counted cycles come next, 512 for the figures
