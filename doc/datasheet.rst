@@ -686,6 +686,9 @@ the bias block sized for four columns. The supply current counts a quarter of th
      - 5.3 ps
      - 5.1 ps
 
+The count errors compare the DAC's packets, the line at the slot clock's edge read against half the supply, and the
+decimator's counts. How early the line is valid against a real flip-flop is in "Column line timing" below.
+
 Row 0 of B counts 127, because its decision in the guard pulse falls 12 ns after PIX_RST falls, with V_int still
 at VRST, and it drives that 0 in the first counted pulse. Against the one-column bench of the run before, column A's
 N*(4 nA)/N*(60 nA) is 0.27% lower at tt and N*(60 nA)/N*(10 nA) 0.09% higher. With the bias still sized for one

@@ -63,7 +63,7 @@ VSSS and DGND carry sources only, and every NMOS body and substrate tap is on VS
 | ladcol_comparator | `cells/ladcol_comparator.spice` | lvt input preamp on a 1 uA tail, track stage and cross-coupled latch clocked by STB, latch nodes emptied at each pulse, NOR output buffers |
 | ladcol_dac | `cells/ladcol_dac.spice` | hold stage transparent while EN is low, BIT forced low in reset, sink on VBD under a cascode switch driven between VSS and VCAS |
 | ladcol_clkbuf | `cells/ladcol_clkbuf.spice` | EN from CLK, STB delayed about 1 ns by poly and MIM |
-| ladcol_coldrv | `cells/ladcol_coldrv.spice` | tri-state driver of COL while EN and STB are high |
+| ladcol_coldrv | `cells/ladcol_coldrv.spice` | tri-state driver of COL while EN and STB are high, output pair of 2 x 10 um and 2 x 3.5 um (low-Vt) for the drawn line's 4.8 pF |
 | ladcol_pixel_core | `cells/ladcol_pixel_core.spice` | the blocks above, the reset complement, 400 fF of MIM on VCAS and on VBD, 420 fF of MOS decoupling on VDD, the wire loads between blocks, and V_int on a test port |
 | ladcol_pixel | `cells/ladcol_pixel.spice` | the drawn cell: the core with its test port left inside, reset from RST, RST_DARK running through |
 | ladcol_pixel_dark | `cells/ladcol_pixel_dark.spice` | the drawn cell of the covered dark row: the same core reset from RST_DARK, RST running through |
@@ -316,6 +316,7 @@ These make targets run outside CI:
 | Bench | Deck | What it measures |
 |---|---|---|
 | column | `benches/column.sp` | 100-row column A with converting pixels in rows 0 (60 nA), 98 (4 nA) and 99 (10 nA), the other 97 rows as loads split between the foot and the far end, rail resistance per row for VDD, VSS, VDDS, VSSS and DGND, bias lines, receiver, reset driver and the decimator co-simulated in Icarus through `d_cosim` for two columns, its slot clock running inside the co-simulation; column B beside it, mirrored, with its own line, receiver and rails, and real clock buffers and column drivers in rows 0, 98 and 99 that drive 1, 0 and 1; the bias, reset and row clock lines carrying four columns' loads, and estimated coupling between A and B; 2 reset cycles, a guard cycle and 128 counted cycles |
+| sampling | `benches/sampling.sp`, `python3 -m ladcol.sampling` | two facing 100-row columns with drawn pixels, extracted, in rows 96 to 99 at the far end and the drawn cell's COL load in every other row, A converting 0, 79, 79 and 0 nA there and B the opposite, each receiver into a kit `sky130_fd_sc_hd__dfxtp_1` clocked 7.5 ns after the row clocks reach the cells; the bits it catches against the bits driven and the latest swing at the receiver's output, at 0 C and 70 C; no figure unless the extracted cell loads COL within 5% of the bench's row load, the flip-flops sample within 20 ps of 7.5 ns and each line swings both ways from a rail against the opposite swing beside it |
 | bias | `benches/bias.sp` | the bias block with four columns of 100 integrators dumped into VRST from 50 mV above the band top through their reset switches and one reset driver; V_int against VRST's rest level when PIX_RST falls two cycles later, every current copy's Vds beyond Vdsat, and VCAS under four columns of ones; no figure unless the integrators started at the band top, PIX_RST reached the rail and charge reached VRST |
 | pixel | `benches/pixel.sp` | two drawn pixels, extracted, alone on the bias block and the reset driver, converting 60 nA and 4 nA over a 128-cycle frame, with no column line, no other rows and no decimator; N*(4 nA)/N*(60 nA) for `signoff/ladcol_pixel.toml` |
 | drift | `benches/drift.sp`, `benches/drift_harness.sp` | two core pixels at zero input, clocked, from the release of the column's reset driver; the slope of V_int over 20 us scaled by the capacitance that a known 50 pA into the second pixel measures; no figure if V_int leaves VRST - 20 mV to VREF + 20 mV, PD did not start at VDD or PIX_RST did not fall |
