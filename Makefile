@@ -154,6 +154,9 @@ test: pytest signoff
 
 # The tests that run a whole bench on a planted copy take 4 of pytest's 5 minutes
 # on one core, so they run as two more pytest processes beside the others.
+# Each process keeps its temporary files in its own folder outside the project,
+# because pytest's shared numbered folders are pruned by whichever process
+# starts last, even while another process works in them.
 DARK_TESTS := tests/test_dark_refusal.py
 REFUSAL_TESTS := tests/test_drift_fault.py tests/test_bench_refusal.py tests/test_neighbour_refusal.py
 PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
@@ -161,12 +164,13 @@ PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
 pytest: setup rtl
 	@mkdir -p $(BUILD)/logs
 	@echo "pytest: $(DARK_TESTS) and $(REFUSAL_TESTS) beside the rest"
-	@status=0; \
-	$(PYTEST) $(DARK_TESTS) > $(BUILD)/logs/pytest_dark.log 2>&1 & dark=$$!; \
-	$(PYTEST) $(REFUSAL_TESTS) > $(BUILD)/logs/pytest_refusal.log 2>&1 & refusal=$$!; \
-	$(PYTEST) $(addprefix --ignore=,$(DARK_TESTS) $(REFUSAL_TESTS)) || status=1; \
+	@status=0; scratch=$$(mktemp -d); \
+	$(PYTEST) --basetemp=$$scratch/dark $(DARK_TESTS) > $(BUILD)/logs/pytest_dark.log 2>&1 & dark=$$!; \
+	$(PYTEST) --basetemp=$$scratch/refusal $(REFUSAL_TESTS) > $(BUILD)/logs/pytest_refusal.log 2>&1 & refusal=$$!; \
+	$(PYTEST) --basetemp=$$scratch/main $(addprefix --ignore=,$(DARK_TESTS) $(REFUSAL_TESTS)) || status=1; \
 	wait $$dark || status=1; wait $$refusal || status=1; \
 	cat $(BUILD)/logs/pytest_dark.log $(BUILD)/logs/pytest_refusal.log; \
+	rm -rf $$scratch; \
 	exit $$status
 
 # split the cores between the two configurations

@@ -59,6 +59,16 @@ module ladcol_decimator_sclk_cosim (
         if (decimator.slot_next == 7'd0 || decimator.slot_next >= 7'd98)
             sample_view <= inputs[2];
 
+    // Show reset_fault at the same edges
+    // In the guard cycle at ff both floating lines leak up through the
+    // receivers' threshold about 0.4 us after row 0 drove them low, and the
+    // decimator raises reset_fault at that slot, between time points.
+    logic fault_view = 1'b0;
+
+    always @(posedge sclk)
+        if (decimator.slot_next == 7'd0 || decimator.slot_next >= 7'd98)
+            fault_view <= reset_fault;
+
     // Stop the run if the shown bit ever differs from the decimator's own sample
     always @(negedge sclk)
         if (decimator.aligned && (decimator.slot == 7'd0 || decimator.slot >= 7'd98)
@@ -71,6 +81,6 @@ module ladcol_decimator_sclk_cosim (
     // are the edges of the clock that the decimator really ran on.
     assign slot_mark = decimator.aligned && (decimator.slot == 7'd0);
 
-    assign outputs = {pix_rst_dark, rd_count, slot_mark, sample_view, reset_fault, settled, frame_done, pix_rst};
+    assign outputs = {pix_rst_dark, rd_count, slot_mark, sample_view, fault_view, settled, frame_done, pix_rst};
 
 endmodule
