@@ -145,9 +145,8 @@ every address until the first frame is copied. A 1 in the guard cycle of any row
 raises ``reset_fault``.
 
 At four columns the decimator has 10,794 flip-flops. The stock OpenROAD flow on sky130hd routes it at a 10 ns clock
-and 5% derates with no routing violation, and with a worst slack of 0.37 ns for setup at the slow corner, in the
-dark accumulators, and 0.09 ns for hold at the fast corner (``flow/run.py`` on 3 cores, run 2 of
-``doc/attempts.rst``, "Decimator flow at four columns", 21.6 minutes).
+and 5% derates with no routing violation, and with a worst slack of 0.36 ns for setup at the slow corner, in the
+dark accumulators, and 0.08 ns for hold at the fast corner (the flow bench of ``make test``, on 4 cores).
 
 Array of columns
 ----------------
@@ -379,9 +378,9 @@ loads over one 128-cycle frame, a covered pixel and a 4 nA pixel with the kit's 
      - ff
    * - Dark pixel's current from its N*
      -
-     - 19.81 pA
-     - 0.95 pA
-     - 1281.3 pA
+     - 19.92 pA
+     - 0.69 pA
+     - 1280.1 pA
    * - Its diode's current
      -
      - 20.00 pA
@@ -389,19 +388,19 @@ loads over one 128-cycle frame, a covered pixel and a 4 nA pixel with the kit's 
      - 1282.2 pA
    * - Difference in units of 2% + 2 pA
      - 1
-     - 0.081
-     - 0.086
-     - 0.031
+     - 0.035
+     - 0.039
+     - 0.077
    * - N*(4 nA) less the dark pixel's N*, against N*(4 nA) with no dark current
      - 1%
-     - 0.095%
-     - 0.258%
-     - 0.030%
+     - 0.129%
+     - 0.171%
+     - 0.090%
    * - The same without the correction
      -
-     - 0.400%
-     - 0.281%
-     - 32.0%
+     - 0.369%
+     - 0.188%
+     - 31.9%
 
 After power-up the dark pixel needs far longer than ``SETTLE_CYCLES`` to settle, because its PD approaches its
 level on the dark current alone. ``make dark-settling`` runs the integrator with the kit's diode for 150 ms on the
@@ -415,8 +414,10 @@ Results
 Schematic figures come from ``signoff sim signoff/ladcol.toml column --schematic --corner C``, which simulates the
 pixel's LVS netlist, the hand-written blocks without their estimated wire loads. Extracted figures come from ``make
 test``, in which the converting pixels are the drawn pixel extracted by Magic. The schematic figures were taken on
-the one-column bench, before the array and the bias for four columns. The extracted figures are column A of the
-two-column bench, in the clean-clone CI run of the README, with the bias sized for four columns.
+the one-column bench, before the array, the bias for four columns and the column driver's resize for the drawn
+line. The extracted figures are column A of the two-column bench, in the clean-clone CI run of the README, with the
+bias sized for four columns and the drawn line's load on COL. Most of the supply current is the line's charge: in
+most cycles row 0's driver lifts the whole 4.8 pF line from VSS.
 
 .. list-table::
    :header-rows: 1
@@ -436,9 +437,9 @@ two-column bench, in the clean-clone CI run of the README, with the bias sized f
    * - N*(60 nA)/N*(10 nA)
      - 5.88 to 6.12
      - extracted
-     - 6.0136
-     - 6.0175
-     - 6.0121
+     - 6.0204
+     - 6.0176
+     - 6.0170
    * - N*(4 nA)/N*(60 nA)
      - 0.0640 to 0.0693
      - schematic
@@ -448,21 +449,21 @@ two-column bench, in the clean-clone CI run of the README, with the bias sized f
    * - N*(4 nA)/N*(60 nA)
      - 0.0640 to 0.0693
      - extracted
-     - 0.066505
-     - 0.066443
-     - 0.066569
+     - 0.066492
+     - 0.066460
+     - 0.066563
    * - Full scale
      - 76 to 84 nA at tt
      - extracted
-     - 80.05 nA
-     - 79.76 nA
-     - 81.03 nA
+     - 80.07 nA
+     - 79.82 nA
+     - 81.06 nA
    * - Supply current per channel
      - 10 uA at tt
      - extracted
-     - 5.12 uA
-     - 4.85 uA
-     - 6.17 uA
+     - 8.18 uA
+     - 8.08 uA
+     - 9.64 uA
    * - Zero-input drift
      - 0.1 nA at ff
      - schematic core, drift bench
@@ -472,13 +473,13 @@ two-column bench, in the clean-clone CI run of the README, with the bias sized f
    * - Gain shift, 1.62 to 1.98 V at 30 nA
      - 3%
      - schematic, supply bench
-     - 0.276%
-     - 0.323%
-     - 0.193%
+     - 0.249%
+     - 0.352%
+     - 0.199%
    * - Two-channel gain difference, worst of the sign-off's 20 seeds
      - 3% at tt
      - schematic, match bench, ``make match-spread``
-     - 2.380%
+     - 2.478%
      - 2.339%
      - 2.283%
    * - Two-channel gain difference, three standard deviations of 100 samples, C_int added
@@ -588,7 +589,7 @@ from its ``agreement`` bench with the extracted pixel.
    * - N*(30 nA), model against the drawn pixel
      - 1.5%
      - model and extracted
-     - 0.62%
+     - 0.56%
      - 1.17%
      - 0.34%
 
@@ -597,7 +598,7 @@ only by the fraction of n_d that is subtracted. At ff n_d is 8.016 and the dark 
 without dark current, so the correction restores the plain figures to within 0.06%.
 
 The model meets the agreement limit at every corner, with 0.33% to spare at ss. The model converts as if each
-packet carried about 0.6% more charge than the drawn pixel's at tt (N*(30 nA) of 47.40 against 47.70), and the
+packet carried about 0.6% more charge than the drawn pixel's at tt (N*(30 nA) of 47.40 against 47.67), and the
 cause has not been traced. Its block decks
 carry the wire loads rounded from the drawn pixel's extraction; with the first, far smaller estimates on the logic
 nets the model's packet read 2.6% large (``doc/attempts.rst``).
@@ -634,8 +635,9 @@ loads of two more columns on the bias and reset lines. Each row clock drives its
 160 um, which the bench carries with the clock buffers of all four columns. The coupling between A and B is the
 extraction of three abutted cells (``make wide-extract``, "Array of columns" above), 218 fF between the two COL
 lines over the column, with 0.1 fF from each row line's crossing to the other column's COL. The figures below come
-from the clean-clone CI run of the README (``make test``), on the extracted pixel, with the extracted coupling and
-the bias block sized for four columns. The supply current counts a quarter of the bias block against each column.
+from the clean-clone CI run of the README (``make test``), on the extracted pixel, with the extracted coupling, the
+bias block sized for four columns and the column driver resized for the drawn line. The supply current counts a
+quarter of the bias block against each column.
 
 .. list-table::
    :header-rows: 1
@@ -647,14 +649,14 @@ the bias block sized for four columns. The supply current counts a quarter of th
      - ff
    * - N*(60 nA)/N*(10 nA), column A
      - 5.88 to 6.12
-     - 6.0136
-     - 6.0175
-     - 6.0121
+     - 6.0204
+     - 6.0176
+     - 6.0170
    * - N*(4 nA)/N*(60 nA), column A
      - 0.0640 to 0.0693
-     - 0.066505
-     - 0.066443
-     - 0.066569
+     - 0.066492
+     - 0.066460
+     - 0.066563
    * - Count errors, column A, three rows
      - 0
      - 0
@@ -672,19 +674,19 @@ the bias block sized for four columns. The supply current counts a quarter of th
      - 127, 128, 0
    * - Full scale, column A
      - 76 to 84 nA at tt
-     - 80.05 nA
-     - 79.76 nA
-     - 81.03 nA
+     - 80.07 nA
+     - 79.82 nA
+     - 81.06 nA
    * - Supply current per channel, column A
      - 10 uA at tt
-     - 5.12 uA
-     - 4.85 uA
-     - 6.17 uA
+     - 8.18 uA
+     - 8.08 uA
+     - 9.64 uA
    * - Row clock at the far columns' cells after A's and B's
      - 0.25 ns in the bench, 1 ns between adjacent rows
      - 5.2 ps
-     - 5.3 ps
-     - 5.1 ps
+     - 5.2 ps
+     - 5.2 ps
 
 The count errors compare the DAC's packets, the line at the slot clock's edge read against half the supply, and the
 decimator's counts. How early the line is valid against a real flip-flop is in "Column line timing" below.
@@ -699,7 +701,7 @@ bias block's VCAS level (4.6 mV lower at tt) and the row clock line now drawn in
 ``make wide-compare`` runs the bench at tt twice, once with B's bits low in every cycle, so that its line stays at
 VSS, and once switching. Column A moves by at most 0.011%, against the 0.3% allowed:
 
-.. list-table:: ``make wide-compare``, extracted pixel, tt, extracted coupling, bias for four columns
+.. list-table:: ``make wide-compare``, extracted pixel, tt, extracted coupling, bias for four columns, before the driver's resize
    :header-rows: 1
 
    * - Figure of column A
@@ -731,7 +733,7 @@ VSS, and once switching. Column A moves by at most 0.011%, against the 0.3% allo
      - 0
      -
 
-The switching run gives the CI run's figures to the last digit. An earlier pair, with the coupling estimated at
+The switching run gave the figures of the CI run of that time to the last digit. An earlier pair, with the coupling estimated at
 180 fF and the bias sized for one column, moved column A by at most 0.030%. In that pair A's supply current per
 channel read 5.55 uA with B quiet and 5.31 uA with B switching, because A's row 0 driver charges the coupling to a
 still neighbour each time it lifts A's line, while a switching B rises with it.
@@ -753,25 +755,41 @@ row clocks, which have 0.5 ns edges through 500 Ohm, reach the cells. The bench 
 cell loads COL within 5% of the bench's row load, the flip-flops sample within 20 ps of 7.5 ns, and each line swings
 both ways from a rail against the opposite swing beside it. Its two rows hold at every corner at 0 C and at 70 C.
 
-.. list-table:: ``signoff sim signoff/ladcol.toml sampling --corner ss``, extracted pixel, two cycles of rows 96 to 99
+.. list-table:: ``sampling`` bench of ``make test``, extracted pixel, two cycles of rows 96 to 99 in each run
    :header-rows: 1
 
    * - Figure
      - Limit
+     - tt, 0 C
+     - tt, 70 C
      - ss, 0 C
      - ss, 1.62 V, 70 C
+     - ff, 1.98 V, 0 C
+     - ff, 70 C
    * - Bits caught wrong, of 16
+     - 0
+     - 0
+     - 0
+     - 0
      - 0
      - 0
      - 0
    * - Latest swing at the receiver's output after the row clock
      - 6 ns
+     - 3.97 ns
+     - 4.06 ns
      - 5.89 ns
      - 5.68 ns
+     - 3.01 ns
+     - 3.20 ns
    * - Margin before the flip-flops' edge
      -
+     - 3.52 ns
+     - 3.44 ns
      - 1.61 ns
      - 1.82 ns
+     - 4.49 ns
+     - 4.30 ns
 
 The decimator's constraints (``flow/constraint.sdc``) take ``col`` as arriving 8.5 ns after the sclk edge of the
 slot before, that is 6 ns into its own slot, which the bench's second row holds.

@@ -446,3 +446,12 @@ resized in place:
 
 The receiver alone gained nothing on the slow line, and a pull-down of 4.2 um gained 0.02 ns for more junction on
 every row.
+
+Guard-cycle fault between time points at ff
+-------------------------------------------
+With the drawn line's load and the resized drivers, the column run at ff stopped on a time reversal at 3.3975 us,
+a slot-39 edge of the guard cycle (``make test``). Both column lines float between the converting rows' slots, and
+at 70 C the off drivers' leakage lifted them from VSS through the receivers' threshold 0.39 us after row 0 drove
+them low. The decimator saw a 1 in the guard cycle and raised ``reset_fault`` at that edge, between the deck's time
+points. The co-simulation wrapper now shows ``reset_fault`` only at the edges of slots 0, 98 and 99, as it shows
+the sampled bit. The real column drives its line in every slot.

@@ -121,20 +121,22 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 
 | Row | Limit | Run | tt | ss | ff |
 |---|---|---|---|---|---|
-| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | schematic, one-column bench before the array | 6.0024 | 6.0089 | 6.0008 |
-| N*(60 nA)/N*(10 nA), column A of the two-column bench | 5.88 to 6.12 | extracted | 6.0136 | 6.0175 | 6.0121 |
-| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | schematic, one-column bench before the array | 0.066715 | 0.066600 | 0.066719 |
-| N*(4 nA)/N*(60 nA), column A | 0.0640 to 0.0693 | extracted | 0.066505 | 0.066443 | 0.066569 |
+| N*(60 nA)/N*(10 nA) | 5.88 to 6.12 | schematic, one-column bench before the array and the driver's resize | 6.0024 | 6.0089 | 6.0008 |
+| N*(60 nA)/N*(10 nA), column A of the two-column bench | 5.88 to 6.12 | extracted | 6.0204 | 6.0176 | 6.0170 |
+| N*(4 nA)/N*(60 nA) | 0.0640 to 0.0693 | schematic, one-column bench before the array and the driver's resize | 0.066715 | 0.066600 | 0.066719 |
+| N*(4 nA)/N*(60 nA), column A | 0.0640 to 0.0693 | extracted | 0.066492 | 0.066460 | 0.066563 |
 | count errors, three rows | 0 | both | 0 | 0 | 0 |
 | count errors of column B beside A, three rows | 0 | extracted | 0 | 0 | 0 |
-| row clock skew from columns A and B to the far columns | 0.25 ns in the bench | extracted | 5.2 ps | 5.3 ps | 5.1 ps |
-| full scale | 76 to 84 nA, tt | schematic, one-column bench before the array | 77.26 nA | 76.46 nA (not judged) | 78.69 nA (not judged) |
-| full scale | 76 to 84 nA, tt | extracted | 80.05 nA | 79.76 nA (not judged) | 81.03 nA (not judged) |
-| supply current per channel | 10 uA, tt | schematic, one-column bench before the array | 4.74 uA | 4.29 uA (not judged) | 5.51 uA (not judged) |
-| supply current per channel, a quarter of the bias block counted against each column | 10 uA, tt | extracted | 5.12 uA | 4.85 uA (not judged) | 6.17 uA (not judged) |
+| row clock skew from columns A and B to the far columns | 0.25 ns in the bench | extracted | 5.2 ps | 5.2 ps | 5.2 ps |
+| full scale | 76 to 84 nA, tt | schematic, one-column bench before the array and the driver's resize | 77.26 nA | 76.46 nA (not judged) | 78.69 nA (not judged) |
+| full scale | 76 to 84 nA, tt | extracted | 80.07 nA | 79.82 nA (not judged) | 81.06 nA (not judged) |
+| supply current per channel | 10 uA, tt | schematic, one-column bench before the array and the driver's resize | 4.74 uA | 4.29 uA (not judged) | 5.51 uA (not judged) |
+| supply current per channel, a quarter of the bias block counted against each column, the drawn line's load on COL | 10 uA, tt | extracted | 8.18 uA | 8.08 uA (not judged) | 9.64 uA (not judged) |
 | zero-input drift | 0.1 nA, ff | `make test`, drift bench on the schematic core | | | 0.0027 nA |
-| gain shift from 1.62 V to 1.98 V at 30 nA, 27 C | 3% | `make test`, supply bench on the schematic core | 0.248% | 0.325% | 0.193% |
-| two-channel gain difference, worst of the 20 seeds | 3%, tt | `make test` at tt, `make match-spread` at ss and ff before the bias grew, match bench on the schematic core | 2.480% | 2.339% (not judged) | 2.283% (not judged) |
+| bits caught wrong by kit flip-flops at the decimator's edge, two facing columns, far rows, 0 C and 70 C | 0 | `make test`, sampling bench, extracted | 0, 0 | 0, 0 | 0, 0 |
+| far row's swing at the receiver's output after the row clock, 0 C and 70 C | 6 ns | as above | 3.97 ns, 4.06 ns | 5.89 ns, 5.68 ns | 3.01 ns, 3.20 ns |
+| gain shift from 1.62 V to 1.98 V at 30 nA, 27 C | 3% | `make test`, supply bench on the schematic core | 0.249% | 0.352% | 0.199% |
+| two-channel gain difference, worst of the 20 seeds | 3%, tt | `make test` at tt, `make match-spread` at ss and ff before the bias grew, match bench on the schematic core | 2.478% | 2.339% (not judged) | 2.283% (not judged) |
 | two-channel gain difference, worst of 100 samples | | as above | 2.578% | 2.633% | 2.436% |
 | two-channel gain difference, three standard deviations of 100 samples, C_int added | 2.5% aimed at | as above | 2.84% | 3.06% | 2.63% |
 | 512-cycle ratio error, 10 to 60 nA against 60 nA | 4% | model, `make test` | 0.26% | 0.53% | 0.53% |
@@ -144,31 +146,33 @@ same corner from the block decks in `benches/model`, on the blocks' schematics w
 | 512-cycle ratio error with dark current, corrected with n_d, 4 nA against 60 nA | 10% | model, `make test` | 1.51% | 1.32% | 0.21% |
 | the same, uncorrected, 10 to 60 nA against 60 nA | printed only | model, `make test` | 0.26% | 0.53% | 9.95% |
 | the same, uncorrected, 4 nA against 60 nA | printed only | model, `make test` | 1.06% | 1.32% | 29.58% |
-| N*(30 nA), model against the drawn pixel | 1.5% | model and extracted, `make test` | 0.62% | 1.17% | 0.34% |
-| dark pixel's current from its N* against its diode's, 128 cycles, in units of 2% + 2 pA | 1 | `make test`, dark bench on the schematic core | 0.081 | 0.086 | 0.031 |
-| N*(4 nA) with the kit photodiode less the dark pixel's N*, against N*(4 nA) with no dark current | 1% | as above | 0.095% | 0.258% | 0.030% |
-| the same without the correction | printed only | as above | 0.400% | 0.281% | 32.0% |
-| N*(4 nA)/N*(60 nA), two drawn pixels alone (drawn pixel's configuration) | 0.0640 to 0.0693 | extracted, `make test` | 0.066734 | 0.066657 | 0.066788 |
-| V_int above VRST's rest level when PIX_RST falls, four columns dumped through one reset driver | 1 mV | `signoff sim signoff/ladcol.toml bias`, schematic, after the CI run below | 0.047 mV | 0.428 mV | 0.074 mV |
+| N*(30 nA), model against the drawn pixel | 1.5% | model and extracted, `make test` | 0.56% | 1.17% | 0.34% |
+| dark pixel's current from its N* against its diode's, 128 cycles, in units of 2% + 2 pA | 1 | `make test`, dark bench on the schematic core | 0.035 | 0.039 | 0.077 |
+| N*(4 nA) with the kit photodiode less the dark pixel's N*, against N*(4 nA) with no dark current | 1% | as above | 0.129% | 0.171% | 0.090% |
+| the same without the correction | printed only | as above | 0.369% | 0.188% | 31.9% |
+| N*(4 nA)/N*(60 nA), two drawn pixels alone (drawn pixel's configuration) | 0.0640 to 0.0693 | extracted, `make test` | 0.066743 | 0.066686 | 0.066801 |
+| V_int above VRST's rest level when PIX_RST falls, four columns dumped through one reset driver | 1 mV | `make test`, bias bench on the schematic | 0.047 mV | 0.428 mV | 0.074 mV |
 | smallest Vds beyond Vdsat of the bias block's current copies | 0.05 V | `make test`, bias bench on the schematic | 0.352 V | 0.091 V | 0.451 V |
 
 | Logic and flow | Limit | Run | Figure |
 |---|---|---|---|
 | logic bench, failed checks | 0 | Icarus, `signoff sim signoff/ladcol.toml logic`, four columns | 0 |
 | outputs unknown after reset | 0 | as above | 0 |
-| routing violations | 0 | OpenROAD flow, `flow/run.py` on 3 cores, four columns (run 2 of `doc/attempts.rst`, "Decimator flow at four columns") | 0 |
+| routing violations | 0 | OpenROAD flow, `make test`, flow bench on 4 cores, four columns | 0 |
 | clock period | 10 ns | as above | 10 ns |
 | derate, early and late | 5% | as above | 5% |
-| setup and hold slack, slow corner (ss, 100 C, 1.60 V) | 0 ns | as above | 0.37 ns, 0.36 ns |
-| setup and hold slack, fast corner (ff, -40 C, 1.95 V) | 0 ns | as above | 6.16 ns, 0.09 ns |
+| setup and hold slack, slow corner (ss, 100 C, 1.60 V) | 0 ns | as above | 0.36 ns, 0.44 ns |
+| setup and hold slack, fast corner (ff, -40 C, 1.95 V) | 0 ns | as above | 1.86 ns, 0.08 ns |
 
 The flow bench runs the stock flow on 4 cores inside the sign-off, and `flow/run.py` reads its figures from the
 flow's own reports. `make flow` runs the same script outside the sign-off. At four columns the decimator has 10,794
-flip-flops, and the flow took 21.6 minutes of wall time and 54 CPU minutes on 3 cores, against 8.5 minutes for one
-column in the CI run below.
+flip-flops, and the flow took 21.6 minutes of wall time and 54 CPU minutes on 3 cores (run 2 of `doc/attempts.rst`,
+"Decimator flow at four columns"), and 29.3 minutes on 4 cores inside the CI run below. The constraints give the
+column lines 8.5 ns of input delay, which is the sclk edge of the slot before plus the 6 ns by which the sampling
+bench requires a far row's swing at the receiver's output, and every other input 2 ns.
 
 Both ratios sit within half of their tolerance at every corner, on the schematic and with the drawn pixel: 5.94 to
-6.06 and 0.06533 to 0.06800. The largest supply shift is 0.323%, at ss, against the 1.5% that the design aims at. It was 1.01% in the CI run before the cascode switch, its drivers and the sinks were resized for matching, and which of those changes lowered it has not been traced. The match
+6.06 and 0.06533 to 0.06800. The largest supply shift is 0.352%, at ss, against the 1.5% that the design aims at. It was 1.01% in the CI run before the cascode switch, its drivers and the sinks were resized for matching, and which of those changes lowered it has not been traced. The match
 row runs at tt in the sign-off on the 20 seeds that are samples 1 to 20 of `make match-spread`. The match figures
 above come from that target's run of 100 samples a corner on the schematic, after the cascode switch, its gate
 drivers and the packet's NAND were grown and the sink units trimmed to 2.37 um. Before that growth the same run gave
@@ -177,7 +181,7 @@ three standard deviations of 3.65% at tt, 4.75% at ss and 3.17% at ff, and singl
 (about 0.52%) and the sinks (about 0.69%) are what remains, and neither can grow in the present cell
 (`doc/attempts.rst`, section "Match spread"). Every other figure above comes from the design after that growth.
 
-The dark bench's rows come from its run in `make test` at each corner. The kit's n+/p-well photodiode of 100 um x 100 um passes 20.0 pA of dark current at tt, 0.77 pA at ss (0 C) and 1.28 nA at ff (70 C), so the uncorrected 4 nA count reads 32% high at ff, and the dark pixel's count takes that error out to 0.030%. After power-up the dark pixel's mirror carries an excess that falls to 0.049 pA at tt by 150 ms but is still 3.09 pA at ss (`doc/powerup.rst`).
+The dark bench's rows come from its run in `make test` at each corner. The kit's n+/p-well photodiode of 100 um x 100 um passes 20.0 pA of dark current at tt, 0.77 pA at ss (0 C) and 1.28 nA at ff (70 C), so the uncorrected 4 nA count reads 32% high at ff, and the dark pixel's count takes that error out to 0.090%. After power-up the dark pixel's mirror carries an excess that falls to 0.049 pA at tt by 150 ms but is still 3.09 pA at ss (`doc/powerup.rst`).
 
 With the same 30 nA in rows 0 and 99, `make row-position` gives N* of row 99 0.10% below row 0's at tt on the
 schematic. The drawn pixel is 160 um x 100 um (16,000 um2), with zero DRC errors in KLayout and Magic and an LVS
@@ -191,11 +195,12 @@ model's planted fault, the mirror's output device drawn as one segment, fails th
 decimator's three, its slot counter one slot late, its dark accumulator on the row after the dark row and its count
 read with the two column-select bits swapped, fail the logic bench.
 
-The model meets the agreement row at every corner: 0.62% at tt, 1.17% at ss and 0.34% at ff against 1.5%, with the
-mirror carried per current and the bias sized for four columns. The run before the bias grew gave 1.03%, 1.42% and
+The model meets the agreement row at every corner: 0.56% at tt, 1.17% at ss and 0.34% at ff against 1.5%, with the
+mirror carried per current, the bias sized for four columns and the column driver resized for the drawn line. The
+run before the driver's resize gave 0.62%, 1.17% and 0.34%, and the run before the bias grew 1.03%, 1.42% and
 1.02%, and the CI run before the layout was redrawn from its own data and before the matching growth 0.15%, 0.11%
 and 0.26%. The model converts as if each packet carried about 0.6% more charge than the drawn pixel's at tt (N* at
-30 nA of 47.40 against 47.70). The model's packet deck drives the DAC's
+30 nA of 47.40 against 47.67). The model's packet deck drives the DAC's
 inputs from ideal sources, while in the pixel the comparator drives the grown NAND, which is one candidate. The
 cause has not been traced, and the margin stands in `signoff/pending` as a design target. The agreement first missed by 1 to 1.3 points, because the block files' wire-load estimates on the logic
 nets were far below the extraction; they are now rounded from the extraction, and `make wire-loads` finds none of
@@ -207,7 +212,15 @@ below, before column B was added. With the slot clock clocked from ngspice it to
 (`doc/attempts.rst`). On the LVS netlist (`--schematic`) it takes about 6 minutes. The two-column bench took 12.4
 to 14.0 CPU minutes at tt, 17.0 at ss and 11.9 at ff (`signoff sim`) with the bias block's units written out one
 instance each, and takes 11.8 CPU minutes at tt alone with them as multiplied instances, 1.31 times the one-column
-run, against the 1.2 times aimed at (`doc/attempts.rst`, `signoff/pending`).
+run, against the 1.2 times aimed at (`doc/attempts.rst`, `signoff/pending`). On the machine of the CI run below the
+same bench took 24.0 CPU minutes at tt, and 22.3 with the column driver resized and the drawn line's load, two runs
+at a time (`signoff sim`), and 34.2 to 38.5 minutes of wall time inside the CI run.
+
+The column driver and the receiver are sized for the drawn line, 48 fF a row or 4.8 pF over 100 rows, with the
+facing column's line swinging the other way: in the sampling bench a far row's swing reaches the receiver's output
+5.89 ns after the row clock at ss and 0 C, 1.61 ns before the decimator's edge (`doc/datasheet.rst`, "Column line
+timing"). The column bench carries that load, which raises the supply current per channel at tt to 8.18 uA from the
+5.12 uA of the run with the plan's lighter line, because row 0's driver charges the whole line in most cycles.
 
 ## Running it
 
@@ -234,14 +247,15 @@ make test
 Both commands install the Python packages they import, draw the pixel and compile the decimator for the
 co-simulation first. CI runs `.ci/run`, which also installs `make`, prints `signoff/pending` and then calls
 `make test`. It fails when either configuration ends in SIGNOFF FAIL. A whole CI run on a clean clone with an
-empty HOME took 31.2 minutes of wall time and 164 CPU minutes on an 8-core AMD EPYC, the flow bench included. It
-ended in SIGNOFF OPEN for the column, with all 20 locked rows and the seven rows of the project's own met, and five
+empty HOME took 51.2 minutes of wall time and 295 CPU minutes on an 8-core AMD EPYC, the flow bench included. It
+ended in SIGNOFF OPEN for the column, with all 20 locked rows and the nine rows of the project's own met, and five
 of the six planted faults caught, and in SIGNOFF PASS for the drawn pixel, with its three layout faults caught. The
 one fault not counted, the cascode switch gated from VCAS, makes the drift bench refuse to print a figure, which the
-sign-off does not count as a catch; it stands in `signoff/pending` as a tool item. The extracted, model, dark, bias
-and flow figures above come from that run, except the VRST figure at release, which was taken after the bias bench
-was given the column bench's single reset driver. The clean-clone run before it, with the drawn pixel's configuration on
-two jobs and the column's on six, gave the same figures in 32.0 minutes and 161 CPU minutes.
+sign-off does not count as a catch; it stands in `signoff/pending` as a tool item. The extracted, model, dark, bias,
+sampling and flow figures above come from that run. The clean-clone runs before the column driver was resized took
+31.2 and 32.0 minutes and 164 and 161 CPU minutes, on a machine on which the column bench ran about twice as fast.
+The column bench's time-out was raised from 40 to 70 minutes before that run, and the flow bench's from 40 to 60
+minutes after it, so that each stays within half of its time-out; nothing else changed after it but the documents.
 
 ### Time in CI
 
@@ -252,22 +266,23 @@ and `-j 7` on 8 cores and `-j 1` and `-j 2` on 2. The flow bench runs on half th
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `.ci/run`, clean clone, empty HOME, 8-core AMD EPYC | 31.2 min | 164 min |
-| pytest inside it, three processes, the longest the refusals of the drift, bench and neighbour tests | 2.7 min | |
-| column configuration's rows (`spec`) | 23.9 min | |
-| column configuration's faults | 4.6 min | |
-| drawn pixel's rows (`spec`), beside the column's | 8.9 min | |
-| one column run inside it (tt, ss, ff), two columns | 17.1 to 17.7 min, against a 40-minute time-out | |
-| one dark run inside it (tt, ss, ff) | 2.6 to 3.6 min, against a 30-minute time-out | |
-| the flow inside it, four columns, from 4.3 to 23.9 min of the rows | 19.6 min, against a 40-minute time-out | |
-| the two-column bench alone at tt, idle machine (`signoff sim`) | 11.9 min | 11.8 min |
+| `.ci/run`, clean clone, empty HOME, 8-core AMD EPYC | 51.2 min | 295 min |
+| pytest inside it, three processes, the longest the refusals of the drift, bench and neighbour tests | 4.7 min | |
+| column configuration's rows (`spec`) | 38.6 min | |
+| column configuration's faults | 7.7 min | |
+| drawn pixel's rows (`spec`), beside the column's | 16.1 min | |
+| one column run inside it (tt, ss, ff), two columns | 34.2 to 38.6 min, against a 70-minute time-out | |
+| one sampling run inside it (tt, ss, ff, each at 0 C and 70 C) | 2.8 to 4.9 min, against a 20-minute time-out | |
+| one dark run inside it (tt, ss, ff) | 8.4 to 9.8 min, against a 30-minute time-out | |
+| the flow inside it, four columns, from 5.9 to 35.2 min of the rows | 29.3 min, against what was then a 40-minute time-out | |
+| the two-column bench at tt, two runs at a time (`signoff sim`) | 22.3 min | 22.3 min |
 
-The run passes its 30-minute aim by 1.2 minutes. Its longest path is the flow bench, which the sign-off starts only
-after the benches of the rows listed before the flow's in the limits file, 4.3 minutes into the column's rows, and
-which ends 6 minutes after the last column run. A cheaper column bench would not shorten the run. With the drawn
-pixel's configuration on two jobs the flow started at 5.9 minutes and the run took 32.0 minutes. The flow's 19.6
-minutes sit just inside half of its time-out, and on a 2-core machine the 164 CPU minutes should take about 85 to 90
-minutes of wall time; that figure is an estimate, not a run. The gap stands in `signoff/pending`.
+The run misses its 30-minute aim by 21 minutes and its 200 CPU minutes by about 95. Its longest path is the column
+bench at ss, and then the faults. On the machine of this run the column bench as it stood before the driver's
+resize took 24.0 CPU minutes at tt, twice the 11.8 minutes measured for it on the machine of the earlier runs, and
+22.3 minutes after the resize, so most of the growth comes from the machine. The sampling bench adds about 24 CPU
+minutes in six runs. On a 2-core machine the 295 CPU minutes would take about 150 minutes of wall time, past CI's
+120; that figure is an estimate, not a run. The gap stands in `signoff/pending`.
 
 pytest runs `tests/test_dark_refusal.py`, and `tests/test_drift_fault.py` with `tests/test_bench_refusal.py` and
 `tests/test_neighbour_refusal.py`, as two more processes beside the rest, because those files run whole benches on
@@ -280,7 +295,8 @@ faults applied to a copy, and the flow's from run 2 of `doc/attempts.rst`, "Deci
 
 | Configuration | Bench | Runs | Time-out | One run | All runs |
 |---|---|---|---|---|---|
-| column | column | tt, ss, ff | 40 min | 11.8 min at tt alone with column B and the bias units as multiplied instances (9.0 to 9.8 min for one column before) | about 36 min |
+| column | column | tt, ss, ff | 70 min | 22.3 min at tt with the resized driver, two runs at a time, on the machine of the latest CI run (11.8 min alone on the machine of the earlier runs, and 9.0 to 9.8 min for one column before) | about 70 min |
+| column | sampling | tt, ss, ff, each at 0 C and 70 C | 20 min | 2.8 to 4.9 min inside the latest CI run | about 24 min |
 | column | match | 20 samples at tt, ss, ff | 30 min | 9 to 11 s | 10 min |
 | column | supply | tt, ss, ff | 30 min | 9 s | 0.5 min |
 | column | dark | tt, ss, ff | 30 min | 2.5 to 2.6 min | 7.7 min |
@@ -288,7 +304,7 @@ faults applied to a copy, and the flow's from run 2 of `doc/attempts.rst`, "Deci
 | column | model, and the mirror_stack fault | tt, ss, ff, twice | 30 min | 2.3 to 2.6 min | about 15 min |
 | column | agreement | tt, ss, ff | 30 min | 3.1 min | 9.3 min |
 | column | logic, and the slot_late, dark_row and column_swap faults, four columns | 4 | 30 min | 50 to 64 s | about 4 min |
-| column | flow, four columns | 1 | 40 min | 54 min, 21.6 min of wall time on 3 cores | 54 min |
+| column | flow, four columns | 1 | 60 min | 54 min, 21.6 min of wall time on 3 cores | 54 min |
 | pixel | pixel | tt, ss, ff | 20 min | 2.5 to 3.0 min | 8.4 min |
 | pixel | DRC, LVS, extraction of both cells, mirror_finger, mirror_swap and dark_tap faults | 1 | | 10 s | 0.2 min |
 
