@@ -4,12 +4,9 @@ import argparse
 import sys
 from dataclasses import dataclass
 
-import numpy as np
-
+from ladcol.column import CYCLE, SLOT, format_value
 from ladcol.waveforms import WaveformError, Waveforms
 
-SLOT = 10e-9
-CYCLE = 100 * SLOT
 SAMPLE_AT = 7.5e-9
 SAMPLE_TOLERANCE = 20e-12
 CLOCK_WINDOW = 2e-9
@@ -153,12 +150,6 @@ def measure(waves, rows, columns, first, last):
             figures[f"col_valid_{column}_{name}_ns"] = max(own) * 1e9
     figures["col_load_ratio"] = ratio
     return figures
-
-
-def format_value(value):
-    if isinstance(value, (int, np.integer)):
-        return str(int(value))
-    return f"{value:.6g}"
 
 
 def main(argv=None):
