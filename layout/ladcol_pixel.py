@@ -431,6 +431,40 @@ def check_every_pin():
     print(f"layout: {len(DEVICES)} devices, {len(PIN_NET)} pins, each on one net")
 
 
+# n/psd.5a and 5b: every diffusion and tap lies inside its implant by 0.125 um, except along an edge
+# where it butts diffusion or tap under the other implant.
+IMPLANT_ENCLOSURE = 0.125
+
+
+def merged(name):
+    region = db.Region(top.begin_shapes_rec(layer_index[name]))
+    region.merge()
+    return region
+
+
+# The strip of IMPLANT_ENCLOSURE outside each edge that does not butt must lie in the implant.
+def check_implants():
+    width = round(IMPLANT_ENCLOSURE / layout.dbu)
+    difftap = merged("diff") + merged("tap")
+    difftap.merge()
+    places = {}
+    for implant, other in (("nsdm", "psdm"), ("psdm", "nsdm")):
+        own = merged(implant)
+        inside = difftap & own
+        butting = inside.edges() & (difftap & merged(other)).edges()
+        # polygon edges run clockwise, so an edge's outside is on its left
+        strip = (inside.edges() - butting).extended(0, 0, width, 0, False)
+        places[implant] = [poly.bbox().center() for poly in (strip - own).merged().each()]
+    places["none"] = [poly.bbox().center() for poly in (difftap - merged("nsdm") - merged("psdm")).each()]
+    misses = [(implant, point) for implant, points in places.items() for point in points]
+    if misses:
+        where = ", ".join(f"{implant} at ({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f})"
+                          for implant, point in misses[:8])
+        raise SystemExit(f"implant: {len(misses)} places where diffusion or tap lies less than "
+                         f"{IMPLANT_ENCLOSURE} um inside its implant: {where}")
+    print(f"layout: every diffusion and tap {IMPLANT_ENCLOSURE} um inside its implant, butting edges aside")
+
+
 def line_x(net):
     return LINE_VIA[net][1]
 
@@ -782,7 +816,8 @@ def finger_row(x0, diff_lo, kind, units, inner="low", offset=0.0, narrow=False):
         rect(tap_implant, x0 - 1.725, ty - 0.295, x_end + 1.325, ty + 0.295)
         licon_row(x0 - 1.5, x_end + 1.1, ty)
         rect("li", x0 - 1.6, ty - 0.17, x_end + 1.2, ty + 0.17)
-    rect("tap", x_end + 0.78, tap_low, x_end + 1.22, tap_high)
+    # 0.4 um wide, so that the implant strip encloses it by 0.125 um on both sides (n/psd.5b)
+    rect("tap", x_end + 0.8, tap_low, x_end + 1.2, tap_high)
     rect(tap_implant, x_end + 0.675, tap_low, x_end + 1.325, tap_high)
     rect("li", x_end + 0.8, tap_low, x_end + 1.2, tap_high)
     for i in range(int((tap_high - tap_low - 0.6) / 0.34)):
@@ -1167,6 +1202,7 @@ def draw(cell_name):
 
     ring()
     check_every_pin()
+    check_implants()
 
     print(f"layout: top of quiet side {mirror_top:.2f}, switching side {cmp_top:.2f}")
     gds = GDS_DIR / f"{cell_name}.gds"

@@ -104,10 +104,13 @@ lists the capacitance between the columns' own nets at each edge, and checks tha
 extracted coupling between the two column lines (`layout/wide_extract.py`).
 
 `signoff run signoff/ladcol_pixel.toml` checks both drawn cells with KLayout's and Magic's DRC, LVS with netgen and
-extraction with Magic, runs the `pixel` bench on the extracted `ladcol_pixel` at each corner, and plants three layout
+extraction with Magic, runs the `pixel` bench on the extracted `ladcol_pixel` at each corner, and plants four layout
 faults. One mirror finger on the wrong net must fail LVS, and so must a dark cell that taps PIX_RST instead of
 PIX_RST_DARK. A and B swapped in one mirror step keeps LVS and DRC clean, so the
-centroid check must stop the build (`tests/test_layout.py` applies the same patch to a copy).
+centroid check must stop the build. The layout script also checks that every diffusion and tap lies at least
+0.125 um inside its implant (n/psd.5a and 5b), which the sign-off's DRC does not flag for a tap 0.105 um inside, so a
+tap strip widened past its implant must stop the build (`tests/test_layout.py` applies the same two patches to a
+copy).
 
 ## Results
 
@@ -185,8 +188,9 @@ The dark bench's rows come from its run in `make test` at each corner. The kit's
 
 With the same 30 nA in rows 0 and 99, `make row-position` gives N* of row 99 0.10% below row 0's at tt on the
 schematic. The drawn pixel is 160 um x 100 um (16,000 um2), with zero DRC errors in KLayout and Magic and an LVS
-match of 144 devices and 15 ports for each of the two cells in the pixel's sign-off. The planted layout faults fail LVS and stop the build
-at the centroid check. The planted drift fault gates the DAC's cascode switch from the VCAS line instead of its
+match of 144 devices and 15 ports for each of the two cells in the pixel's sign-off, and every diffusion and tap at
+least 0.125 um inside its implant by the layout script's own check. The planted layout faults fail LVS and stop the
+build at the centroid and implant checks. The planted drift fault gates the DAC's cascode switch from the VCAS line instead of its
 driver, and the drift bench then prints no figure, because V_int leaves its band (down to 0.620 V at ff). The
 sign-off does not count a row that gives no figure as a catch, so the fault stands in `signoff/pending` as a tool
 item, and `tests/test_drift_fault.py` requires the bench's refusal on a patched copy instead. The lvt cascode
@@ -306,7 +310,7 @@ faults applied to a copy, and the flow's from run 2 of `doc/attempts.rst`, "Deci
 | column | logic, and the slot_late, dark_row and column_swap faults, four columns | 4 | 30 min | 50 to 64 s | about 4 min |
 | column | flow, four columns | 1 | 60 min | 54 min, 21.6 min of wall time on 3 cores | 54 min |
 | pixel | pixel | tt, ss, ff | 20 min | 2.5 to 3.0 min | 8.4 min |
-| pixel | DRC, LVS, extraction of both cells, mirror_finger, mirror_swap and dark_tap faults | 1 | | 10 s | 0.2 min |
+| pixel | DRC, LVS, extraction of both cells, mirror_finger, mirror_swap, implant_tap and dark_tap faults | 1 | | 10 s | 0.2 min |
 
 These make targets run outside CI:
 
