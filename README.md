@@ -251,15 +251,17 @@ make test
 Both commands install the Python packages they import, draw the pixel and compile the decimator for the
 co-simulation first. CI runs `.ci/run`, which also installs `make`, prints `signoff/pending` and then calls
 `make test`. It fails when either configuration ends in SIGNOFF FAIL. A whole CI run on a clean clone with an
-empty HOME took 51.2 minutes of wall time and 295 CPU minutes on an 8-core AMD EPYC, the flow bench included. It
-ended in SIGNOFF OPEN for the column, with all 20 locked rows and the nine rows of the project's own met, and five
-of the six planted faults caught, and in SIGNOFF PASS for the drawn pixel, with its three layout faults caught. The
-one fault not counted, the cascode switch gated from VCAS, makes the drift bench refuse to print a figure, which the
-sign-off does not count as a catch; it stands in `signoff/pending` as a tool item. The extracted, model, dark, bias,
-sampling and flow figures above come from that run. The clean-clone runs before the column driver was resized took
+empty HOME, of the layout as now drawn, took 49.4 minutes of wall time and 282 CPU minutes on an 8-core AMD EPYC,
+the flow bench included. It ended in SIGNOFF OPEN for the column, with all 20 locked rows and the nine rows of the
+project's own met, and five of the six planted faults caught, and in SIGNOFF PASS for the drawn pixel, with its four
+layout faults caught. The one fault not counted, the cascode switch gated from VCAS, makes the drift bench refuse to
+print a figure, which the sign-off does not count as a catch; it stands in `signoff/pending` as a tool item. The
+extracted, model, dark, bias, sampling and flow figures above come from the clean-clone run before it (51.2 minutes,
+295 CPU minutes), whose layout had the tap strips at the matched rows' ends 0.04 um wider. Against it, the latest
+run's N*(60)/N*(10) moved from 6.0204 to 6.0202 at tt, N*(4)/N*(60) from 0.066460 to 0.066464 at ss, and the
+worst valid time from 5.89 to 5.887 ns; the other figures were not compared one by one. The clean-clone runs before the column driver was resized took
 31.2 and 32.0 minutes and 164 and 161 CPU minutes, on a machine on which the column bench ran about twice as fast.
-The column bench's time-out was raised from 40 to 70 minutes before that run, and the flow bench's from 40 to 60
-minutes after it, so that each stays within half of its time-out; nothing else changed after it but the documents.
+The column bench has a 70-minute time-out and the flow bench a 60-minute one (Time in CI).
 
 ### Time in CI
 
@@ -270,22 +272,22 @@ and `-j 7` on 8 cores and `-j 1` and `-j 2` on 2. The flow bench runs on half th
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `.ci/run`, clean clone, empty HOME, 8-core AMD EPYC | 51.2 min | 295 min |
-| pytest inside it, three processes, the longest the refusals of the drift, bench and neighbour tests | 4.7 min | |
-| column configuration's rows (`spec`) | 38.6 min | |
-| column configuration's faults | 7.7 min | |
-| drawn pixel's rows (`spec`), beside the column's | 16.1 min | |
-| one column run inside it (tt, ss, ff), two columns | 34.2 to 38.6 min, against a 70-minute time-out | |
-| one sampling run inside it (tt, ss, ff, each at 0 C and 70 C) | 2.8 to 4.9 min, against a 20-minute time-out | |
-| one dark run inside it (tt, ss, ff) | 8.4 to 9.8 min, against a 30-minute time-out | |
-| the flow inside it, four columns, from 5.9 to 35.2 min of the rows | 29.3 min, against what was then a 40-minute time-out | |
+| `.ci/run`, clean clone, empty HOME, 8-core AMD EPYC | 49.4 min | 282 min |
+| pytest inside it, three processes, the longest the refusals of the drift, bench and neighbour tests | 5.2 min | |
+| column configuration's rows (`spec`) | 36.2 min | |
+| column configuration's faults | 7.8 min | |
+| drawn pixel's rows (`spec`), beside the column's | 17.5 min | |
+| one column run inside it (tt, ss, ff), two columns, from its log's creation to its last write | 34.4 to 36.1 min, against a 70-minute time-out | |
+| one sampling run inside it (tt, ss, ff, each at 0 C and 70 C) | 2.4 to 4.9 min, against a 20-minute time-out | |
+| one dark run inside it (tt, ss, ff) | 7.7 to 8.8 min, against a 30-minute time-out | |
+| the flow inside it, four columns, from its first file to its last | 27.2 min, against a 60-minute time-out | |
 | the two-column bench at tt, two runs at a time (`signoff sim`) | 22.3 min | 22.3 min |
 
-The run misses its 30-minute aim by 21 minutes and its 200 CPU minutes by about 95. Its longest path is the column
-bench at ss, and then the faults. On the machine of this run the column bench as it stood before the driver's
+The run misses its 30-minute aim by 19 minutes and its 200 CPU minutes by about 82. Its longest path is the column
+bench at ss, and then the faults. The column run at ss took 36.1 minutes, past half of its 70-minute time-out. On the machine of this run the column bench as it stood before the driver's
 resize took 24.0 CPU minutes at tt, twice the 11.8 minutes measured for it on the machine of the earlier runs, and
 22.3 minutes after the resize, so most of the growth comes from the machine. The sampling bench adds about 24 CPU
-minutes in six runs. On a 2-core machine the 295 CPU minutes would take about 150 minutes of wall time, past CI's
+minutes in six runs. On a 2-core machine the 282 CPU minutes would take about 145 minutes of wall time, past CI's
 120; that figure is an estimate, not a run. The gap stands in `signoff/pending`.
 
 pytest runs `tests/test_dark_refusal.py`, and `tests/test_drift_fault.py` with `tests/test_bench_refusal.py` and
