@@ -461,7 +461,8 @@ Tap strips short of their implant
 The tap strip that closes each matched row at its right end (the two mirror rows and the sink row, in both cells)
 was 0.44 um wide inside an implant strip 0.65 um wide, so the implant enclosed it by 0.105 um on both sides,
 against 0.125 um (n/psd.5b): four places in nsdm and two in psdm in each cell. The pixel's sign-off passed its DRC
-with them. The strip is now 0.4 um wide, the width of its li, inside the same implant.
+with them. The strip is now 0.4 um wide, the width of its li, inside the same implant, and every tap is drawn
+together with its implant from one set of corners (``tap()`` in the layout script).
 ``layout/ladcol_pixel.py`` now refuses to write a cell where any diffusion or tap lies less than 0.125 um inside
 its implant, except along an edge that butts the other implant's diffusion or tap, and
 ``tests/faults/implant_tap.patch`` (the ``implant_tap`` fault of the pixel's sign-off, and ``tests/test_layout.py``)

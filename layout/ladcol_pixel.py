@@ -12,6 +12,7 @@ CELL_WIDTH = 160.0
 CELL_HEIGHT = 100.0
 GRID = 0.005
 CENTROID_TOLERANCE = 0.1
+IMPLANT_ENCLOSURE = 0.125  # n/psd.5a and 5b
 
 # matched and sized devices, w and l in um
 # Each mirror segment (w = 3 in the schematic) is drawn as two parallel halves, so that every
@@ -398,6 +399,12 @@ def square(layer, x, y, size):
     return rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+# tap inside its implant, by IMPLANT_ENCLOSURE on every side
+def tap(implant, x0, y0, x1, y1):
+    rect(implant, x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE, x1 + IMPLANT_ENCLOSURE, y1 + IMPLANT_ENCLOSURE)
+    return rect("tap", x0, y0, x1, y1)
+
+
 def label(layer, text, x, y):
     top.shapes(layer_index[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
@@ -431,18 +438,15 @@ def check_every_pin():
     print(f"layout: {len(DEVICES)} devices, {len(PIN_NET)} pins, each on one net")
 
 
-# n/psd.5a and 5b: every diffusion and tap lies inside its implant by 0.125 um, except along an edge
-# where it butts diffusion or tap under the other implant.
-IMPLANT_ENCLOSURE = 0.125
-
-
 def merged(name):
     region = db.Region(top.begin_shapes_rec(layer_index[name]))
     region.merge()
     return region
 
 
-# The strip of IMPLANT_ENCLOSURE outside each edge that does not butt must lie in the implant.
+# n/psd.5a and 5b: every diffusion and tap lies IMPLANT_ENCLOSURE inside its implant, except along an
+# edge where it butts diffusion or tap under the other implant. The strip of that width outside each
+# edge that does not butt must lie in the implant.
 def check_implants():
     width = round(IMPLANT_ENCLOSURE / layout.dbu)
     difftap = merged("diff") + merged("tap")
@@ -622,8 +626,7 @@ def transistor(name, x, rail_y, kind, rail_net, rail_pins):
 
 
 def tap_strip(x0, x1, y, kind):
-    rect("tap", x0, y - 0.17, x1, y + 0.17)
-    rect("psdm" if kind == "n" else "nsdm", x0 - 0.125, y - 0.295, x1 + 0.125, y + 0.295)
+    tap("psdm" if kind == "n" else "nsdm", x0, y - 0.17, x1, y + 0.17)
     centres = licon_row(x0 + 0.1, x1 - 0.1, y)
     rect("li", x0, y - 0.17, x1, y + 0.17)
     count = max(1, int((x1 - x0 - 0.2) / 0.38))
@@ -812,13 +815,10 @@ def finger_row(x0, diff_lo, kind, units, inner="low", offset=0.0, narrow=False):
     tap_low = diff_lo - 0.67
     tap_high = diff_hi + 0.67
     for ty in (tap_low, tap_high):
-        rect("tap", x0 - 1.6, ty - 0.17, x_end + 1.2, ty + 0.17)
-        rect(tap_implant, x0 - 1.725, ty - 0.295, x_end + 1.325, ty + 0.295)
+        tap(tap_implant, x0 - 1.6, ty - 0.17, x_end + 1.2, ty + 0.17)
         licon_row(x0 - 1.5, x_end + 1.1, ty)
         rect("li", x0 - 1.6, ty - 0.17, x_end + 1.2, ty + 0.17)
-    # 0.4 um wide, so that the implant strip encloses it by 0.125 um on both sides (n/psd.5b)
-    rect("tap", x_end + 0.8, tap_low, x_end + 1.2, tap_high)
-    rect(tap_implant, x_end + 0.675, tap_low, x_end + 1.325, tap_high)
+    tap(tap_implant, x_end + 0.8, tap_low, x_end + 1.2, tap_high)
     rect("li", x_end + 0.8, tap_low, x_end + 1.2, tap_high)
     for i in range(int((tap_high - tap_low - 0.6) / 0.34)):
         square("licon", x_end + 1.0, tap_low + 0.4 + 0.34 * i, 0.17)
@@ -991,8 +991,7 @@ def ring():
     x0, y0, x1, y1 = RING
     for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + 0.34), (x0, y1 - 0.34, x1, y1),
                                (x0, y0, x0 + 0.34, y1), (x1 - 0.34, y0, x1, y1)):
-        rect("tap", bx0, by0, bx1, by1)
-        rect("psdm", bx0 - 0.125, by0 - 0.125, bx1 + 0.125, by1 + 0.125)
+        tap("psdm", bx0, by0, bx1, by1)
         rect("li", bx0, by0, bx1, by1)
     for i in range(int((x1 - x0 - 1.2) / 0.34)):
         for y in (y0 + 0.17, y1 - 0.17):
