@@ -259,7 +259,10 @@ print a figure, which the sign-off does not count as a catch; it stands in `sign
 extracted, model, dark, bias, sampling and flow figures above come from the clean-clone run before it (51.2 minutes,
 295 CPU minutes), whose layout had the tap strips at the matched rows' ends 0.04 um wider. Against it, the latest
 run's N*(60)/N*(10) moved from 6.0204 to 6.0202 at tt, N*(4)/N*(60) from 0.066460 to 0.066464 at ss, and the
-worst valid time from 5.89 to 5.887 ns; the other figures were not compared one by one. The clean-clone runs before the column driver was resized took
+worst valid time from 5.89 to 5.887 ns; the other figures were not compared one by one. A further clean-clone run,
+after the layout script came to draw each tap with its implant (the same merged shapes on every layer), took 51.6
+minutes and 308 CPU minutes, with column runs of 36.9 to 38.6 minutes, and gave the same verdicts and the same
+three figures. The clean-clone runs before the column driver was resized took
 31.2 and 32.0 minutes and 164 and 161 CPU minutes, on a machine on which the column bench ran about twice as fast.
 The column bench has a 70-minute time-out and the flow bench a 60-minute one (Time in CI).
 
